@@ -1,0 +1,61 @@
+# Baseband channel build
+
+PDK_ROOT ?= /opt/pdk
+XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+XSCHEM_TCL := set top_is_subckt 1; set undo_type memory; append XSCHEM_LIBRARY_PATH :$(CURDIR)/xschem
+CELLS := bias opamp filter_network tracker slicer filter channel
+NETLISTS := $(patsubst %,build/netlist/%.spice,$(CELLS))
+CONFIGS := $(wildcard signoff/*.toml)
+CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+
+.PHONY: all netlists sizing generated test check signoff tt clean
+
+all: netlists
+
+netlists: $(NETLISTS)
+
+# Export each schematic as a subcircuit; xschem keeps only its last --tcl option
+build/netlist/%.spice: xschem/%.sch xschem/%.sym $(wildcard xschem/*.sym)
+	@mkdir -p $(@D) $(HOME)/.xschem
+	@echo "netlist: $*"
+	@xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl '$(XSCHEM_TCL)' -o $(@D) -N $*.spice $< >$(@D)/$*.log 2>&1
+	@head -3 $@ | grep -q '^\.subckt $* ' || { echo "netlist: $* has no .subckt line"; cat $(@D)/$*.log; exit 1; }
+
+# Filter sizing and the schematic written from it
+sizing: sizing/filter_values.tcl xschem/filter_network.sch
+
+sizing/filter_values.tcl sizing/rtot_curve.csv: sizing/sizing.tcl sizing/filter.tcl
+	tclsh sizing/sizing.tcl solve -out sizing
+
+xschem/filter_network.sch: sizing/filter_network.tcl sizing/filter_values.tcl
+	tclsh sizing/filter_network.tcl $@
+
+benches/ook_source.spice: benches/ook_pattern.tcl
+	tclsh benches/ook_pattern.tcl $@
+
+# Generated files written again into build/, for the rebuilt check
+generated:
+	@mkdir -p build/generated
+	tclsh sizing/sizing.tcl solve -out build/generated
+	tclsh sizing/filter_network.tcl build/generated/filter_network.sch
+	tclsh benches/ook_pattern.tcl build/generated/ook_source.spice
+
+test: netlists
+	tclsh tests/all.tcl
+
+signoff: netlists generated
+	@for config in $(CONFIGS); do \
+	  echo "signoff: $$config"; \
+	  signoff run $$config || exit 1; \
+	done
+
+check: test signoff
+
+# Channel figures at the typical corner
+tt: netlists
+	@for bench in filter_ac noise loop startup offset ook sizing; do \
+	  signoff sim signoff/channel.toml $$bench --corner tt || exit 1; \
+	done
+
+clean:
+	rm -rf build

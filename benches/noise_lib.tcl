@@ -1,0 +1,70 @@
+# Noise contribution reader
+
+namespace eval noise {}
+
+# Integrated input-referred noise of every device from ngspice's "print all" of the noise2 plot
+proc noise::read {path} {
+    if {![file readable $path]} { error "no noise listing at $path" }
+    set file [open $path]
+    set text [::read $file]
+    close $file
+    set result [dict create]
+    set number {[-+]?[0-9]*\.?[0-9]+([eE][-+]?[0-9]+)?}
+    foreach line [split $text \n] {
+        if {[string trim $line] eq ""} { continue }
+        if {![regexp "^(\\S+) = ($number)\$" [string trim $line] -> name value]} {
+            error "unparsed line in $path: $line"
+        }
+        if {[string match inoise_total* $name]} { dict set result $name $value }
+    }
+    if {![dict exists $result inoise_total]} { error "no inoise_total in $path" }
+    return $result
+}
+
+# Device totals: drop the parts (_thermal, _1overf, _id, ...) of a device that is listed whole
+proc noise::devices {listing} {
+    set names [lmap name [dict keys $listing] {
+        if {$name eq "inoise_total"} continue
+        string range $name [string length inoise_total_] end
+    }]
+    set whole [dict create]
+    foreach name $names { dict set whole $name 1 }
+    set result [dict create]
+    foreach name $names {
+        set part 0
+        set cut [string last _ $name]
+        while {$cut > 0} {
+            if {[dict exists $whole [string range $name 0 [expr {$cut-1}]]]} { set part 1; break }
+            set cut [string last _ $name [expr {$cut-1}]]
+        }
+        if {!$part} { dict set result $name [dict get $listing inoise_total_$name] }
+    }
+    return $result
+}
+
+# Sum of squares against the total; a listing that does not add up is refused
+proc noise::check {listing devices {tolerance 0.02}} {
+    set total [dict get $listing inoise_total]
+    set sum 0.0
+    dict for {name value} $devices { set sum [expr {$sum + $value*$value}] }
+    if {$total <= 0 || abs(sqrt($sum)/$total - 1.0) > $tolerance} {
+        error [format "device contributions add up to %.4g V against a total of %.4g V" [expr {sqrt($sum)}] $total]
+    }
+    return $total
+}
+
+# Group device contributions by instance prefix; the first matching prefix wins, the rest is "other"
+proc noise::group {devices prefixes} {
+    set result [dict create]
+    foreach {prefix block} $prefixes { dict set result $block 0.0 }
+    dict set result other 0.0
+    dict for {name value} $devices {
+        set path [join [lrange [split $name .] 1 end] .]
+        set block other
+        foreach {prefix label} $prefixes {
+            if {[string match -nocase $prefix.* $path]} { set block $label; break }
+        }
+        dict set result $block [expr {[dict get $result $block] + $value*$value}]
+    }
+    dict map {block value} $result { expr {sqrt($value)} }
+}

@@ -1,0 +1,40 @@
+* Bias start-up from a supply ramp
+.include build/netlist/channel.spice
+
+* the operating point takes the DC value, the transient the ramp
+vdd vdd 0 dc {vdd} pwl(0 0 1m {vdd})
+vsrc src 0 dc 0.9
+rsrc src in 20k
+
+* the channel with a meter in the op-amp's reference line
+xbias vdd 0 ib_meter ib_tracker ib_slicer bias
+vmeter ib_meter ib_opamp 0
+xamp vdd 0 plus minus filt ib_opamp opamp
+xnet in filt plus minus vdd 0 filter_network
+xtracker vdd 0 filt thr ib_tracker tracker
+xslicer vdd 0 filt thr wake ib_slicer slicer
+vlogic vlogic 0 {vdd}
+xload wake 0 0 vlogic vlogic wake_b sky130_fd_sc_hd__inv_1
+.include benches/startup_nodeset.spice
+
+.control
+set num_threads=1
+
+* target: the working state at full supply, reached through nodesets
+op
+let target = i(vmeter)
+print target
+
+tran 1u 1.5m
+let err = abs(i(vmeter)/op1.target - 1)
+meas tran err_end find err at=1.5m
+let window_us = 500
+if err_end > 0.05
+  let settle_us = window_us
+else
+  meas tran t_last when err=0.05 cross=last
+  let settle_us = max(0, (t_last - 1m)*1e6)
+end
+print settle_us
+.endc
+.end

@@ -1,0 +1,84 @@
+# Sizing tests
+
+package require tcltest 2
+namespace import ::tcltest::*
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root sizing filter.tcl]
+source [file join $root sizing sizing.tcl]
+
+proc near {value expected tolerance} { expr {abs($value - $expected) <= $tolerance} }
+
+# the optimum at a 40 kHz ripple edge and 100 pF
+set best [filter::optimum 40e3 100e-12]
+set ideal [dict merge $best [dict create r1 [dict get $best r] r2 [dict get $best r] r3 [dict get $best r] \
+    rf 25e3 rg 22.73e3 rsource 0.0 temp 27.0]]
+
+test sizing-ripple-edge {0.5 dB down at the ripple edge} -body {
+    set drop [expr {[filter::gain_db $ideal 1.0] - [filter::gain_db $ideal 40e3]}]
+    near $drop 0.5 0.01
+} -result 1
+
+test sizing-3db {-3 dB at 1.1685 times the ripple edge} -body {
+    near [expr {[filter::f3db $ideal]/40e3}] 1.1685 0.003
+} -result 1
+
+test sizing-ripple-shape {back to 0 dB at 0.866 of the edge and 0.5 dB down at half of it} -body {
+    set dc [filter::gain_db $ideal 1.0]
+    list [near [expr {[filter::gain_db $ideal [expr {40e3*cos($filter::pi/6)}]] - $dc}] 0.0 0.01] \
+        [near [expr {[filter::gain_db $ideal 20e3] - $dc}] -0.5 0.01]
+} -result {1 1}
+
+test sizing-dc-gain {DC gain equals beta} -body {
+    near [expr {10**([filter::gain_db $ideal 1.0]/20)}] [dict get $best beta] 1e-4
+} -result 1
+
+test sizing-optimum {known point: R 155.1 kohm, beta 2.107, w0 17.28 kHz} -body {
+    list [near [dict get $best r] 155.1e3 0.2e3] [near [dict get $best beta] 2.107 0.002] \
+        [near [expr {[dict get $best w0]/(2*$filter::pi)}] 17.28e3 0.05e3] \
+        [near [expr {([dict get $best c1]+[dict get $best c2]+[dict get $best c3])*1e12}] 100.0 1e-6]
+} -result {1 1 1 1}
+
+test sizing-curve-point {a point off the optimum needs more resistance} -body {
+    set s [filter::solve_at [expr {1.0/(2*$filter::pi*12e3)}] 40e3 100e-12]
+    expr {[dict get $s rtot] > [dict get $best rtot] * 1.01}
+} -result 1
+
+test sizing-noise-scales {resistor noise grows as the square root of R} -body {
+    set half [dict merge $ideal [dict create r1 [expr {[dict get $ideal r1]/4}] r2 [expr {[dict get $ideal r2]/4}] \
+        r3 [expr {[dict get $ideal r3]/4}] c1 [expr {[dict get $ideal c1]*4}] c2 [expr {[dict get $ideal c2]*4}] \
+        c3 [expr {[dict get $ideal c3]*4}]]]
+    set ladder [dict get [filter::noise_rms $ideal] ladder]
+    set quarter [dict get [filter::noise_rms $half] ladder]
+    near [expr {$ladder/$quarter}] 2.0 0.01
+} -result 1
+
+test sizing-noise-source {the source resistor is left out of the noise} -body {
+    set with [dict get [filter::noise_rms [dict replace $ideal rsource 0.0]] r1]
+    set without [dict get [filter::noise_rms [dict replace $ideal rsource [expr {[dict get $ideal r1]/2}]]] r1]
+    near [expr {$with/$without}] [expr {sqrt(2.0)}] 0.001
+} -result 1
+
+test sizing-noise-band {white ladder noise at low frequency: 4kT R1 referred to the input} -body {
+    set psd [dict get [filter::noise_psd $ideal 100.0] r1]
+    set expected [expr {4*1.380649e-23*300.15*[dict get $ideal r1]}]
+    near [expr {$psd/$expected}] 1.0 0.01
+} -result 1
+
+test sizing-missing-option {a missing option fails with its name} -body {
+    sizing::noise {-r1 1e5}
+} -returnCodes error -match glob -result {missing option -r2*}
+
+test sizing-garbled-option {a garbled number fails} -body {
+    sizing::solve {-edge forty}
+} -returnCodes error -match glob -result {option -edge needs a number*}
+
+test sizing-unknown-option {an unknown option fails} -body {
+    sizing::solve {-ripple 0.5}
+} -returnCodes error -match glob -result {unknown option -ripple*}
+
+test sizing-command-fails {the command exits 1 on a bad call} -body {
+    catch {exec tclsh [file join $root sizing sizing.tcl] bogus} message
+    string match "*unknown command*" $message
+} -result 1
+
+cleanupTests

@@ -1,0 +1,38 @@
+# Sizing noise bench tests
+
+package require tcltest 2
+namespace import ::tcltest::*
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root benches sizing_noise.tcl]
+set cases [file join $root tests cases]
+
+test sizing-noise-capacitors {MIM sizes and wire loads of the named cell only} -body {
+    set caps [bench::capacitors [file join $cases filter_network_caps.spice] filter_network]
+    list [dict get $caps xc1] [dict get $caps xc2] [dict get $caps cw_n1] [dict get $caps cw_plus]
+} -result {{19.98 19.98 73} {19.98 21 30} 5e-14 1e-13}
+
+test sizing-noise-numbers {SPICE suffixes} -body {
+    list [bench::spice_number 50f] [bench::spice_number 2.5k] [bench::spice_number 3meg] [bench::spice_number 1e-3]
+} -result {5e-14 2500.0 3000000.0 0.001}
+
+test sizing-noise-garbled-number {a garbled value fails} -body {
+    bench::spice_number 5x
+} -returnCodes error -result {not a number: 5x}
+
+test sizing-noise-no-cell {a netlist without the cell fails} -body {
+    bench::capacitors [file join $cases filter_network_caps.spice] opamp
+} -returnCodes error -match glob -result {no capacitors of opamp*}
+
+test sizing-noise-no-env {the bench refuses to run outside sign-off} -body {
+    set saved [array get env SIGNOFF_*]
+    foreach {key value} $saved { unset env($key) }
+    set code [catch bench::run message]
+    foreach {key value} $saved { set env($key) $value }
+    list $code [string match "*is not set" $message]
+} -result {1 1}
+
+test sizing-noise-figure {a figure missing from a log fails} -body {
+    bench::figure "unit_f = 8.1e-13\n" ladder_ohm
+} -returnCodes error -result {no figure ladder_ohm in the ngspice log}
+
+cleanupTests
