@@ -21,23 +21,24 @@ proc noise::read {path} {
     return $result
 }
 
-# Device totals: drop the parts (_thermal, _1overf, _id, ...) of a device that is listed whole
+# Device totals: drop the parts (thermal, 1overf, id, ...) of a device that is listed whole.
+# ngspice joins names with "_" or, in its HSPICE mode, with "."
 proc noise::devices {listing} {
-    set names [lmap name [dict keys $listing] {
+    set values [dict create]
+    dict for {name value} $listing {
         if {$name eq "inoise_total"} continue
-        string range $name [string length inoise_total_] end
-    }]
-    set whole [dict create]
-    foreach name $names { dict set whole $name 1 }
+        if {![regexp {^inoise_total[._](.+)$} $name -> device]} { error "not a device total: $name" }
+        dict set values $device $value
+    }
     set result [dict create]
-    foreach name $names {
+    dict for {name value} $values {
         set part 0
-        set cut [string last _ $name]
-        while {$cut > 0} {
-            if {[dict exists $whole [string range $name 0 [expr {$cut-1}]]]} { set part 1; break }
-            set cut [string last _ $name [expr {$cut-1}]]
+        set cut [string length $name]
+        while {[set cut [lindex [lsort -integer [list [string last _ $name [expr {$cut-1}]] \
+                [string last . $name [expr {$cut-1}]]]] end]] > 0} {
+            if {[dict exists $values [string range $name 0 [expr {$cut-1}]]]} { set part 1; break }
         }
-        if {!$part} { dict set result $name [dict get $listing inoise_total_$name] }
+        if {!$part} { dict set result $name $value }
     }
     return $result
 }

@@ -15,6 +15,7 @@ set num_threads=1
 * filter DC gain, for referring the threshold's own move to the input
 dc vsrc 0.875 0.925 0.05
 let beta = (v(xdut.filt)[1] - v(xdut.filt)[0])/0.05
+set beta = "$&beta"
 
 tran 0.2u 700u
 let half = 0.5*v(vdd)[0]
@@ -27,9 +28,10 @@ meas tran thr_up find v(xdut.thr) at=$&t_up
 meas tran thr_down find v(xdut.thr) at=$&t_down
 
 * the filter and slicer delays have opposite signs on the two ramps and cancel in the mean
-let offset_up_mv = 1e3*((in_up - 0.9) - (thr_up - thr_rest)/dc1.beta)
-let offset_down_mv = 1e3*((in_down - 0.9) - (thr_down - thr_rest)/dc1.beta)
+let offset_up_mv = 1e3*((in_up - 0.9) - (thr_up - thr_rest)/$beta)
+let offset_down_mv = 1e3*((in_down - 0.9) - (thr_down - thr_rest)/$beta)
 let offset_mv = (offset_up_mv + offset_down_mv)/2
-print offset_mv offset_up_mv offset_down_mv dc1.beta
+print offset_mv offset_up_mv offset_down_mv
+echo "filter_gain = $beta"
 .endc
 .end

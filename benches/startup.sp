@@ -29,7 +29,7 @@ tran 1u 1.5m
 let err = abs(i(vmeter)/op1.target - 1)
 meas tran err_end find err at=1.5m
 let window_us = 500
-if err_end > 0.05
+if err_end gt 0.05
   let settle_us = window_us
 else
   meas tran t_last when err=0.05 cross=last

@@ -53,4 +53,10 @@ test noise-missing {a missing listing fails} -body {
     noise::read [file join $cases no_such_listing.txt]
 } -returnCodes error -match glob -result {no noise listing*}
 
+test noise-dotted {names joined with dots, as in HSPICE mode} -body {
+    set listing [noise::read [file join $cases noise_listing_dotted.txt]]
+    set devices [noise::devices $listing]
+    list [lsort [dict keys $devices]] [noise::check $listing $devices]
+} -result {{m.xdut.xslicer.xm1.msky130_fd_pr__nfet_01v8 r.xdut.xfilter.xnet.xr1_1.x0.rbody} 5.000000e-06}
+
 cleanupTests

@@ -1,0 +1,116 @@
+# Bench measurement tests on ideal fixtures
+
+package require tcltest 2
+namespace import ::tcltest::*
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root tests deck.tcl]
+
+proc near {value expected tolerance} { expr {abs($value - $expected) <= $tolerance} }
+set pi 3.14159265358979
+
+# Loop gain of the ideal blocks: a0 * divider / two poles, as a complex pair
+proc loop_gain {f a0 p1 p2 rout} {
+    set k [expr {$a0*10e3/(20e3 + $rout)}]
+    set re 1.0
+    set im 0.0
+    foreach p [list $p1 $p2] {
+        set x [expr {$f/$p}]
+        set d [expr {1.0 + $x*$x}]
+        lassign [list [expr {($re + $im*$x)/$d}] [expr {($im - $re*$x)/$d}]] re im
+    }
+    list [expr {$k*$re}] [expr {$k*$im}]
+}
+
+proc crossing {a0 p1 p2 rout} {
+    set lo 1e3
+    set hi 1e8
+    for {set k 0} {$k < 100} {incr k} {
+        set mid [expr {sqrt($lo*$hi)}]
+        lassign [loop_gain $mid $a0 $p1 $p2 $rout] re im
+        if {hypot($re, $im) > 1.0} { set lo $mid } else { set hi $mid }
+    }
+    return $lo
+}
+
+proc margin {a0 p1 p2 rout} {
+    set f [crossing $a0 $p1 $p2 $rout]
+    lassign [loop_gain $f $a0 $p1 $p2 $rout] re im
+    expr {180.0 + atan2($im, $re)*180.0/$::pi}
+}
+
+test filter-ac-pole {one pole at 45 kHz: -3 dB there, 16.6 dB down at 300 kHz, DC gain 2} -body {
+    set f [run_bench filter_ac [fixture ideal_channel.spice]]
+    list [near [dict get $f f3db_khz] 45.0 0.3] [near [dict get $f atten_300k_db] 16.63 0.1] \
+        [near [dict get $f dc_gain] 2.0 0.001]
+} -result {1 1 1}
+
+test filter-ac-half {a pole at half the frequency reads half} -body {
+    set f [run_bench filter_ac [fixture ideal_channel.spice] {filt_pole 22.5e3}]
+    list [near [dict get $f f3db_khz] 22.5 0.2] [near [dict get $f atten_300k_db] 22.52 0.1]
+} -result {1 1}
+
+test offset-threshold {a follower offset of +4 mV reads +2 mV at the input through a gain of 2} -body {
+    format %.2f [dict get [run_bench offset [fixture ideal_channel.spice] {thr_offset 0.004}] offset_mv]
+} -result 2.00
+
+test offset-slicer-negative {a slicer offset of -4 mV reads -2 mV} -body {
+    format %.2f [dict get [run_bench offset [fixture ideal_channel.spice] {slicer_offset -0.004}] offset_mv]
+} -result -2.00
+
+test offset-gain {the same offset through a gain of 4 reads 1 mV} -body {
+    format %.2f [dict get [run_bench offset [fixture ideal_channel.spice] {thr_offset 0.004 filt_gain 4}] offset_mv]
+} -result 1.00
+
+test offset-delay-cancels {a slow filter shifts the two ramps apart but not their mean} -body {
+    set f [run_bench offset [fixture ideal_channel.spice] {thr_offset 0.004 filt_pole 5e3}]
+    list [format %.2f [dict get $f offset_mv]] \
+        [expr {[dict get $f offset_up_mv] - [dict get $f offset_down_mv] > 1.0}]
+} -result {2.00 1}
+
+test offset-no-trip {a channel that never trips gives no offset figure} -body {
+    dict exists [run_bench offset [fixture ideal_channel.spice] {slicer_offset 0.2}] offset_mv
+} -result 0
+
+test loop-margin {phase margin and crossover of two poles, against the formula} -body {
+    set f [run_bench loop [fixture ideal_blocks.spice]]
+    set expected [margin 2000 1e3 1e6 1e3]
+    list [near [dict get $f pm_deg] $expected 0.5] \
+        [near [dict get $f fc_mhz] [expr {[crossing 2000 1e3 1e6 1e3]/1e6}] 0.01]
+} -result {1 1}
+
+test loop-margin-lower {a second pole at half the frequency lowers the margin as the formula says} -body {
+    set f [run_bench loop [fixture ideal_blocks.spice] {pole2 0.5e6}]
+    near [dict get $f pm_deg] [margin 2000 1e3 0.5e6 1e3] 0.5
+} -result 1
+
+test loop-zout {closed-loop output impedance at 300 kHz} -body {
+    set f [run_bench loop [fixture ideal_blocks.spice]]
+    lassign [loop_gain 300e3 2000 1e3 1e6 1e3] re im
+    set open [expr {1e3*20e3/21e3}]
+    near [dict get $f zout_300k_kohm] [expr {$open/hypot(1.0 + $re, $im)/1e3}] 0.005
+} -result 1
+
+test startup-late {a bias that starts 50 us after the ramp settles in 50 us} -body {
+    near [dict get [run_bench startup [fixture ideal_blocks.spice] {t_on 1.05m}] settle_us] 50 2
+} -result 1
+
+test startup-later {one that starts 200 us after the ramp reads 200 us} -body {
+    near [dict get [run_bench startup [fixture ideal_blocks.spice] {t_on 1.2m}] settle_us] 200 2
+} -result 1
+
+test startup-never {a bias that never starts reads the whole window} -body {
+    expr {int([dict get [run_bench startup [fixture ideal_blocks.spice] {never 1}] settle_us])}
+} -result 500
+
+test rest-power {36 uW from 20 uA at 1.8 V at rest} -body {
+    format %.2f [dict get [run_bench rest [fixture ideal_channel.spice] {supply_load 90k}] rest_power_uw]
+} -result 36.00
+
+test rest-level {WAKE rests at the sign of the offset, both ways, and does not toggle} -body {
+    set high [run_bench rest [fixture ideal_channel.spice] {slicer_offset -0.001}]
+    set low [run_bench rest [fixture ideal_channel.spice] {slicer_offset 0.001}]
+    list [expr {int([dict get $high wake_high])}] [expr {int([dict get $low wake_high])}] \
+        [expr {int([dict get $high wake_toggles])}]
+} -result {1 0 0}
+
+cleanupTests
