@@ -20,6 +20,7 @@ set beta = "$&beta"
 tran 0.2u 700u
 let half = 0.5*v(vdd)[0]
 meas tran thr_rest find v(xdut.thr) at=1u
+meas tran filt_rest find v(xdut.filt) at=1u
 meas tran t_up when v(wake)=$&half rise=1 td=60u
 meas tran t_down when v(wake)=$&half fall=1 td=400u
 meas tran in_up find v(src) at=$&t_up
@@ -32,6 +33,10 @@ let offset_up_mv = 1e3*((in_up - 0.9) - (thr_up - thr_rest)/$beta)
 let offset_down_mv = 1e3*((in_down - 0.9) - (thr_down - thr_rest)/$beta)
 let offset_mv = (offset_up_mv + offset_down_mv)/2
 print offset_mv offset_up_mv offset_down_mv
+
+* the follower's share, at the slicer's inputs
+let follower_mv = (thr_rest - filt_rest)*1e3
+print follower_mv
 echo "filter_gain = $beta"
 .endc
 .end
