@@ -1,0 +1,91 @@
+# Wake-up receiver baseband channel
+
+This is a transistor-level IP on SKY130 (sky130A): the baseband channel of a sub-GHz wake-up
+receiver. It takes the envelope detector's on-off keyed output (40 mV peak-to-peak at 10 kb/s,
+resting at 0.9 V behind 20 kohm) and returns a CMOS wake bit, from 1.62 to 1.98 V and -40 to 85 C,
+within 80 uW.
+
+```
+           20 kohm (detector)        FILT
+  IN ───/\/\/───┬─[ filter: class-4 Sallen-Key, beta 2.1 ]──┬──────────────[+ slicer ]──▷▷── WAKE
+     0.9 V      │     one two-stage Miller op-amp           └─[ follower ]── R_T ─┬─[-  no latch ]
+     at rest    │                                                               C_T   THR
+                └── on-chip R1 is the filter's R less 20 kohm   [ bias: beta multiplier + start-up ] ──▶ every block
+```
+
+The third-order Chebyshev low-pass (0.5 dB ripple to 38 kHz) is sized by minimum total
+resistance: C1 + C2 + C3 = 100 pF of cap_mim_m3_1, three equal res_high_po resistors, and the
+design frequency w0 swept for the least R_TOT (*Low-Noise Low-Power Allpole Active-RC Filters
+Minimizing Resistor Level*, Section 3.2). The threshold is the filter output itself, buffered
+and smoothed over 2 ms, so the filter's own offset reaches both slicer inputs and cancels.
+
+WAKE is a data stream. It is valid after a settling preamble (64 bits of 1010 in the benches);
+with no transmission the slicer sees only its offset, so WAKE then rests high or low. The
+receiving logic must qualify it (for example by a wake pattern) before it wakes the chip.
+
+## Results
+
+Every figure below is from the schematic (no layout is extracted yet), from one
+`signoff run signoff/channel.toml` of this revision; offset is the mean plus or minus 3 sigma of
+40 mismatch samples. The Verilog-A model does not exist yet.
+
+| Row | Limit | tt | slow_cold | fast_hot | Source |
+|---|---|---|---|---|---|
+| -3 dB frequency (kHz) | 34 to 60 | 43.4 | 35.9 | 51.5 | schematic, `filter_ac` |
+| Attenuation at 300 kHz (dB) | at least 45 | 56.7 | 62.2 | 51.2 | schematic, `filter_ac` |
+| Input noise, 100 Hz to 38 kHz (uV) | at most 40 | 35.5 | **41.1** | 30.5 | schematic, `noise` (.noise estimate) |
+| Sizing noise prediction against .noise (%) | at most 15 | 0.61 | | | schematic, `sizing` |
+| Offset, 3 sigma about the mean (mV) | -10 to 10 | -1.2 / 1.2 | -5.8 / 6.7 | -1.2 / 1.3 | schematic, `offset` |
+| Bit errors, 300 data bits | 0 | 0 | 0 | 0 | schematic, `ook` |
+| Supply power at 1.8 V, 27 C (uW) | at most 80 | 71.9 | | | schematic, `ook` |
+| Op-amp phase margin (deg) | at least 55 | 71.4 | 80.2 | 64.7 | schematic, `loop` |
+| Bias settling after a 1 ms ramp (us) | at most 100 | 0 | 0 | 0 | schematic, `startup` |
+| Power at rest, 10 samples (uW) | at most 80 | 70.2 to 75.9 | | | schematic, `rest` |
+| Model -3 dB error (%) | at most 3 | not built | | | |
+
+Bold figures miss their limit; `signoff/pending` lists them with every part not built yet.
+
+## Ports
+
+| Port | Direction | Description |
+|---|---|---|
+| VDD | supply | 1.62 to 1.98 V |
+| VSS | ground | substrate and ground |
+| IN | input | detector output through its own 20 kohm, resting at 0.9 V |
+| WAKE | output | CMOS wake bit, drives one standard-cell input |
+
+## Blocks
+
+| Cell | Ports | Schematic |
+|---|---|---|
+| `bias` | VDD VSS IB_OPAMP IB_TRACKER IB_SLICER | `xschem/bias.sch` |
+| `opamp` | VDD VSS INP INN OUT IB | `xschem/opamp.sch` |
+| `filter_network` | IN OUT PLUS MINUS VDD VSS | `xschem/filter_network.sch`, written by `sizing/filter_network.tcl` |
+| `tracker` | VDD VSS IN THR IB | `xschem/tracker.sch` |
+| `slicer` | VDD VSS INP INN OUT IB | `xschem/slicer.sch` |
+| `filter` | VDD VSS IN OUT IB | `xschem/filter.sch` |
+| `channel` | VDD VSS IN WAKE | `xschem/channel.sch` |
+
+## Use
+
+You need the sky130A kit under `$PDK_ROOT`, xschem, ngspice, Tcl and the `signoff` command.
+`signoff` is the project's sign-off tool. The last line of `signoff run` decides: only
+SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is on
+`signoff/pending`.
+
+Run the channel at the typical corner and print its figures:
+
+    make tt
+
+Run the project's tests and then the whole sign-off:
+
+    make check
+
+`make sizing` solves the filter again and rewrites `sizing/filter_values.tcl`,
+`sizing/rtot_curve.csv` (R_TOT against w0) and `xschem/filter_network.sch`; these generated files
+are committed and the sign-off checks that they match their generators.
+
+## Documents
+
+- `doc/design_review.rst`: the review of the plan, with each case and its test.
+- `doc/design_notes.rst`: each design failure met, with its cause and fix.
