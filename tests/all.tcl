@@ -3,7 +3,9 @@
 
 package require tcltest 2
 namespace import ::tcltest::*
-configure -testdir [file dirname [file normalize [info script]]] -singleproc 1 -verbose {pass error}
+set here [file dirname [file normalize [info script]]]
+file mkdir [file join [file dirname $here] build tests]
+configure -testdir $here -tmpdir [file join [file dirname $here] build tests] -singleproc 1 -verbose {pass error}
 
 set failed 0
 set passed 0
