@@ -25,6 +25,7 @@ proc run_bench {bench fixture {params {}} {vdd 1.8}} {
     cd $root
     set code [catch {exec ngspice -b $deck 2>@1} output]
     cd $here
+    file delete $deck
     set figures [dict create]
     foreach line [split $output \n] {
         if {[regexp {^(\w+)\s*=\s*([-+0-9.eE]+)\s*$} [string trim $line] -> name value]} {
