@@ -162,7 +162,7 @@ C {devices/lab_pin.sym} 1140 -400 0 0 {name=p32 lab=pre_n}
 C {devices/lab_pin.sym} 1180 -370 0 1 {name=p33 lab=stage_tail}
 C {devices/lab_pin.sym} 1180 -400 0 1 {name=p34 lab=VSS}
 T {32 um2: offset after preamp gain} 1040 -355 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 960 -650 0 0 {name=M5
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 960 -650 0 0 {name=M5
 W=2
 L=8
 nf=1
@@ -173,15 +173,15 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=pfet_01v8
+model=pfet_01v8_lvt
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 980 -620 0 1 {name=p35 lab=load_a}
 C {devices/lab_pin.sym} 940 -650 0 0 {name=p36 lab=load_a}
 C {devices/lab_pin.sym} 980 -680 0 1 {name=p37 lab=VDD}
 C {devices/lab_pin.sym} 980 -650 0 1 {name=p38 lab=VDD}
-T {L=8: mirror match} 840 -605 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1160 -650 0 0 {name=M6
+T {lvt keeps M3 out of triode at slow_cold} 840 -605 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1160 -650 0 0 {name=M6
 W=2
 L=8
 nf=1
@@ -192,15 +192,15 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=pfet_01v8
+model=pfet_01v8_lvt
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 1180 -620 0 1 {name=p39 lab=load_b}
 C {devices/lab_pin.sym} 1140 -650 0 0 {name=p40 lab=load_b}
 C {devices/lab_pin.sym} 1180 -680 0 1 {name=p41 lab=VDD}
 C {devices/lab_pin.sym} 1180 -650 0 1 {name=p42 lab=VDD}
-T {L=8: mirror match} 1040 -605 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1460 -650 0 0 {name=M7
+T {lvt keeps M4 out of triode at slow_cold} 1040 -605 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1460 -650 0 0 {name=M7
 W=2
 L=8
 nf=1
@@ -211,7 +211,7 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=pfet_01v8
+model=pfet_01v8_lvt
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 1480 -620 0 1 {name=p43 lab=stage_out}
@@ -219,7 +219,7 @@ C {devices/lab_pin.sym} 1440 -650 0 0 {name=p44 lab=load_a}
 C {devices/lab_pin.sym} 1480 -680 0 1 {name=p45 lab=VDD}
 C {devices/lab_pin.sym} 1480 -650 0 1 {name=p46 lab=VDD}
 T {1:1 of M5: sources stage_out} 1340 -605 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1660 -650 0 0 {name=M8
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1660 -650 0 0 {name=M8
 W=2
 L=8
 nf=1
@@ -230,7 +230,7 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=pfet_01v8
+model=pfet_01v8_lvt
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 1680 -620 0 1 {name=p47 lab=sink}
