@@ -40,6 +40,16 @@ Recursive include of the kit's corner files
    A run folder named ``corners`` was found by the kit's relative ``.include corners/...`` and
    ngspice recursed until memory ran out. Run folders use other names.
 
+Channel
+-------
+
+Edge at tt below the plan's 45 kHz
+   The channel reads 43.4 kHz at tt. With an ideal amplifier and the assumed 1.0 pF at INP the
+   network gives 45.7 kHz. The op-amp's real INP capacitance is 1.32 pF, which costs 1.3 kHz, and
+   its finite loop gain and bandwidth cost another 1.0 kHz (ideal-amplifier copies of
+   ``filter_ac`` at tt). C3's MIM can't take the 0.32 pF off, because a unit is about 0.8 pF. The
+   row's window is 34 to 60 kHz, and slow_cold reads 35.9 kHz.
+
 Op-amp
 ------
 
@@ -62,10 +72,34 @@ Loop broken at INN read 104 degrees
 
 Noise at slow_cold over the limit
    The channel reads 41.1 uV at slow_cold (35.5 at tt), as the design review predicted for a
-   filter edge that moves into the fixed noise band. The op-amp gives 19.6 uV of it at slow_cold:
-   its white noise is 21.6 nV/rtHz at tt, against the 14 nV/rtHz of the plan, because the kit's
-   channel noise is about 1.7 times 2qI even in weak inversion, so 14 nV/rtHz takes about a
-   20 uA tail. Open; see the pending list.
+   filter edge that moves into the fixed noise band. The op-amp gives 19.6 uV of it at slow_cold
+   (input pair 17.1, mirror load 9.2): its white noise is 21.6 nV/rtHz at tt, against the
+   14 nV/rtHz of the plan, because the kit's NMOS channel noise is about 1.5 to 1.7 times 2qI even
+   in weak inversion, so 14 nV/rtHz would take about a 20 uA tail. The ladder gives 33.4 uV and
+   the gain resistors 12.3 uV, as planned. Open; see the pending list.
+
+Noise, attempt 1: more tail current and a longer load
+   Tail and load sizes were swept in the channel (``noise`` and ``loop`` at the three corners,
+   schematic, sizes not kept). A 10 uA tail with a W/L 2 load and a 3.2 pF compensation capacitor
+   reads 39.86 uV at slow_cold, with 71.6 deg or more of phase margin, but the extra 2 uA (3.6 uW,
+   estimated and not run through ``rest``) would leave 0.5 uW of the 80 uW at the highest resting
+   sample, and the load's drain voltage falls below its saturation voltage at fast_hot, so the loop
+   gain there drops from 32.8 to 26.9 dB. Keeping the load saturated with a longer output device
+   brings the noise back to 40.0 uV. An 11 uA tail reads 39.5 uV, but by the same estimate that
+   sample would draw 81.3 uW. The sizes were not kept. In the kit's models a PMOS lvt pair of
+   1000/4 um has about 0.64 times the noise power of the NMOS lvt pair at the same current, which
+   is the next step, though it departs from the plan's NMOS pair and needs about 0.15 V more
+   headroom at 1.62 V.
+
+Noise, attempt 2: the power the slicer fix returned
+   With the slicer fixed, the highest resting sample leaves 7.1 uW of the 80 uW, so the sweep was
+   run again with up to 2 uA more in the op-amp and a longer output device and a larger
+   compensation capacitor to keep the load saturated at fast_hot (same benches, schematic, sizes
+   not kept). A 10 uA tail with a W/L 2 load, a 1.5 um output device and a 3.9 pF capacitor reads
+   39.96 uV at slow_cold with 70 deg or more of phase margin and 30.2 dB of loop gain at fast_hot.
+   An 11 uA tail with a 7 uA output stage reads 39.64 uV but takes 7.2 uW more. A margin of 0.04 to
+   0.4 uV on a .noise estimate, which the extracted layout must also meet, is no fix, so the sizes
+   were not kept.
 
 Bias and tracker
 ----------------
@@ -103,7 +137,9 @@ Slicer noise of the first cut
    input pair to 100/3 um.
 
 Slicer offset at slow_cold
-   The channel's offset at slow_cold has a sigma of 2.09 mV against 0.41 mV at tt. The slicer's
-   second stage has 18 mV of systematic offset at its input at slow_cold with the real bias of
-   0.35 uA, where its diode loads leave the pair with little drain voltage. Open; the row is met
-   (6.74 mV at 3 sigma) but not the 5 mV design target of the offset budget.
+   The channel's offset at slow_cold read -5.8 to +6.7 mV at 3 sigma (sigma 2.09 mV, against
+   0.41 mV at tt). The second stage's diode loads were regular-Vt PMOS of 2/8 um, whose threshold
+   is 1.13 V at slow_cold, so they took all the room and left M3 and M4 with 2.5 mV of drain
+   voltage. Low-Vt loads and mirrors leave them 0.35 V, and the offset reads about 1.3 mV at
+   3 sigma at every corner. The highest resting power of ten samples fell from 75.9 to 72.9 uW
+   with it.

@@ -27,7 +27,8 @@ receiving logic must qualify it (for example by a wake pattern) before it wakes 
 
 Every figure below is from the schematic (no layout is extracted yet), from one
 `signoff run signoff/channel.toml` of this revision; offset is the mean plus or minus 3 sigma of
-40 mismatch samples. The Verilog-A model does not exist yet.
+40 mismatch samples. The design target of 5 mV comes from the decision margin that a dense
+legal pattern leaves. The Verilog-A model does not exist yet.
 
 | Row | Limit | tt | slow_cold | fast_hot | Source |
 |---|---|---|---|---|---|
@@ -35,12 +36,14 @@ Every figure below is from the schematic (no layout is extracted yet), from one
 | Attenuation at 300 kHz (dB) | at least 45 | 56.7 | 62.2 | 51.2 | schematic, `filter_ac` |
 | Input noise, 100 Hz to 38 kHz (uV) | at most 40 | 35.5 | **41.1** | 30.5 | schematic, `noise` (.noise estimate) |
 | Sizing noise prediction against .noise (%) | at most 15 | 0.61 | | | schematic, `sizing` |
-| Offset, 3 sigma about the mean (mV) | -10 to 10 | -1.2 / 1.2 | -5.8 / 6.7 | -1.2 / 1.3 | schematic, `offset` |
+| Offset, 3 sigma about the mean (mV) | -10 to 10 | -1.2 / 1.3 | -1.3 / 1.3 | -1.2 / 1.4 | schematic, `offset` |
+| Offset design target, same runs (mV) | -5 to 5 | -1.2 / 1.3 | -1.3 / 1.3 | -1.2 / 1.4 | schematic, `offset` |
 | Bit errors, 300 data bits | 0 | 0 | 0 | 0 | schematic, `ook` |
+| Bit errors, each of 40 mismatch samples | 0 | 0 | 0 | 0 | schematic, `ook` |
 | Supply power at 1.8 V, 27 C (uW) | at most 80 | 71.9 | | | schematic, `ook` |
-| Op-amp phase margin (deg) | at least 55 | 71.4 | 80.2 | 64.7 | schematic, `loop` |
+| Op-amp phase margin (deg) | at least 55 | 71.4 | 80.1 | 64.6 | schematic, `loop` |
 | Bias settling after a 1 ms ramp (us) | at most 100 | 0 | 0 | 0 | schematic, `startup` |
-| Power at rest, 10 samples (uW) | at most 80 | 70.2 to 75.9 | | | schematic, `rest` |
+| Power at rest, 10 samples (uW) | at most 80 | 70.2 to 72.9 | | | schematic, `rest` |
 | Model -3 dB error (%) | at most 3 | not built | | | |
 
 Bold figures miss their limit; `signoff/pending` lists them with every part not built yet.
