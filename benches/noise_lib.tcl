@@ -33,10 +33,9 @@ proc noise::devices {listing} {
     set result [dict create]
     dict for {name value} $values {
         set part 0
-        set cut [string length $name]
-        while {[set cut [lindex [lsort -integer [list [string last _ $name [expr {$cut-1}]] \
-                [string last . $name [expr {$cut-1}]]]] end]] > 0} {
-            if {[dict exists $values [string range $name 0 [expr {$cut-1}]]]} { set part 1; break }
+        foreach cut [regexp -all -inline -indices {[._]} $name] {
+            set at [lindex $cut 0]
+            if {$at > 0 && [dict exists $values [string range $name 0 [expr {$at-1}]]]} { set part 1; break }
         }
         if {!$part} { dict set result $name $value }
     }

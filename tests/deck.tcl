@@ -32,7 +32,7 @@ proc run_bench {bench fixture {params {}} {vdd 1.8}} {
             dict set figures $name $value
         }
     }
-    if {$code && ![dict size $figures]} { error "ngspice failed on $bench: $output" }
+    if {$code || ![dict size $figures]} { error "ngspice failed on $bench: $output" }
     return $figures
 }
 

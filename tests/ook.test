@@ -25,7 +25,6 @@ proc points_of {line} {
 }
 
 set bits [pattern]
-set zeros [llength [lsearch -all [lrange $bits 64 end] 0]]
 
 test ook-length {364 bits: preamble and three records of 100} -body {
     llength $bits
