@@ -1,14 +1,16 @@
 # Baseband channel build
 
 PDK_ROOT ?= /opt/pdk
+PYTHON_EXE ?= python3
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 XSCHEM_TCL := set top_is_subckt 1; set undo_type memory; append XSCHEM_LIBRARY_PATH :$(CURDIR)/xschem
 CELLS := bias opamp filter_network tracker slicer filter channel
 NETLISTS := $(patsubst %,build/netlist/%.spice,$(CELLS))
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlists sizing generated test check signoff tt clean
+.PHONY: all netlists sizing layout picture generated test check signoff tt clean
 
 all: netlists
 
@@ -30,6 +32,24 @@ sizing/filter_values.tcl sizing/rtot_curve.csv: sizing/sizing.tcl sizing/filter.
 xschem/filter_network.sch: sizing/filter_network.tcl sizing/filter_values.tcl
 	tclsh sizing/filter_network.tcl $@
 
+# Filter network layout, drawn by Magic in batch from the sizing values
+layout: build/layout/filter_network.gds
+
+build/layout/filter_network.gds: layout/filter_network.tcl sizing/filter_values.tcl
+	@mkdir -p $(@D)
+	@rm -f $@
+	@echo "layout: filter_network"
+	@cd $(@D) && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/filter_network.tcl </dev/null >filter_network.log 2>&1 \
+	  || { cat filter_network.log; exit 1; }
+	@grep '^filter_network:' $(@D)/filter_network.log
+	@test -s $@ || { echo "layout: filter_network wrote no GDS"; cat $(@D)/filter_network.log; exit 1; }
+
+# Layout picture for the documents
+picture: doc/filter_network_layout.png
+
+doc/filter_network_layout.png: build/layout/filter_network.gds layout/picture.py
+	$(PYTHON_EXE) layout/picture.py $< $@
+
 benches/ook_source.spice: benches/ook_pattern.tcl
 	tclsh benches/ook_pattern.tcl $@
 
@@ -43,7 +63,7 @@ generated:
 test: netlists
 	tclsh tests/all.tcl
 
-signoff: netlists generated
+signoff: netlists layout generated
 	@for config in $(CONFIGS); do \
 	  echo "signoff: $$config"; \
 	  signoff run $$config || exit 1; \

@@ -143,3 +143,32 @@ Slicer offset at slow_cold
    voltage. Low-Vt loads and mirrors leave them 0.35 V, and the offset reads about 1.3 mV at
    3 sigma at every corner. The highest resting power of ten samples fell from 75.9 to 72.9 uW
    with it.
+
+Filter network layout
+---------------------
+
+Top-plate tracks coupled the ladder nodes
+   In the first layout the metal5 tracks of N1, N2 and PLUS ran over every unit of their row, so
+   each crossed the other nets' top plates. Extraction gave 0.62 pF from PLUS to N1 and 0.55 pF
+   from N1 to N2. The tracks now run in the channel below each row, off the plates: N1 over a
+   metal3 shield on VSS, N2 over a metal3 plane on OUT (so its wiring only adds to C2), and PLUS
+   over bare field, 7 um from each. The cross terms fell below 110 fF.
+
+Extraction counts every MIM unit twice
+   Magic extracts the top plate's metal4 against the bottom plate on top of the device, 36 fF a
+   20 um unit at the generator's full via coverage (4.4%). The units are generated with 10% via
+   coverage, a strip down the middle of the plate, which leaves 6 fF.
+
+The edge is most sensitive to PLUS
+   With the tracks over a shield PLUS carried 1.33 pF of extracted wiring, which alone moved the
+   tt edge from 43.9 to 38.9 kHz (channel ``filter_ac`` with the extracted network and only that
+   capacitance kept). N1 to VSS costs far less for the same capacitance. PLUS's track lost its
+   shield and guards, and now carries 0.32 pF, 0.11 pF of it in the units themselves.
+
+MIM spacing to a shield
+   A metal3 shield 1.0 um below the next row's bottom plate failed capm.11 (1.34 um from MIM to
+   unrelated metal3). The gap is now 1.6 um.
+
+Port label off its spine
+   With each spine cut to the span of its connections, the IN label was placed below the IN
+   spine, and LVS found port IN without its resistor end. A spine now always reaches its label.

@@ -1,0 +1,502 @@
+# Filter network layout
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+set values_file [file join $root sizing filter_values.tcl]
+set output [file join $root build layout filter_network.gds]
+
+# Geometry helpers, in um on the 5 nm grid
+proc grid {value} {
+    return [format %.3f [expr {round($value / 0.005) * 0.005}]]
+}
+
+proc rect {layer x1 y1 x2 y2} {
+    box values [grid [expr {min($x1, $x2)}]]um [grid [expr {min($y1, $y2)}]]um \
+        [grid [expr {max($x1, $x2)}]]um [grid [expr {max($y1, $y2)}]]um
+    paint $layer
+}
+
+# Magic wants each metal to reach past its via, so both metals are painted wider than the cut area
+proc via {cut lower upper x y width {height ""}} {
+    if {$height eq ""} { set height $width }
+    set w [expr {$width / 2.0}]
+    set h [expr {$height / 2.0}]
+    set margin [expr {$cut eq "via4" ? 0.2 : 0.1}]
+    foreach metal [list $lower $upper] {
+        rect $metal [expr {$x - $w - $margin}] [expr {$y - $h - $margin}] [expr {$x + $w + $margin}] [expr {$y + $h + $margin}]
+    }
+    rect $cut [expr {$x - $w}] [expr {$y - $h}] [expr {$x + $w}] [expr {$y + $h}]
+}
+
+proc place {cell x y} {
+    box values 0 0 0 0
+    getcell $cell child 0 0 parent [grid $x]um [grid $y]um
+}
+
+# Generate a kit device once and keep its cell for placing copies
+proc master {device args} {
+    box values 0 0 0 0
+    magic::gencell sky130::$device master {*}$args
+    set cell [instance list celldef master]
+    select cell master
+    delete
+    select clear
+    return $cell
+}
+
+# Common-centroid assignment of groups to the slots of a grid
+#
+# Slots come in pairs about the centre (k and its mirror). Odd units take the innermost slots, then each
+# group takes pairs in turn by its share, from the centre outwards, so every group spreads over the array.
+proc centroid {columns rows distances groups} {
+    set count [expr {$columns * $rows}]
+    set pairs {}
+    set middle {}
+    for {set k 0} {$k < $count} {incr k} {
+        set row [expr {$k / $columns}]
+        set column [expr {$k % $columns}]
+        set mirror [expr {($rows - 1 - $row) * $columns + ($columns - 1 - $column)}]
+        if {$k == $mirror} {
+            set middle $k
+        } elseif {$k < $mirror} {
+            lappend pairs [list $k $mirror [lindex $distances $k]]
+        }
+    }
+    set pairs [lsort -real -index 2 $pairs]
+
+    set total 0
+    set singles {}
+    foreach {name units} $groups {
+        incr total $units
+        set wanted($name) [expr {$units / 2}]
+        set taken($name) 0
+        if {$units % 2} { lappend singles $name }
+    }
+    if {$total != $count} {
+        error "centroid: $total units for $count slots"
+    }
+
+    array set slot {}
+    if {$middle ne ""} {
+        set slot($middle) [lindex $singles 0]
+        set singles [lrange $singles 1 end]
+    }
+    foreach {first second} $singles {
+        lassign [lindex $pairs 0] a b
+        set pairs [lrange $pairs 1 end]
+        set slot($a) $first
+        set slot($b) $second
+    }
+
+    set left [llength $pairs]
+    set index 0
+    foreach pair $pairs {
+        incr index
+        set best ""
+        foreach {name units} $groups {
+            if {$taken($name) >= $wanted($name)} continue
+            set due [expr {$wanted($name) * double($index) / $left - $taken($name)}]
+            if {$best eq "" || $due > $bestdue} {
+                set best $name
+                set bestdue $due
+            }
+        }
+        incr taken($best)
+        set slot([lindex $pair 0]) $best
+        set slot([lindex $pair 1]) $best
+    }
+
+    set result {}
+    for {set k 0} {$k < $count} {incr k} { lappend result $slot($k) }
+    return $result
+}
+
+proc draw {} {
+    global values spine_x
+
+    # Resistor geometry of the kit's res_high_po_1p41 generator
+    set pitch 1.89
+    set length [format %.2f $values(res_unit_length)]
+    set head [expr {$length / 2.0 + 2.05}]
+    set ring [expr {$length / 2.0 + 2.73}]
+    set ends 2
+    set track 0.8
+
+    # Resistor strings, start net and end net
+    set strings [list \
+        R1 IN N1 [expr {$values(units_r) - $values(units_source)}] \
+        R2 N1 N2 $values(units_r) \
+        R3 N2 PLUS $values(units_r) \
+        RGT VDD MINUS $values(units_rg) \
+        RGB MINUS VSS $values(units_rg)]
+    for {set s 1} {$s <= $values(strings_rf)} {incr s} {
+        lappend strings RF$s OUT MINUS $values(units_rf)
+    }
+
+    # Two rows, the upper one moved by half a pitch so both rows reach the shared channel in their own columns
+    set units 0
+    set groups {}
+    foreach {name first last count} $strings {
+        incr units $count
+        lappend groups $name $count
+    }
+    set columns [expr {($units + 1) / 2}]
+    if {2 * $columns > $units} { lappend groups D [expr {2 * $columns - $units}] }
+    set centre [expr {(($columns - 1) * $pitch + $pitch / 2.0) / 2.0}]
+    set distances {}
+    for {set k 0} {$k < 2 * $columns} {incr k} {
+        set row [expr {$k / $columns}]
+        lappend distances [expr {abs(($k % $columns) * $pitch + $row * $pitch / 2.0 - $centre)}]
+    }
+    set resistor_slots [centroid $columns 2 $distances $groups]
+
+    # Each row is one generated device of 5 kohm units with two dummies at each end
+    set row_units [expr {$columns + 2 * $ends}]
+    set resistor [master sky130_fd_pr__res_high_po_1p41 w $values(res_width) l $length nx $row_units guard 1] ;# 5 kohm, the sizing's unit
+    set half_row [expr {$row_units * $pitch / 2.0 + 0.325}]
+    set centre_x [expr {$half_row + 2.0}]
+
+    # Unit terminals by chain
+    foreach {name first last count} $strings {
+        set lower {}
+        set upper {}
+        for {set k 0} {$k < 2 * $columns} {incr k} {
+            if {[lindex $resistor_slots $k] ne $name} continue
+            if {$k < $columns} { lappend lower $k } else { lappend upper $k }
+        }
+        set upper [lsort -integer -decreasing $upper]
+        set order [concat $lower $upper]
+        if {[llength $lower] % 2} { set side bottom } else { set side top }
+        if {[llength $lower] == 0} { set side bottom }
+        set net $first
+        set step 0
+        foreach k $order {
+            incr step
+            set next [expr {$step == $count ? $last : "${name}_$step"}]
+            if {$k >= $columns && $step == [llength $lower] + 1} { set side bottom }
+            set exit [expr {$side eq "bottom" ? "top" : "bottom"}]
+            set terminal($k,$side) $net
+            set terminal($k,$exit) $next
+            set net $next
+            set side $exit
+        }
+    }
+
+    # Channel terminals: channel 0 under the lower row, 1 between the rows, 2 over the upper row
+    for {set row 0} {$row < 2} {incr row} {
+        set shift [expr {$row * $pitch / 2.0}]
+        for {set column 0} {$column < $row_units} {incr column} {
+            set x [expr {$centre_x + $shift + ($column - ($row_units - 1) / 2.0) * $pitch}]
+            set slot [expr {$column - $ends}]
+            if {$slot < 0 || $slot >= $columns} {
+                set bottom VSS
+                set top VSS
+            } else {
+                set k [expr {$row * $columns + $slot}]
+                if {[lindex $resistor_slots $k] eq "D"} {
+                    set bottom VSS
+                    set top VSS
+                } else {
+                    set bottom $terminal($k,bottom)
+                    set top $terminal($k,top)
+                }
+            }
+            lappend pins($row) [list $row $x bottom $bottom] [list $row $x top $top]
+        }
+    }
+    set channel(0) {}
+    set channel(1) {}
+    set channel(2) {}
+    foreach row {0 1} {
+        foreach pin $pins($row) {
+            lassign $pin row x side net
+            lappend channel([expr {$side eq "bottom" ? $row : $row + 1}]) [list $x $net $row $side]
+        }
+    }
+
+    # Guard rings to VSS, the lower one below and the upper one above
+    set guard_x [expr {$centre_x - $half_row - 0.4}]
+    lappend channel(0) [list $guard_x VSS 0 guard]
+    lappend channel(2) [list [expr {$guard_x + $pitch / 2.0}] VSS 1 guard]
+
+    # Spine columns on the right, one a net, reached by every array
+    set nets {VSS OUT N2 N1 VDD PLUS MINUS IN}
+    set side_cap [format %.2f $values(mim_side)]
+    set half_cap [expr {$side_cap / 2.0}]
+    set cap_width [expr {2 * $half_cap + 1.86}]
+    set cap_column [expr {$cap_width + 2.0}]
+    set shield 18.9
+    set cap_row [expr {2 * $half_cap + 0.4 + 2.0 + $shield + 1.6}]
+
+    set cap_units [expr {$values(units_c1) + $values(units_c2) + $values(units_c3)}]
+    set part [expr {$values(c3_part_side) > 0}]
+    set inner [expr {$cap_units + $part}]
+    set inner_columns [expr {int(ceil(sqrt($inner)))}]
+    set inner_rows [expr {int(ceil(double($inner) / $inner_columns))}]
+    set cap_columns [expr {$inner_columns + 2}]
+    set cap_rows [expr {$inner_rows + 2}]
+    set cap_right [expr {$cap_columns * $cap_column}]
+    set resistor_right [expr {2 * $centre_x + $pitch}]
+    set first_spine [expr {max($cap_right, $resistor_right) + 6.0}]
+    set index 0
+    foreach net $nets {
+        set spine_x($net) [expr {$first_spine + 4.0 * $index}]
+        incr index
+    }
+
+    # Left-edge track assignment in each channel
+    foreach number {0 1 2} {
+        array unset span
+        foreach pin $channel($number) {
+            lassign $pin x net
+            if {![info exists span($net)]} {
+                set span($net) [list $x $x]
+            } else {
+                lassign $span($net) low high
+                set span($net) [list [expr {min($low, $x)}] [expr {max($high, $x)}]]
+            }
+        }
+        set segments {}
+        foreach net [array names span] {
+            lassign $span($net) low high
+            if {[info exists spine_x($net)]} { set high $spine_x($net) }
+            lappend segments [list $net $low $high]
+        }
+        set ends_at {}
+        foreach segment [lsort -real -index 1 [lsort -index 0 $segments]] {
+            lassign $segment net low high
+            set chosen -1
+            for {set t 0} {$t < [llength $ends_at]} {incr t} {
+                if {[lindex $ends_at $t] + 1.0 < $low} {
+                    set chosen $t
+                    break
+                }
+            }
+            if {$chosen < 0} {
+                set chosen [llength $ends_at]
+                lappend ends_at $high
+            } else {
+                lset ends_at $chosen $high
+            }
+            set track_of($number,$net) $chosen
+            set segment_of($number,$net) [list $low $high]
+        }
+        set tracks($number) [llength $ends_at]
+    }
+
+    # Rows and track heights, from the lower row up
+    set row_y(0) 0.0
+    set gap [expr {max(($tracks(1) + 1) * $track, 2.0)}]
+    set row_y(1) [expr {2 * $head + $gap}]
+    set base(0) [expr {$row_y(0) - $head}]
+    set base(1) [expr {$row_y(0) + $head}]
+    set base(2) [expr {$row_y(1) + $head}]
+    set direction(0) -1
+    set direction(1) 1
+    set direction(2) 1
+
+    # Place the resistor rows
+    place $resistor $centre_x $row_y(0)
+    place $resistor [expr {$centre_x + $pitch / 2.0}] $row_y(1)
+
+    # Draw channel wiring: metal1 stubs up or down to metal2 tracks
+    foreach number {0 1 2} {
+        foreach pin $channel($number) {
+            lassign $pin x net row side
+            set y [expr {$base($number) + $direction($number) * ($track_of($number,$net) + 1) * $track}]
+            if {$side eq "guard"} {
+                if {$row == 0} {
+                    set edge [expr {$row_y(0) - $ring}]
+                    rect locali [expr {$x - 0.3}] $edge [expr {$x + 0.5}] [expr {$edge + 0.6}]
+                    via mcon locali metal1 $x [expr {$edge + 0.3}] 0.23
+                } else {
+                    set edge [expr {$row_y(1) + $ring}]
+                    rect locali [expr {$x - 0.3}] $edge [expr {$x + 0.5}] [expr {$edge - 0.6}]
+                    via mcon locali metal1 $x [expr {$edge - 0.3}] 0.23
+                }
+                rect metal1 [expr {$x - 0.15}] [expr {$edge}] [expr {$x + 0.15}] $y
+            } else {
+                set contact [expr {$side eq "top" ? $row_y($row) + $head - 1.0 : $row_y($row) - $head + 1.0}]
+                rect metal1 [expr {$x - 0.15}] $contact [expr {$x + 0.15}] $y
+            }
+            via via1 metal1 metal2 $x $y 0.26
+        }
+        foreach key [array names segment_of $number,*] {
+            set net [lindex [split $key ,] 1]
+            lassign $segment_of($key) low high
+            set y [expr {$base($number) + $direction($number) * ($track_of($key) + 1) * $track}]
+            rect metal2 [expr {$low - 0.2}] [expr {$y - 0.15}] [expr {$high + 0.2}] [expr {$y + 0.15}]
+            if {[info exists spine_x($net)]} {
+                set x $spine_x($net)
+                rect metal3 [expr {$x - 0.9}] [expr {$y - 0.3}] [expr {$x + 0.9}] [expr {$y + 0.3}]
+                via via2 metal2 metal3 [expr {$x - 0.5}] $y 0.4
+                via via3 metal3 metal4 [expr {$x + 0.5}] $y 0.4
+                lappend reach($net) $y
+            }
+        }
+    }
+    set resistor_bottom [expr {$base(0) - ($tracks(0) + 1) * $track}]
+    set resistor_top [expr {$base(2) + ($tracks(2) + 1) * $track}]
+
+    # Capacitor groups: top plate and bottom plate
+    set caps [list \
+        C1 $values(units_c1) N1 VSS \
+        C2 $values(units_c2) N2 OUT \
+        C3 $values(units_c3) PLUS VSS]
+    set groups {}
+    foreach {name count top bottom} $caps {
+        lappend groups $name $count
+        set top_net($name) $top
+        set bottom_net($name) $bottom
+    }
+    if {$part} {
+        lappend groups C3P 1
+        set top_net(C3P) $top_net(C3)
+        set bottom_net(C3P) $bottom_net(C3)
+    }
+    set spare [expr {$inner_columns * $inner_rows - $inner}]
+    if {$spare > 0} { lappend groups D $spare }
+    set distances {}
+    for {set k 0} {$k < $inner_columns * $inner_rows} {incr k} {
+        set dx [expr {(($k % $inner_columns) - ($inner_columns - 1) / 2.0) * $cap_column}]
+        set dy [expr {(($k / $inner_columns) - ($inner_rows - 1) / 2.0) * $cap_row}]
+        lappend distances [expr {hypot($dx, $dy) + 1e-6 * atan2($dy, $dx)}]
+    }
+    set cap_slots [centroid $inner_columns $inner_rows $distances $groups]
+
+    # MIM units: 20 um cap_mim_m3_1, bottom plate on metal3, top plate on metal4
+    #
+    # Extraction counts the top plate's metal4 against the bottom plate on top of the device itself, 36 fF
+    # a unit at full via coverage. A 10% coverage strip down the middle leaves 6 fF.
+    set coverage 10
+    set unit [master sky130_fd_pr__cap_mim_m3_1 w $side_cap l $side_cap nx 1 ny 1 ccov $coverage] ;# 20 um keeps the MIM spread near 13%
+    if {$part} {
+        set part_side [format %.2f $values(c3_part_side)]
+        set part_cell [master sky130_fd_pr__cap_mim_m3_1 w $part_side l $part_side nx 1 ny 1 ccov $coverage] ;# C3's fraction below one unit
+    }
+    set cap_top [expr {$resistor_bottom - 8.0}]
+    set cap_left [expr {$cap_width / 2.0}]
+
+    for {set row 0} {$row < $cap_rows} {incr row} {
+        set y [expr {$cap_top - $half_cap - 0.2 - $row * $cap_row}]
+        set plate_bottom [expr {$y - $half_cap - 0.2}]
+        set shield_top [expr {$plate_bottom - 2.0}]
+        set shield_bottom [expr {$shield_top - 3.0}]
+        set out_plane [expr {$shield_top - 15.5}]
+        foreach net {N1 PLUS N2} number {0 1 2} {
+            set track_y($net) [expr {$shield_top - 1.5 - 7.0 * $number}]
+        }
+        array unset leftmost
+        for {set column 0} {$column < $cap_columns} {incr column} {
+            set x [expr {$cap_left + $column * $cap_column}]
+            set inner_row [expr {$row - 1}]
+            set inner_column [expr {$column - 1}]
+            if {$inner_row < 0 || $inner_row >= $inner_rows || $inner_column < 0 || $inner_column >= $inner_columns} {
+                set name D
+            } else {
+                set name [lindex $cap_slots [expr {$inner_row * $inner_columns + $inner_column}]]
+            }
+            if {$name eq "C3P"} {
+                place $part_cell $x $y
+                set plate [expr {$part_side / 2.0}]
+            } else {
+                place $unit $x $y
+                set plate $half_cap
+            }
+            set tab_x [expr {$x - 0.73}]
+            set stub_x [expr {$plate > 6.0 ? $x + 4.0 : $tab_x}]
+
+            # Dummy: top plate joined to the bottom plate strip, both on VSS
+            if {$name eq "D"} {
+                rect metal4 [expr {$x - 0.73}] [expr {$y - 2.0}] [expr {$x + $half_cap + 0.91}] [expr {$y + 2.0}]
+                set bottom VSS
+            } else {
+                set net $top_net($name)
+                set bottom $bottom_net($name)
+                if {![info exists leftmost($net)]} { set leftmost($net) $tab_x }
+
+                # Top plate: a metal4 tab down to its track, since the plate itself is full of via3
+                rect metal4 [expr {$tab_x - 0.8}] [expr {$y - $plate + 0.5}] [expr {$tab_x + 0.8}] $track_y($net)
+                via via4 metal4 metal5 $tab_x $track_y($net) 1.2
+            }
+
+            # Bottom plate down to the VSS shield, or under it to the OUT plane
+            set edge [expr {$y - $plate - 0.1}]
+            if {$bottom eq "VSS"} {
+                rect metal3 [expr {$stub_x - 1.0}] $edge [expr {$stub_x + 1.0}] $shield_top
+            } else {
+                if {![info exists leftmost(BOTTOM_$bottom)]} { set leftmost(BOTTOM_$bottom) $stub_x }
+                rect metal3 [expr {$stub_x - 1.0}] $edge [expr {$stub_x + 1.0}] [expr {$plate_bottom - 1.4}]
+                via via2 metal2 metal3 $stub_x [expr {$plate_bottom - 0.95}] 0.6 0.5
+                rect metal2 [expr {$stub_x - 0.4}] [expr {$plate_bottom - 0.95}] [expr {$stub_x + 0.4}] $out_plane
+                via via2 metal2 metal3 $stub_x $out_plane 0.6
+            }
+        }
+
+        # VSS shield under the N1 and PLUS tracks, OUT plane under the N2 track
+        #
+        # Wiring capacitance from N1 and PLUS to VSS only adds to C1 and C3, and from N2 to OUT only adds to C2.
+        set left [expr {$cap_left - $cap_width / 2.0}]
+        rect metal3 $left $shield_bottom [expr {$spine_x(VSS) + 0.9}] $shield_top
+        via via3 metal3 metal4 $spine_x(VSS) [expr {($shield_top + $shield_bottom) / 2.0}] 1.2
+        lappend reach(VSS) $shield_bottom
+        if {[info exists leftmost(BOTTOM_OUT)] || [info exists leftmost(N2)]} {
+            rect metal3 $left [expr {$out_plane - 3.0}] [expr {$spine_x(OUT) + 0.9}] [expr {$out_plane + 3.0}]
+            via via3 metal3 metal4 $spine_x(OUT) $out_plane 1.2
+            lappend reach(OUT) [expr {$out_plane - 3.0}]
+        }
+        foreach net {N1 N2 PLUS} {
+            if {![info exists leftmost($net)]} continue
+            rect metal5 [expr {$leftmost($net) - 0.8}] [expr {$track_y($net) - 0.8}] [expr {$spine_x($net) + 0.9}] [expr {$track_y($net) + 0.8}]
+            via via4 metal4 metal5 $spine_x($net) $track_y($net) 1.2
+            lappend reach($net) [expr {$track_y($net) - 0.8}]
+        }
+    }
+    set cap_bottom [expr {$cap_top - $cap_rows * $cap_row}]
+
+    # Spines only as long as their connections, and port labels on them, staggered to stay readable
+    set step 0
+    foreach net $nets {
+        set x $spine_x($net)
+        set label_top [expr {$resistor_top - 10.0 * $step}]
+        set low [expr {min([tcl::mathfunc::min {*}$reach($net)] - 0.6, $label_top - 2.0)}]
+        set high [expr {max([tcl::mathfunc::max {*}$reach($net)] + 0.6, $label_top)}]
+        rect metal4 [expr {$x - 1.0}] $low [expr {$x + 1.0}] $high
+        if {$net ni {N1 N2}} {
+            box values [grid [expr {$x - 1.0}]]um [grid [expr {$label_top - 2.0}]]um [grid [expr {$x + 1.0}]]um [grid $label_top]um
+            label $net center metal4
+            port make
+            incr step
+        }
+    }
+
+    set width [expr {$spine_x([lindex $nets end]) + 1.0}]
+    set height [expr {$resistor_top - $cap_bottom}]
+    puts "filter_network: resistors $units units in 2 rows of $columns, capacitors $cap_columns x $cap_rows with the dummy ring"
+    puts [format "filter_network: %.1f x %.1f um" $width $height]
+}
+
+# Build the cell
+if {![file readable $values_file]} {
+    puts stderr "filter_network: $values_file is missing; run sizing first"
+    exit 1
+}
+source $values_file
+foreach key {units_r units_source units_rg units_rf strings_rf res_width res_unit_length mim_side units_c1 units_c2 units_c3} {
+    if {![info exists values($key)]} {
+        puts stderr "filter_network: $values_file has no $key"
+        exit 1
+    }
+}
+if {![info exists values(c3_part_side)]} { set values(c3_part_side) 0 }
+
+drc off
+load filter_network -silent
+if {[catch draw message]} {
+    puts stderr "filter_network: $message"
+    puts stderr $::errorInfo
+    exit 1
+}
+file mkdir [file dirname $output]
+gds write $output
+puts "filter_network: wrote $output"
+exit 0

@@ -1,0 +1,31 @@
+# Filter network layout picture
+#
+# Draws build/layout/filter_network.gds with the kit's layer colours into doc/filter_network_layout.png,
+# which is committed beside this script.
+
+import os
+import sys
+
+import klayout.db as db
+import klayout.lay as lay
+
+gds = sys.argv[1] if len(sys.argv) > 1 else "build/layout/filter_network.gds"
+png = sys.argv[2] if len(sys.argv) > 2 else "doc/filter_network_layout.png"
+colours = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A/libs.tech/klayout/tech/sky130A.lyp")
+
+if not os.path.exists(gds):
+    sys.exit(f"picture: {gds} is missing; run make layout first")
+
+print(f"picture: drawing {gds}")
+view = lay.LayoutView()
+view.load_layout(gds, True)
+view.load_layer_props(colours)
+view.max_hier()
+view.set_config("background-color", "#ffffff")
+view.set_config("grid-visible", "false")
+view.set_config("text-visible", "true")
+cell = view.active_cellview().cell
+bounds = cell.dbbox()
+view.zoom_box(db.DBox(bounds.left - 10, bounds.bottom - 10, bounds.right + 40, bounds.top + 10))
+view.save_image(png, 700, 1100)
+print(f"picture: wrote {png}")
