@@ -54,10 +54,32 @@ proc sizing::unit_length {ohms} {
     expr {($ohms - $head)*$weff/($res_sheet*$tempco) - 0.247}
 }
 
-proc sizing::mim_unit {side} {
+proc sizing::mim_unit {side {empty 1}} {
     variable mim_area
     variable mim_grow
+    if {$side == 0 && !$empty} { return 0.0 }
     expr {$mim_area*($side + $mim_grow)**2}
+}
+
+# MIM units for C1 and C2, their side set so that the two keep their solved sum.
+# C3's MIM is the solved C3 less the op-amp input and the wire: whole units and one
+# smaller part device, because a unit is more than the input's correction.
+proc sizing::capacitor_units {c1 c2 c3 cin cwire unit_side} {
+    variable mim_area
+    variable mim_grow
+    set first [mim_unit $unit_side]
+    set n1 [expr {int(round($c1/$first))}]
+    set n2 [expr {int(round($c2/$first))}]
+    set side [expr {sqrt(($c1 + $c2)/(($n1 + $n2)*$mim_area)) - $mim_grow}]
+    set cunit [mim_unit $side]
+    set c3_mim [expr {$c3 - $cin - $cwire}]
+    if {$c3_mim < $cunit} { error "C3 of [format %.3g $c3] F leaves less than one MIM unit" }
+    set n3 [expr {int(floor($c3_mim/$cunit))}]
+    set rest [expr {$c3_mim - $n3*$cunit}]
+    set part_side [expr {sqrt($rest/$mim_area) - $mim_grow}]
+    # a part under 4 um a side is below the unit's own spread
+    if {$part_side < 4.0} { set part_side 0.0 }
+    dict create n1 $n1 n2 $n2 n3 $n3 side $side cunit $cunit part_side $part_side
 }
 
 # Unit resistor that makes the source an exact number of units
@@ -98,7 +120,7 @@ proc sizing::gain_network {beta unit rg_max} {
 }
 
 proc sizing::solve {arguments} {
-    set o [options $arguments [dict create edge 40e3 ctot 100e-12 cin 1.0e-12 cwire 0.1e-12 \
+    set o [options $arguments [dict create edge 40e3 ctot 100e-12 cin 1.32e-12 cwire 0.1e-12 \
         rsource 20e3 unit_side 20.0 rg_max 14e3 out sizing]]
     dict with o {}
 
@@ -121,16 +143,12 @@ proc sizing::solve {arguments} {
     # realise with units
     lassign [resistor_units [dict get $best r] $rsource] runit nr nsource
     lassign [gain_network [dict get $best beta] $runit $rg_max] ng nf pf rg rf
-    set cunit [mim_unit $unit_side]
-    set n1 [expr {int(round([dict get $best c1]/$cunit))}]
-    set n2 [expr {int(round([dict get $best c2]/$cunit))}]
-    set n3 [expr {int(round(([dict get $best c3] - $cin - $cwire)/$cunit))}]
-    set side [expr {sqrt(($ctot - $cin - $cwire)/(($n1+$n2+$n3)*$::sizing::mim_area)) - $::sizing::mim_grow}]
-    set cunit [mim_unit $side]
+    set caps [capacitor_units [dict get $best c1] [dict get $best c2] [dict get $best c3] $cin $cwire $unit_side]
+    dict with caps {}
     set r [expr {$nr*$runit}]
     set real [dict create r1 $r r2 $r r3 $r c1 [expr {$n1*$cunit}] c2 [expr {$n2*$cunit}] \
-        c3 [expr {$n3*$cunit + $cin + $cwire}] beta [expr {1.0 + $rf/$rg}] rf $rf rg $rg \
-        rsource $rsource temp 27.0]
+        c3 [expr {$n3*$cunit + [mim_unit $part_side 0] + $cin + $cwire}] beta [expr {1.0 + $rf/$rg}] \
+        rf $rf rg $rg rsource $rsource temp 27.0]
     set f3 [filter::f3db $real]
     set edge_db [expr {[filter::gain_db $real $edge] - [filter::gain_db $real 1.0]}]
     set stop_db [expr {[filter::gain_db $real 1.0] - [filter::gain_db $real 300e3]}]
@@ -145,7 +163,7 @@ proc sizing::solve {arguments} {
         beta_ideal [dict get $best beta] cin $cin cwire $cwire \
         res_width $::sizing::res_width res_unit $runit res_unit_length [unit_length $runit] \
         units_r $nr units_source $nsource units_rg $ng units_rf $nf strings_rf $pf \
-        mim_side $side units_c1 $n1 units_c2 $n2 units_c3 $n3 \
+        mim_side $side units_c1 $n1 units_c2 $n2 units_c3 $n3 c3_part_side $part_side \
         r [dict get $real r1] c1 [dict get $real c1] c2 [dict get $real c2] c3 [dict get $real c3] \
         beta [dict get $real beta] rf $rf rg $rg f3db_hz $f3 noise_ladder_v [dict get $noise ladder] \
         noise_total_v [dict get $noise total]] {
@@ -158,8 +176,8 @@ proc sizing::solve {arguments} {
         [expr {[dict get $best rtot]/1e3}] [dict get $best beta]]
     puts [format "sizing: ideal C1/C2/C3 = %.2f/%.2f/%.2f pF" [expr {[dict get $best c1]*1e12}] \
         [expr {[dict get $best c2]*1e12}] [expr {[dict get $best c3]*1e12}]]
-    puts [format "sizing: units of %.0f ohm: R %d (source %d), RG 2 x %d, RF %d in %d string(s); MIM units %d/%d/%d of %.2f um" \
-        $runit $nr $nsource $ng $nf $pf $n1 $n2 $n3 $side]
+    puts [format "sizing: units of %.0f ohm: R %d (source %d), RG 2 x %d, RF %d in %d string(s); MIM units %d/%d/%d of %.2f um, C3 part %.2f um" \
+        $runit $nr $nsource $ng $nf $pf $n1 $n2 $n3 $side $part_side]
     puts [format "sizing: realised f3db = %.2f kHz, gain at edge %.3f dB, 300 kHz %.2f dB down" \
         [expr {$f3/1e3}] $edge_db $stop_db]
     puts [format "sizing: resistor noise at 27 C: ladder %.2f uV, gain network %.2f uV, total %.2f uV" \

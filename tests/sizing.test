@@ -64,6 +64,23 @@ test sizing-noise-band {white ladder noise at low frequency: 4kT R1 referred to 
     near [expr {$psd/$expected}] 1.0 0.01
 } -result 1
 
+test sizing-c3-exact {C3's MIM units and part device make the solved C3 less input and wire} -body {
+    set caps [sizing::capacitor_units 59.38e-12 24.20e-12 16.41e-12 1.32e-12 0.1e-12 20.0]
+    set c3 [expr {[dict get $caps n3]*[dict get $caps cunit] + [sizing::mim_unit [dict get $caps part_side] 0]}]
+    list [dict get $caps n1] [dict get $caps n2] [dict get $caps n3] [near [expr {$c3*1e12}] 14.99 0.001] \
+        [near [expr {([dict get $caps n1] + [dict get $caps n2])*[dict get $caps cunit]*1e12}] 83.58 0.001]
+} -result {73 30 18 1 1}
+
+test sizing-c3-no-part {a remainder under a 4 um part leaves no part device} -body {
+    set unit [sizing::mim_unit 20.0]
+    set caps [sizing::capacitor_units [expr {10*$unit}] [expr {10*$unit}] [expr {5*$unit + 1.0e-12 + 0.01e-12}] 1.0e-12 0.0 20.0]
+    list [dict get $caps n3] [dict get $caps part_side]
+} -result {5 0.0}
+
+test sizing-c3-too-small {a C3 smaller than its input capacitance fails} -body {
+    sizing::capacitor_units 59e-12 24e-12 1.0e-12 1.32e-12 0.1e-12 20.0
+} -returnCodes error -match glob -result {C3 of * leaves less than one MIM unit}
+
 test sizing-missing-option {a missing option fails with its name} -body {
     sizing::noise {-r1 1e5}
 } -returnCodes error -match glob -result {missing option -r2*}
