@@ -48,7 +48,21 @@ Edge at tt below the plan's 45 kHz
    network gives 45.7 kHz. The op-amp's real INP capacitance is 1.32 pF, which costs 1.3 kHz, and
    its finite loop gain and bandwidth cost another 1.0 kHz (ideal-amplifier copies of
    ``filter_ac`` at tt). C3's MIM can't take the 0.32 pF off, because a unit is about 0.8 pF. The
-   row's window is 34 to 60 kHz, and slow_cold reads 35.9 kHz.
+   row's window is 34 to 60 kHz, and slow_cold reads 35.9 kHz. Fixed since by a part MIM device
+   on C3 (next note).
+
+C3 corrected exactly, and the noise it did not remove
+   C3's MIM is now the solved C3 less 1.32 pF of op-amp input and 0.1 pF of wire, as 18 units and
+   one part device of 13.71 um a side. The channel reads 45.0, 37.1 and 53.7 kHz at tt, slow_cold
+   and fast_hot, and 0.49 dB down at 38 kHz at tt, which is the designed ripple. Noise at slow_cold
+   fell only from 41.1 to 40.9 uV (``signoff sim signoff/channel.toml noise --corner slow_cold``,
+   schematic, first-cut op-amp). The plan expected 39.7 uV from an edge move, but that figure came
+   from scaling every capacitor by 0.97, which keeps the first cut's low Q. Correcting C3 raises Q
+   back to the design, and the sharper roll-off above the edge cancels most of the gain at
+   slow_cold, where 38 kHz lies beyond the -3 dB point. The same scaling run again gives 39.7 uV at
+   44.5 kHz, and R lowered to 150 kohm with C3 left uncorrected gives 39.1 uV at 44.8 kHz, but both
+   leave the passband 0.8 dB down at 38 kHz at tt (schematic runs of copies, not kept). The edge
+   can't go higher either: the ss, -40 C, low-passive crossing already reads 60.3 kHz.
 
 Op-amp
 ------
