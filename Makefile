@@ -8,7 +8,7 @@ NETLISTS := $(patsubst %,build/netlist/%.spice,$(CELLS))
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlists sizing generated test check signoff tt clean
+.PHONY: all netlists sizing generated test check signoff tt crossings clean
 
 all: netlists
 
@@ -56,6 +56,10 @@ tt: netlists
 	@for bench in filter_ac noise loop startup offset ook sizing; do \
 	  signoff sim signoff/channel.toml $$bench --corner tt || exit 1; \
 	done
+
+# Corner crossings, run once outside CI; writes doc/crossings_table.rst
+crossings: netlists
+	tclsh crossings/run.tcl
 
 clean:
 	rm -rf build

@@ -40,6 +40,15 @@ Recursive include of the kit's corner files
    A run folder named ``corners`` was found by the kit's relative ``.include corners/...`` and
    ngspice recursed until memory ran out. Run folders use other names.
 
+Start-up read as never settled after a fast ramp
+   After a 10 us supply ramp at slow_cold, ``startup`` read 500 us, the whole window. The
+   op-amp's reference current alternated from one time step to the next between 159 and 538 nA
+   about its 348.7 nA target. That is trapezoidal integration ringing in the meter's branch, not
+   the circuit. The bench now runs its transient with gear integration, and the same case settles
+   in 7.9 us. The locked corners still read 0 us after the 1 ms ramp, and the planted start-up
+   fault still reads 500 us at all three. The ramp time is a parameter of the bench (1 ms by
+   default), so the corner crossings can set 10 us and 20 ms.
+
 Channel
 -------
 
@@ -100,6 +109,16 @@ Noise, attempt 2: the power the slicer fix returned
    An 11 uA tail with a 7 uA output stage reads 39.64 uV but takes 7.2 uW more. A margin of 0.04 to
    0.4 uV on a .noise estimate, which the extracted layout must also meet, is no fix, so the sizes
    were not kept.
+
+Phase margin at 1.98 V and -40 C
+   The corner crossings read 52.1 deg at ff, 1.98 V, -40 C with low passives, and 56.2 deg at ss,
+   1.98 V, -40 C with high passives, against 64.6 deg at fast_hot. At 1.98 V the output rests at
+   0.80 V, below the gain network's mid level, so the network feeds up to 4.2 uA into the
+   output. Cold, the sink's 6.0 uA then leaves 1.8 uA in the output device (gm 32 uS), and the
+   loop gain falls to 35.7 dB. The same starving raises the bias noise at ss, 1.98 V, -40 C to
+   9.1 uV, for 42.1 uV in all. With the sink at 16 units in place of 12 (a netlist copy, not
+   kept) the two crossings read 61.6 and 69.6 deg, fast_hot 67.1 deg and the noise 41.4 uV, for
+   an estimated 2 uA more at tt. This is open, and belongs with the op-amp's noise work.
 
 Bias and tracker
 ----------------
