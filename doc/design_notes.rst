@@ -40,6 +40,15 @@ Recursive include of the kit's corner files
    A run folder named ``corners`` was found by the kit's relative ``.include corners/...`` and
    ngspice recursed until memory ran out. Run folders use other names.
 
+Start-up read as never settled after a fast ramp
+   After a 10 us supply ramp at slow_cold, ``startup`` read 500 us, the whole window. The
+   op-amp's reference current alternated from one time step to the next between 159 and 538 nA
+   about its 348.7 nA target. That is trapezoidal integration ringing in the meter's branch, not
+   the circuit. The bench now runs its transient with gear integration, and the same case settles
+   in 7.9 us. The locked corners still read 0 us after the 1 ms ramp, and the planted start-up
+   fault still reads 500 us at all three. The ramp time is a parameter of the bench (1 ms by
+   default), so the corner crossings can set 10 us and 20 ms.
+
 Channel
 -------
 
@@ -48,7 +57,21 @@ Edge at tt below the plan's 45 kHz
    network gives 45.7 kHz. The op-amp's real INP capacitance is 1.32 pF, which costs 1.3 kHz, and
    its finite loop gain and bandwidth cost another 1.0 kHz (ideal-amplifier copies of
    ``filter_ac`` at tt). C3's MIM can't take the 0.32 pF off, because a unit is about 0.8 pF. The
-   row's window is 34 to 60 kHz, and slow_cold reads 35.9 kHz.
+   row's window is 34 to 60 kHz, and slow_cold reads 35.9 kHz. Fixed since by a part MIM device
+   on C3 (next note).
+
+C3 corrected exactly, and the noise it did not remove
+   C3's MIM is now the solved C3 less 1.32 pF of op-amp input and 0.1 pF of wire, as 18 units and
+   one part device of 13.71 um a side. The channel reads 45.0, 37.1 and 53.7 kHz at tt, slow_cold
+   and fast_hot, and 0.49 dB down at 38 kHz at tt, which is the designed ripple. Noise at slow_cold
+   fell only from 41.1 to 40.9 uV (``signoff sim signoff/channel.toml noise --corner slow_cold``,
+   schematic, first-cut op-amp). The plan expected 39.7 uV from an edge move, but that figure came
+   from scaling every capacitor by 0.97, which keeps the first cut's low Q. Correcting C3 raises Q
+   back to the design, and the sharper roll-off above the edge cancels most of the gain at
+   slow_cold, where 38 kHz lies beyond the -3 dB point. The same scaling run again gives 39.7 uV at
+   44.5 kHz, and R lowered to 150 kohm with C3 left uncorrected gives 39.1 uV at 44.8 kHz, but both
+   leave the passband 0.8 dB down at 38 kHz at tt (schematic runs of copies, not kept). The edge
+   can't go higher either: the ss, -40 C, low-passive crossing already reads 60.3 kHz.
 
 Op-amp
 ------
@@ -100,6 +123,16 @@ Noise, attempt 2: the power the slicer fix returned
    An 11 uA tail with a 7 uA output stage reads 39.64 uV but takes 7.2 uW more. A margin of 0.04 to
    0.4 uV on a .noise estimate, which the extracted layout must also meet, is no fix, so the sizes
    were not kept.
+
+Phase margin at 1.98 V and -40 C
+   The corner crossings read 52.1 deg at ff, 1.98 V, -40 C with low passives, and 56.2 deg at ss,
+   1.98 V, -40 C with high passives, against 64.6 deg at fast_hot. At 1.98 V the output rests at
+   0.80 V, below the gain network's mid level, so the network feeds up to 4.2 uA into the
+   output. Cold, the sink's 6.0 uA then leaves 1.8 uA in the output device (gm 32 uS), and the
+   loop gain falls to 35.7 dB. The same starving raises the bias noise at ss, 1.98 V, -40 C to
+   9.1 uV, for 42.1 uV in all. With the sink at 16 units in place of 12 (a netlist copy, not
+   kept) the two crossings read 61.6 and 69.6 deg, fast_hot 67.1 deg and the noise 41.4 uV, for
+   an estimated 2 uA more at tt. This is open, and belongs with the op-amp's noise work.
 
 Bias and tracker
 ----------------
