@@ -35,6 +35,22 @@ proc bench::capacitors {path cell} {
     return $result
 }
 
+# Size of the unit MIM: the most common W and L, since a drawn network lists every unit and its dummies
+proc bench::unit_size {caps} {
+    set counts [dict create]
+    dict for {name value} $caps {
+        if {[llength $value] == 3} { dict incr counts [lrange $value 0 1] [lindex $value 2] }
+    }
+    if {![dict size $counts]} { error "no MIM capacitor in the network" }
+    return [lindex [lsort -stride 2 -index 1 -integer -decreasing $counts] 0]
+}
+
+# Estimated wire load of a schematic; a drawn network carries its wiring in the netlist
+proc bench::wire {caps name} {
+    if {[dict exists $caps $name]} { return [dict get $caps $name] }
+    return 0.0
+}
+
 proc bench::spice_number {text} {
     set scale {t 1e12 g 1e9 meg 1e6 k 1e3 m 1e-3 u 1e-6 n 1e-9 p 1e-12 f 1e-15}
     if {![regexp -nocase {^([-+]?[0-9]*\.?[0-9]+(?:e[-+]?[0-9]+)?)(meg|[tgkmunpf])?$} $text -> value suffix]} {
@@ -73,7 +89,7 @@ proc bench::run {} {
 
     # unit resistor, unit capacitor and the gain network at this corner
     set caps [capacitors $env(SIGNOFF_NETLIST) filter_network]
-    lassign [dict get $caps xc1] width length
+    lassign [unit_size $caps] width length
     set deck [file join $dir measure.sp]
     set file [open $deck w]
     puts $file [format $head "sizing: units at the corner"]
@@ -121,9 +137,9 @@ proc bench::run {} {
     set p [dict create \
         r1 [expr {($values(units_r) - $n_source)*$unit + 20e3}] \
         r2 [expr {$values(units_r)*$unit}] r3 [expr {$values(units_r)*$unit}] \
-        c1 [expr {$values(units_c1)*$unit_f + [dict get $caps cw_n1]}] \
+        c1 [expr {$values(units_c1)*$unit_f + [wire $caps cw_n1]}] \
         c2 [expr {$values(units_c2)*$unit_f}] \
-        c3 [expr {$values(units_c3)*$unit_f + [dict get $caps cw_plus] + $values(cin)}] \
+        c3 [expr {$values(units_c3)*$unit_f + [wire $caps cw_plus] + $values(cin)}] \
         beta [expr {1.0 + $rf/$rg}] rf $rf rg $rg rsource 20e3 temp $env(SIGNOFF_TEMP)]
     set predicted [dict get [filter::noise_rms $p] total]
 

@@ -11,6 +11,16 @@ test sizing-noise-capacitors {MIM sizes and wire loads of the named cell only} -
     list [dict get $caps xc1] [dict get $caps xc2] [dict get $caps cw_n1] [dict get $caps cw_plus]
 } -result {{19.98 19.98 73} {19.98 21 30} 5e-14 1e-13}
 
+test sizing-noise-unit-size {the most common MIM size wins, in either order} -body {
+    set drawn {x0 {19.99 19.99 1} x1 {13.71 13.71 1} x2 {19.99 19.99 1} c0 1e-15}
+    set schematic {xc3p {13.71 13.71 1} xc1 {19.99 19.99 73} cw_n1 5e-14}
+    list [bench::unit_size $drawn] [bench::unit_size $schematic] [bench::wire $schematic cw_n1] [bench::wire $drawn cw_n1]
+} -result {{19.99 19.99} {19.99 19.99} 5e-14 0.0}
+
+test sizing-noise-no-mim {a network without a MIM fails} -body {
+    bench::unit_size {c0 1e-15}
+} -returnCodes error -result {no MIM capacitor in the network}
+
 test sizing-noise-numbers {SPICE suffixes} -body {
     list [bench::spice_number 50f] [bench::spice_number 2.5k] [bench::spice_number 3meg] [bench::spice_number 1e-3]
 } -result {5e-14 2500.0 3000000.0 0.001}
