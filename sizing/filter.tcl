@@ -111,17 +111,22 @@ proc filter::optimum {edge_hz ctot} {
     solve_at [expr {2.0/($lo+$hi)}] $edge_hz $ctot
 }
 
-# Node matrix of the ladder with an ideal amplifier of gain beta
+# Node matrix of the ladder with an ideal amplifier of gain beta. Optional wiring: c20 from
+# node 2 to ground, and c12, c13, c23 between the nodes.
 proc filter::matrix {p w} {
+    set p [dict merge {c20 0.0 c12 0.0 c13 0.0 c23 0.0} $p]
     dict with p {}
     set g1 [expr {1.0/$r1}]
     set g2 [expr {1.0/$r2}]
     set g3 [expr {1.0/$r3}]
     list \
-        [list [list [expr {$g1+$g2}] [expr {$w*$c1}]] [list [expr {-$g2}] 0.0] {0.0 0.0}] \
-        [list [list [expr {-$g2}] 0.0] [list [expr {$g2+$g3}] [expr {$w*$c2}]] \
-              [list [expr {-$g3}] [expr {-$w*$c2*$beta}]]] \
-        [list {0.0 0.0} [list [expr {-$g3}] 0.0] [list $g3 [expr {$w*$c3}]]]
+        [list [list [expr {$g1+$g2}] [expr {$w*($c1 + $c12 + $c13)}]] \
+              [list [expr {-$g2}] [expr {-$w*$c12}]] [list 0.0 [expr {-$w*$c13}]]] \
+        [list [list [expr {-$g2}] [expr {-$w*$c12}]] \
+              [list [expr {$g2+$g3}] [expr {$w*($c2 + $c20 + $c12 + $c23)}]] \
+              [list [expr {-$g3}] [expr {-$w*($c2*$beta + $c23)}]]] \
+        [list [list 0.0 [expr {-$w*$c13}]] [list [expr {-$g3}] [expr {-$w*$c23}]] \
+              [list $g3 [expr {$w*($c3 + $c13 + $c23)}]]]
 }
 
 # Voltage gain from the source to the output at f (Hz)

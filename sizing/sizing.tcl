@@ -16,7 +16,7 @@ namespace eval sizing {
 }
 
 proc sizing::usage {} {
-    return "usage: sizing.tcl solve ?-edge HZ? ?-ctot F? ?-cin F? ?-cwire F? ?-rsource OHM? ?-unit_side UM? ?-rg_max OHM? ?-out DIR?
+    return "usage: sizing.tcl solve ?-edge HZ? ?-ctot F? ?-cin F? ?-trim_edge HZ? ?-wire_n1 F? ?-wire_n2 F? ?-wire_plus F? ?-wire_n2_vss F? ?-wire_n1_n2 F? ?-wire_n1_plus F? ?-wire_n2_plus F? ?-rsource OHM? ?-unit_side UM? ?-rg_max OHM? ?-out DIR?
        sizing.tcl noise -r1 OHM -r2 OHM -r3 OHM -c1 F -c2 F -c3 F -beta X -rf OHM -rg OHM ?-rsource OHM? -temp C"
 }
 
@@ -61,25 +61,49 @@ proc sizing::mim_unit {side {empty 1}} {
     expr {$mim_area*($side + $mim_grow)**2}
 }
 
-# MIM units for C1 and C2, their side set so that the two keep their solved sum.
-# C3's MIM is the solved C3 less the op-amp input and the wire: whole units and one
-# smaller part device, because a unit is more than the input's correction.
-proc sizing::capacitor_units {c1 c2 c3 cin cwire unit_side} {
+# MIM units: their side makes C2 exact, because the response is most sensitive to it, and C1
+# takes the rounding. C3's MIM is the given C3 less the op-amp input and the wire, as whole
+# units and one smaller part device.
+proc sizing::capacitor_units {c1 c2 c3 cin wire1 wire2 wire3 unit_side} {
     variable mim_area
     variable mim_grow
+    set c1_mim [expr {$c1 - $wire1}]
+    set c2_mim [expr {$c2 - $wire2}]
     set first [mim_unit $unit_side]
-    set n1 [expr {int(round($c1/$first))}]
-    set n2 [expr {int(round($c2/$first))}]
-    set side [expr {sqrt(($c1 + $c2)/(($n1 + $n2)*$mim_area)) - $mim_grow}]
+    set n2 [expr {int(round($c2_mim/$first))}]
+    set side [expr {sqrt($c2_mim/($n2*$mim_area)) - $mim_grow}]
     set cunit [mim_unit $side]
-    set c3_mim [expr {$c3 - $cin - $cwire}]
+    set n1 [expr {int(round($c1_mim/$cunit))}]
+    set c3_mim [expr {$c3 - $cin - $wire3}]
     if {$c3_mim < $cunit} { error "C3 of [format %.3g $c3] F leaves less than one MIM unit" }
-    set n3 [expr {int(floor($c3_mim/$cunit))}]
+    set n3 [expr {int(floor($c3_mim/$cunit + 1e-9))}]
     set rest [expr {$c3_mim - $n3*$cunit}]
     set part_side [expr {sqrt($rest/$mim_area) - $mim_grow}]
     # a part under 4 um a side is below the unit's own spread
     if {$part_side < 4.0} { set part_side 0.0 }
     dict create n1 $n1 n2 $n2 n3 $n3 side $side cunit $cunit part_side $part_side
+}
+
+# C3 that puts the realised network, with its whole units, its beta and its wiring, exactly
+# the ripple down at the ripple edge; the response is most sensitive to C2 and C3
+proc sizing::trim_c3 {p edge ripple_db} {
+    set low [expr {0.8*[dict get $p c3]}]
+    set high [expr {1.2*[dict get $p c3]}]
+    foreach c3 [list $low $high] sign {1 -1} {
+        set q [dict replace $p c3 $c3]
+        set drop [expr {[filter::gain_db $q $edge] - [filter::gain_db $q 1.0] + $ripple_db}]
+        if {$drop*$sign < 0} { error "no C3 within 20% gives $ripple_db dB at the edge" }
+    }
+    for {set k 0} {$k < 60} {incr k} {
+        set c3 [expr {0.5*($low + $high)}]
+        set q [dict replace $p c3 $c3]
+        if {[filter::gain_db $q $edge] - [filter::gain_db $q 1.0] + $ripple_db > 0} {
+            set low $c3
+        } else {
+            set high $c3
+        }
+    }
+    expr {0.5*($low + $high)}
 }
 
 # Unit resistor that makes the source an exact number of units
@@ -120,7 +144,13 @@ proc sizing::gain_network {beta unit rg_max} {
 }
 
 proc sizing::solve {arguments} {
-    set o [options $arguments [dict create edge 40e3 ctot 100e-12 cin 1.32e-12 cwire 0.1e-12 \
+    # Wiring of the drawn network, from its extraction (signoff run signoff/filter.toml, pex):
+    # N1, N2 beside C2, and PLUS as part of the capacitors; N2 to VSS and the couplings
+    # between N1, N2 and PLUS as they are. The realised network is trimmed to its ripple a
+    # kHz under the design edge, which keeps the fast-passive cold crossing within 60 kHz.
+    set o [options $arguments [dict create edge 40e3 trim_edge 39e3 ctot 100e-12 cin 1.32e-12 \
+        wire_n1 0.914e-12 wire_n2 0.444e-12 wire_plus 0.303e-12 wire_n2_vss 0.242e-12 \
+        wire_n1_n2 0.044e-12 wire_n1_plus 0.102e-12 wire_n2_plus 0.075e-12 \
         rsource 20e3 unit_side 20.0 rg_max 14e3 out sizing]]
     dict with o {}
 
@@ -143,12 +173,19 @@ proc sizing::solve {arguments} {
     # realise with units
     lassign [resistor_units [dict get $best r] $rsource] runit nr nsource
     lassign [gain_network [dict get $best beta] $runit $rg_max] ng nf pf rg rf
-    set caps [capacitor_units [dict get $best c1] [dict get $best c2] [dict get $best c3] $cin $cwire $unit_side]
+    set caps [capacitor_units [dict get $best c1] [dict get $best c2] [dict get $best c3] $cin \
+        $wire_n1 $wire_n2 $wire_plus $unit_side]
     dict with caps {}
     set r [expr {$nr*$runit}]
-    set real [dict create r1 $r r2 $r r3 $r c1 [expr {$n1*$cunit}] c2 [expr {$n2*$cunit}] \
-        c3 [expr {$n3*$cunit + [mim_unit $part_side 0] + $cin + $cwire}] beta [expr {1.0 + $rf/$rg}] \
-        rf $rf rg $rg rsource $rsource temp 27.0]
+    set real [dict create r1 $r r2 $r r3 $r c1 [expr {$n1*$cunit + $wire_n1}] c2 [expr {$n2*$cunit + $wire_n2}] \
+        c3 [dict get $best c3] beta [expr {1.0 + $rf/$rg}] rf $rf rg $rg rsource $rsource temp 27.0 \
+        c20 $wire_n2_vss c12 $wire_n1_n2 c13 $wire_n1_plus c23 $wire_n2_plus]
+
+    # C3 takes up the rounding of the other parts
+    set c3 [trim_c3 $real $trim_edge 0.5]
+    set caps [capacitor_units [dict get $best c1] [dict get $best c2] $c3 $cin $wire_n1 $wire_n2 $wire_plus $unit_side]
+    dict with caps {}
+    dict set real c3 [expr {$n3*$cunit + [mim_unit $part_side 0] + $cin + $wire_plus}]
     set f3 [filter::f3db $real]
     set edge_db [expr {[filter::gain_db $real $edge] - [filter::gain_db $real 1.0]}]
     set stop_db [expr {[filter::gain_db $real 1.0] - [filter::gain_db $real 300e3]}]
@@ -160,7 +197,8 @@ proc sizing::solve {arguments} {
     foreach {key value} [list \
         w0_hz [expr {[dict get $best w0]/(2*$filter::pi)}] r_ideal [dict get $best r] \
         c1_ideal [dict get $best c1] c2_ideal [dict get $best c2] c3_ideal [dict get $best c3] \
-        beta_ideal [dict get $best beta] cin $cin cwire $cwire \
+        beta_ideal [dict get $best beta] cin $cin wire_n1 $wire_n1 wire_n2 $wire_n2 wire_plus $wire_plus \
+        wire_n2_vss $wire_n2_vss wire_n1_n2 $wire_n1_n2 wire_n1_plus $wire_n1_plus wire_n2_plus $wire_n2_plus \
         res_width $::sizing::res_width res_unit $runit res_unit_length [unit_length $runit] \
         units_r $nr units_source $nsource units_rg $ng units_rf $nf strings_rf $pf \
         mim_side $side units_c1 $n1 units_c2 $n2 units_c3 $n3 c3_part_side $part_side \
@@ -178,8 +216,8 @@ proc sizing::solve {arguments} {
         [expr {[dict get $best c2]*1e12}] [expr {[dict get $best c3]*1e12}]]
     puts [format "sizing: units of %.0f ohm: R %d (source %d), RG 2 x %d, RF %d in %d string(s); MIM units %d/%d/%d of %.2f um, C3 part %.2f um" \
         $runit $nr $nsource $ng $nf $pf $n1 $n2 $n3 $side $part_side]
-    puts [format "sizing: realised f3db = %.2f kHz, gain at edge %.3f dB, 300 kHz %.2f dB down" \
-        [expr {$f3/1e3}] $edge_db $stop_db]
+    puts [format "sizing: realised f3db = %.2f kHz, gain at edge %.3f dB, at 38 kHz %.3f dB, 300 kHz %.2f dB down" \
+        [expr {$f3/1e3}] $edge_db [expr {[filter::gain_db $real 38e3] - [filter::gain_db $real 1.0]}] $stop_db]
     puts [format "sizing: resistor noise at 27 C: ladder %.2f uV, gain network %.2f uV, total %.2f uV" \
         [expr {[dict get $noise ladder]*1e6}] [expr {[dict get $noise gain]*1e6}] [expr {[dict get $noise total]*1e6}]]
 }

@@ -64,21 +64,39 @@ test sizing-noise-band {white ladder noise at low frequency: 4kT R1 referred to 
     near [expr {$psd/$expected}] 1.0 0.01
 } -result 1
 
-test sizing-c3-exact {C3's MIM units and part device make the solved C3 less input and wire} -body {
-    set caps [sizing::capacitor_units 59.38e-12 24.20e-12 16.41e-12 1.32e-12 0.1e-12 20.0]
-    set c3 [expr {[dict get $caps n3]*[dict get $caps cunit] + [sizing::mim_unit [dict get $caps part_side] 0]}]
+test sizing-c3-exact {C2 exact in whole units, C1 within half a unit, C3 exact with its part device} -body {
+    set caps [sizing::capacitor_units 59.38e-12 24.20e-12 16.41e-12 1.32e-12 0.0 0.0 0.1e-12 20.0]
+    set unit [dict get $caps cunit]
+    set c3 [expr {[dict get $caps n3]*$unit + [sizing::mim_unit [dict get $caps part_side] 0]}]
     list [dict get $caps n1] [dict get $caps n2] [dict get $caps n3] [near [expr {$c3*1e12}] 14.99 0.001] \
-        [near [expr {([dict get $caps n1] + [dict get $caps n2])*[dict get $caps cunit]*1e12}] 83.58 0.001]
-} -result {73 30 18 1 1}
+        [near [expr {[dict get $caps n2]*$unit*1e12}] 24.20 0.001] \
+        [expr {abs([dict get $caps n1]*$unit - 59.38e-12) <= $unit/2}]
+} -result {74 30 18 1 1 1}
+
+test sizing-wiring {wiring on N1 and N2 comes off C1's and C2's MIM, not off C3's} -body {
+    set unit [sizing::mim_unit 20.0]
+    set bare [sizing::capacitor_units [expr {40*$unit}] [expr {20*$unit}] [expr {10*$unit}] 0.0 0.0 0.0 0.0 20.0]
+    set wired [sizing::capacitor_units [expr {40*$unit}] [expr {20*$unit}] [expr {10*$unit}] 0.0 \
+        [expr {2*$unit}] [expr {1*$unit}] 0.0 20.0]
+    list [dict get $bare n1] [dict get $bare n2] [dict get $wired n1] [dict get $wired n2] [dict get $wired n3] \
+        [near [dict get $wired side] 20.0 1e-6]
+} -result {40 20 38 19 10 1}
+
+test sizing-trim-c3 {the trimmed C3 puts the network 0.5 dB down at the edge, and a beta error moves it} -body {
+    set p [dict merge $ideal [dict create rsource 0.0]]
+    set exact [sizing::trim_c3 $p 40e3 0.5]
+    set low [sizing::trim_c3 [dict replace $p beta 2.1] 40e3 0.5]
+    list [near [expr {$exact/[dict get $best c3]}] 1.0 1e-4] [expr {$low < $exact}]
+} -result {1 1}
 
 test sizing-c3-no-part {a remainder under a 4 um part leaves no part device} -body {
     set unit [sizing::mim_unit 20.0]
-    set caps [sizing::capacitor_units [expr {10*$unit}] [expr {10*$unit}] [expr {5*$unit + 1.0e-12 + 0.01e-12}] 1.0e-12 0.0 20.0]
+    set caps [sizing::capacitor_units [expr {10*$unit}] [expr {10*$unit}] [expr {5*$unit + 1.0e-12 + 0.01e-12}] 1.0e-12 0.0 0.0 0.0 20.0]
     list [dict get $caps n3] [dict get $caps part_side]
 } -result {5 0.0}
 
 test sizing-c3-too-small {a C3 smaller than its input capacitance fails} -body {
-    sizing::capacitor_units 59e-12 24e-12 1.0e-12 1.32e-12 0.1e-12 20.0
+    sizing::capacitor_units 59e-12 24e-12 1.0e-12 1.32e-12 0.0 0.0 0.1e-12 20.0
 } -returnCodes error -match glob -result {C3 of * leaves less than one MIM unit}
 
 test sizing-missing-option {a missing option fails with its name} -body {
