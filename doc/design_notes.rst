@@ -101,6 +101,60 @@ Noise, attempt 2: the power the slicer fix returned
    0.4 uV on a .noise estimate, which the extracted layout must also meet, is no fix, so the sizes
    were not kept.
 
+Pair noise is white at slow_cold
+   The noise closure of *Baseband channel architecture* takes about half of the input pair's
+   noise as 1/f. The per-device listing of ``noise`` at slow_cold shows 12.44 uV white and 0.77 uV
+   1/f for M2 (11.69 and 0.73 for M1), and 5.96 uV white and 2.78 uV 1/f for the mirror load M4. The pair runs with a 5.5 uA tail at slow_cold,
+   where the bias gives 349 nA, and its white noise falls only with current. A larger pair at the
+   same current can't lower it, and the levers that remain are the bias line, the mirror load and
+   the tail current.
+
+Noise, attempt 3: low-pass on the bias line (kept)
+   The tail and sink gates are fed through four 0.45 Mohm res_high_po units from the diode MB, with
+   8 pF of low-Vt gate capacitance to VSS (corner near 6 kHz with the gates of MT and M7). Noise at
+   slow_cold fell from 41.13 to 40.85 uV, with the bias block's share falling from 4.42 to 0.88 uV.
+   A noiseless ideal filter reads 40.82 uV, so little is left on that line. Power at tt 71.9 uW,
+   loop gain and phase margin at fast_hot 32.8 dB and 64.6 deg, unchanged.
+
+Noise, attempt 4: twice the input pair (not kept)
+   A pair of 1000/2 um at the same current reads 41.68 uV at slow_cold, worse than 40.85. INP then
+   loads node 3 with about twice the capacitance, so the edge at tt falls from 43.4 to 38.5 kHz,
+   and the phase margin at fast_hot falls to 50.9 deg (loop gain 33.0 dB, 72.0 uW at tt).
+
+Noise, attempt 5: degenerated mirror behind a smaller output device (not kept)
+   A 49 kohm source resistor under each mirror device (32/4 um), with the output device cut to
+   8/2 um so that its VSG rises by 0.18 V at fast_hot, and a 65 kohm nulling resistor, reads
+   40.28 uV at slow_cold (71.9 uW, 33.0 dB and 74.3 deg at fast_hot). The smaller output device
+   costs 3.5 dB of loop gain at tt, and the edge at tt falls from 43.4 to 42.8 kHz, which the
+   filter sizing does not expect. A longer mirror alone (8/16 um) reads 40.10 uV but leaves M4 out
+   of saturation at fast_hot (21.8 dB of loop gain).
+
+Noise, attempt 6: wide degenerated mirror (kept)
+   A wide mirror (128/4 um) keeps its saturation voltage low, so a source resistor fits under M4
+   at fast_hot with the output device unchanged. With 29 kohm under each device and a 53 kohm
+   nulling resistor the noise reads 40.40 uV at slow_cold, with 36.2 dB and 70.6 deg at fast_hot
+   and the edge at tt unchanged (43.4 kHz, 71.9 uW). The two source resistors now make more noise
+   than the devices they degenerate, so a larger resistor needs a larger drop, which fast_hot does
+   not have.
+
+Noise, attempt 7: a unit from the sink to the tail and 2.5 uA more (kept)
+   The bias line and the mirror together remove about 75 uV^2, short of the 125 uV^2 that
+   39.5 uV needs, so the tail went from 16 to 21 units and the sink from 12 to 11 units. The
+   larger mirror current leaves less room for degeneration, so the source resistors are 21 kohm
+   and the nulling resistor 53 kohm. The channel reads 39.41 uV at slow_cold, 34.32 at tt and
+   29.48 at fast_hot, 75.5 uW at tt, 33.3 dB and 66.4 deg at fast_hot (69.9 and 72.0 deg at tt and
+   slow_cold), and 43.4 kHz at tt. INP reads 1.33 pF at tt against 1.32 pF before. The sink now
+   carries 7.6 uA at fast_hot, of which the output device gets 3.7 uA. The same tail and sink with
+   the first-cut mirror read 39.73 uV, with only 21 mV of saturation margin left on M4 at fast_hot.
+   The op-amp output settles within 23 us after the 1 ms supply ramp at every corner, because the
+   bias line's filter charges before the ramp ends.
+
+Noise, attempt 8: pair body tied to its source (not kept)
+   With the pair in an isolated p-well and its body on the tail, the channel reads 38.87 uV at
+   slow_cold. Most of this is not noise, because INP then shows 0.28 pF instead of 1.33 pF, so
+   node 3 loses a picofarad, the edge at tt rises to 47.3 kHz and the passband ripples by 0.52 dB.
+   It would need a new C3 correction and a deep n-well in the layout.
+
 Bias and tracker
 ----------------
 
