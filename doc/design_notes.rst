@@ -197,3 +197,13 @@ Slicer offset at slow_cold
    voltage. Low-Vt loads and mirrors leave them 0.35 V, and the offset reads about 1.3 mV at
    3 sigma at every corner. The highest resting power of ten samples fell from 75.9 to 72.9 uW
    with it.
+
+Resting power of one mismatch sample
+   After the op-amp's noise changes, ``rest`` at tt over ten samples read 73.8 to 86.1 uW, and
+   sample 4 missed the 80 uW row. The new op-amp devices shift the order of the mismatch draws,
+   so every sample is a different die. In sample 4 the channel rests with 0.35 mV between FILT and
+   THR, which nearly cancels the slicer's own offset, so the second stage's output sits at
+   0.76 V and the first inverter conducts. The first-cut op-amp with seven dummy devices in the
+   same places reads 82.7 uW on that sample, so the cause is the slicer's gain at rest and not
+   the op-amp. Open: the slicer needs a defined state at rest (hysteresis or a lower-current
+   first inverter).
