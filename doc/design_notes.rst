@@ -153,7 +153,8 @@ Noise, attempt 8: pair body tied to its source (not kept)
    With the pair in an isolated p-well and its body on the tail, the channel reads 38.87 uV at
    slow_cold. Most of this is not noise, because INP then shows 0.28 pF instead of 1.33 pF, so
    node 3 loses a picofarad, the edge at tt rises to 47.3 kHz and the passband ripples by 0.52 dB.
-   It would need a new C3 correction and a deep n-well in the layout.
+   Loop gain and phase margin at fast_hot read 32.9 dB and 72.0 deg, and power at tt 75.6 uW. It
+   would need a new C3 correction and a deep n-well in the layout.
 
 Bias and tracker
 ----------------
