@@ -32,8 +32,17 @@ sizing/filter_values.tcl sizing/rtot_curve.csv: sizing/sizing.tcl sizing/filter.
 xschem/filter_network.sch: sizing/filter_network.tcl sizing/filter_values.tcl
 	tclsh sizing/filter_network.tcl $@
 
-# Filter network layout, drawn by Magic in batch from the sizing values
-layout: build/layout/filter_network.gds
+# Filter core layout, drawn by Magic in batch; the network from the sizing values
+layout: build/layout/filter_network.gds build/layout/opamp.gds
+
+build/layout/opamp.gds: layout/opamp.tcl
+	@mkdir -p $(@D)
+	@rm -f $@
+	@echo "layout: opamp"
+	@cd $(@D) && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/opamp.tcl </dev/null >opamp.log 2>&1 \
+	  || { cat opamp.log; exit 1; }
+	@grep '^opamp:' $(@D)/opamp.log | tail -2
+	@test -s $@ || { echo "layout: opamp wrote no GDS"; cat $(@D)/opamp.log; exit 1; }
 
 build/layout/filter_network.gds: layout/filter_network.tcl sizing/filter_values.tcl
 	@mkdir -p $(@D)
