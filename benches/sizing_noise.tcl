@@ -45,12 +45,6 @@ proc bench::unit_size {caps} {
     return [lindex [lsort -stride 2 -index 1 -integer -decreasing $counts] 0]
 }
 
-# Estimated wire load of a schematic; a drawn network carries its wiring in the netlist
-proc bench::wire {caps name} {
-    if {[dict exists $caps $name]} { return [dict get $caps $name] }
-    return 0.0
-}
-
 proc bench::spice_number {text} {
     set scale {t 1e12 g 1e9 meg 1e6 k 1e3 m 1e-3 u 1e-6 n 1e-9 p 1e-12 f 1e-15}
     if {![regexp -nocase {^([-+]?[0-9]*\.?[0-9]+(?:e[-+]?[0-9]+)?)(meg|[tgkmunpf])?$} $text -> value suffix]} {
@@ -132,14 +126,16 @@ proc bench::run {} {
     noise::check $listing $devices
     set simulated [dict get [noise::group $devices {xnet resistors}] resistors]
 
-    # prediction from the same parts
+    # prediction from the same parts, with the drawn network's wiring from the sizing; C3's part
+    # device scales with the unit by its area
+    set part [expr {$values(c3_part_side) > 0 ? (($values(c3_part_side) + 0.15)/($values(mim_side) + 0.15))**2 : 0.0}]
     set n_source $values(units_source)
     set p [dict create \
         r1 [expr {($values(units_r) - $n_source)*$unit + 20e3}] \
         r2 [expr {$values(units_r)*$unit}] r3 [expr {$values(units_r)*$unit}] \
-        c1 [expr {$values(units_c1)*$unit_f + [wire $caps cw_n1]}] \
-        c2 [expr {$values(units_c2)*$unit_f}] \
-        c3 [expr {$values(units_c3)*$unit_f + [wire $caps cw_plus] + $values(cin)}] \
+        c1 [expr {$values(units_c1)*$unit_f + $values(wire_n1)}] \
+        c2 [expr {$values(units_c2)*$unit_f + $values(wire_n2)}] \
+        c3 [expr {($values(units_c3) + $part)*$unit_f + $values(wire_plus) + $values(cin)}] \
         beta [expr {1.0 + $rf/$rg}] rf $rf rg $rg rsource 20e3 temp $env(SIGNOFF_TEMP)]
     set predicted [dict get [filter::noise_rms $p] total]
 

@@ -14,8 +14,8 @@ test sizing-noise-capacitors {MIM sizes and wire loads of the named cell only} -
 test sizing-noise-unit-size {the most common MIM size wins, in either order} -body {
     set drawn {x0 {19.99 19.99 1} x1 {13.71 13.71 1} x2 {19.99 19.99 1} c0 1e-15}
     set schematic {xc3p {13.71 13.71 1} xc1 {19.99 19.99 73} cw_n1 5e-14}
-    list [bench::unit_size $drawn] [bench::unit_size $schematic] [bench::wire $schematic cw_n1] [bench::wire $drawn cw_n1]
-} -result {{19.99 19.99} {19.99 19.99} 5e-14 0.0}
+    list [bench::unit_size $drawn] [bench::unit_size $schematic]
+} -result {{19.99 19.99} {19.99 19.99}}
 
 test sizing-noise-no-mim {a network without a MIM fails} -body {
     bench::unit_size {c0 1e-15}
