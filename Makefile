@@ -53,10 +53,10 @@ build/layout/filter_network.gds: layout/filter_network.tcl sizing/filter_values.
 	@grep '^filter_network:' $(@D)/filter_network.log
 	@test -s $@ || { echo "layout: filter_network wrote no GDS"; cat $(@D)/filter_network.log; exit 1; }
 
-# Layout picture for the documents
-picture: doc/filter_network_layout.png
+# Layout pictures for the documents
+picture: doc/filter_network_layout.png doc/opamp_layout.png
 
-doc/filter_network_layout.png: build/layout/filter_network.gds layout/picture.py
+doc/%_layout.png: build/layout/%.gds layout/picture.py
 	$(PYTHON_EXE) layout/picture.py $< $@
 
 benches/ook_source.spice: benches/ook_pattern.tcl

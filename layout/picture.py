@@ -1,7 +1,7 @@
-# Filter network layout picture
+# Layout picture
 #
-# Draws build/layout/filter_network.gds with the kit's layer colours into doc/filter_network_layout.png,
-# which is committed beside this script.
+# Draws a cell's GDS with the kit's layer colours into a PNG for the documents (make picture);
+# the pictures are committed beside this script.
 
 import os
 import sys
@@ -26,6 +26,8 @@ view.set_config("grid-visible", "false")
 view.set_config("text-visible", "true")
 cell = view.active_cellview().cell
 bounds = cell.dbbox()
-view.zoom_box(db.DBox(bounds.left - 10, bounds.bottom - 10, bounds.right + 40, bounds.top + 10))
-view.save_image(png, 700, 1100)
+box = db.DBox(bounds.left - 10, bounds.bottom - 10, bounds.right + 40, bounds.top + 10)
+view.zoom_box(box)
+scale = 1100 / max(box.width(), box.height())
+view.save_image(png, max(200, round(box.width() * scale)), max(200, round(box.height() * scale)))
 print(f"picture: wrote {png}")
