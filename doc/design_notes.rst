@@ -132,7 +132,8 @@ Phase margin at 1.98 V and -40 C
    loop gain falls to 35.7 dB. The same starving raises the bias noise at ss, 1.98 V, -40 C to
    9.1 uV, for 42.1 uV in all. With the sink at 16 units in place of 12 (a netlist copy, not
    kept) the two crossings read 61.6 and 69.6 deg, fast_hot 67.1 deg and the noise 41.4 uV, for
-   an estimated 2 uA more at tt. This is open, and belongs with the op-amp's noise work.
+   an estimated 2 uA more at tt. Mended since by one more sink unit and a retuned compensation
+   (phase margin attempt 5 below).
 
 Pair noise is white at slow_cold
    The noise closure of *Baseband channel architecture* takes about half of the input pair's
@@ -188,6 +189,70 @@ Noise, attempt 8: pair body tied to its source (not kept)
    node 3 loses a picofarad, the edge at tt rises to 47.3 kHz and the passband ripples by 0.52 dB.
    Loop gain and phase margin at fast_hot read 32.9 dB and 72.0 deg, and power at tt 75.6 uW. It
    would need a new C3 correction and a deep n-well in the layout.
+
+Phase margin, attempt 1: nulling resistor alone (not kept)
+   At ff, 1.98 V, -40 C the output device keeps 1.3 uA (gm 23 uS) after the gain network's
+   4.2 uA, and ``loop`` reads 45.3 deg at 33.7 dB of loop gain (fast_hot 58.0 deg, 33.3 dB).
+   These attempts are netlist copies run through the channel's ``loop`` and ``noise`` decks on
+   the schematic, with the power taken from an operating point at tt, which reads 0.5 uW under
+   ``ook``. An 80 kohm nulling resistor moves the zero ahead of the starved second pole and reads
+   63.8 deg cold and 62.7 deg at fast_hot. At tt and slow_cold the zero then lies well below the
+   crossover, which moves out to 3.6 and 4.2 MHz, and the margin falls to 43.0 and 31.7 deg. Noise
+   39.46 uV at slow_cold, power unchanged.
+
+Phase margin, attempt 2: a wider or regular-Vt output device (not kept)
+   A 64/1 um output device has more gm at the same current but also more gate capacitance on the
+   first stage's output, so ff, 1.98 V, -40 C reads only 46.2 deg (34.6 dB). Its lower VSG takes
+   the mirror load out of saturation at fast_hot, where the loop gain falls to 24.1 dB (71.1 deg).
+   Noise 39.42 uV. A regular-Vt device of 32/1 um keeps the load saturated, but its higher VSG
+   leaves the input pair 9 mV of drain voltage at slow_cold, against the 100 mV of the input
+   range row, and reads 43.4 deg cold.
+
+Phase margin, attempt 3: a larger compensation capacitor (not kept)
+   4.7 pF (three units of 28 um) with the 53 kohm resistor reads 67.9 deg at ff, 1.98 V, -40 C
+   (33.7 dB) and 82.8 deg at fast_hot (33.3 dB), at the same power. The loop gain inside the band
+   falls with the capacitor, which shifts the filter's response, and the noise rises to 39.59 uV
+   at slow_cold and 39.93 uV at 1.98 V.
+
+Phase margin, attempt 4: sink units alone (not kept)
+   With 12 sink units in place of 11 the output device keeps 1.8 uA cold. ff, 1.98 V, -40 C reads
+   50.0 deg (36.1 dB) and fast_hot 57.9 deg (35.7 dB), with 39.45 uV at slow_cold and 0.9 uW more.
+   13 units read 52.9 deg for 1.8 uW more, over the 76.5 uW aim at tt.
+
+Phase margin, attempt 5: one more sink unit and a retuned compensation (kept)
+   The sink has 12 units, the compensation capacitor is 3.2 pF as two units of 28 um, the nulling
+   resistor 61 kohm, the output device 12/1 um so that its higher VSG keeps the mirror load
+   saturated at fast_hot, and the source resistors 27 kohm, which takes back the noise of the
+   larger capacitor. The bias line's 1.8 Mohm is now 18 units of 100 um, which moves no figure.
+   Each figure below is ``signoff sim signoff/channel.toml BENCH --corner C`` on the schematic
+   op-amp with the drawn filter network extracted.
+
+   ============================  ===========  ===========  ===========  ===================
+   Figure                        tt           slow_cold    fast_hot     fast_hot, -40 C
+   ============================  ===========  ===========  ===========  ===================
+   Phase margin (deg)            67.0         65.3         69.4         63.0
+   Loop gain (dB)                43.9         46.3         34.7         35.9
+   Noise (uV)                    34.37        39.43        29.56
+   -3 dB (kHz)                   44.4         36.8         53.3
+   Attenuation at 300 kHz (dB)   65.3         82.4         55.5
+   ============================  ===========  ===========  ===========  ===================
+
+   Noise at slow_cold and 1.98 V reads 39.51 uV, and the loop at ss, 1.98 V, -40 C with high
+   passives 68.7 deg (``--at vdd=1.98``). Power at tt is 76.43 uW (``ook``, ``--samples 0``), with
+   no bit errors at the three corners. The input pair keeps 335 mV at slow_cold and the tail loses
+   0.68%, ``startup`` reads 0 us and the nominal offset 0.07, 0.01 and 0.13 mV. INP reads 1.330 pF
+   in the closed loop at tt and 11 kHz, against 1.327 pF before (AC run of the ``loop`` deck's
+   channel with a 0 V meter in series with INP, its current over jw times the PLUS voltage).
+   ``rest`` at tt reads 75.0 to 77.9 uW on nine samples and 95.8 uW on sample 10, where FILT and
+   THR rest 0.13 mV apart and the slicer sits mid-rail, the open case of the slicer note below. The
+   op-amp before this change read 82.8 uW on its sample 8.
+
+Phase margin, attempt 6: compensation alone, at the old current (not kept)
+   With 11 sink units, a 3.6 pF capacitor (two units of 30 um) and the other sizes of attempt 5,
+   ff, 1.98 V, -40 C reads 63.5 deg (33.6 dB) and fast_hot 75.7 deg (32.1 dB), at the old power.
+   Noise reads 39.46 uV at slow_cold but 39.73 uV at 1.98 V, and the mirror load at fast_hot sits
+   closer to its saturation edge than before (1.2 dB less loop gain). It is the fallback if the
+   0.9 uW of attempt 5 is needed elsewhere.
 
 Bias and tracker
 ----------------

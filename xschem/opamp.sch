@@ -40,8 +40,6 @@ N 800 -60 900 -60 {}
 N 800 -270 800 -60 {}
 N 800 -60 800 -30 {}
 N 800 30 800 60 {}
-N -300 590 -300 610 {}
-N -300 610 -160 610 {}
 N -160 610 -160 400 {}
 N -160 400 -160 100 {}
 N -160 100 60 100 {}
@@ -60,15 +58,32 @@ N -520 200 -460 200 {}
 N -460 230 -460 200 {}
 N -460 200 -460 140 {}
 N -600 140 -460 140 {}
-N -460 140 -300 140 {}
-N -300 140 -300 170 {}
-N -300 230 -300 260 {}
-N -300 260 -300 290 {}
-N -300 350 -300 380 {}
-N -300 380 -300 410 {}
-N -300 470 -300 500 {}
-N -300 500 -300 530 {}
 N -120 400 -160 400 {}
+N -460 140 -380 140 {}
+N -380 140 -380 170 {}
+N -380 580 -380 610 {}
+N -380 610 -300 610 {}
+N -300 610 -300 580 {}
+N -300 170 -300 150 {}
+N -300 150 -220 150 {}
+N -220 150 -220 170 {}
+N -220 580 -220 610 {}
+N -220 610 -160 610 {}
+N -380 230 -380 240 {}
+N -380 300 -380 310 {}
+N -380 370 -380 380 {}
+N -380 440 -380 450 {}
+N -380 510 -380 520 {}
+N -300 230 -300 240 {}
+N -300 300 -300 310 {}
+N -300 370 -300 380 {}
+N -300 440 -300 450 {}
+N -300 510 -300 520 {}
+N -220 230 -220 240 {}
+N -220 300 -220 310 {}
+N -220 370 -220 380 {}
+N -220 440 -220 450 {}
+N -220 510 -220 520 {}
 N -80 430 -80 640 {}
 C {devices/iopin.sym} -80 -480 0 1 {name=p1 lab=VDD}
 C {devices/iopin.sym} -620 640 0 1 {name=p24 lab=VSS}
@@ -168,8 +183,8 @@ spiceprefix=X
 T {matches M3} 360 -308 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 780 -300 0 0 {name=M6
 L=1
-W=16
-nf=4
+W=12
+nf=3
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -180,12 +195,12 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-T {gm6 for second pole, Vsg keeps M4 saturated} 920 -308 0 0 0.2 0.2 {}
+T {12/1: Vsg keeps M4 saturated at fast_hot} 920 -308 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 780 0 0 0 {name=M7
 L=8
 W=4
 nf=1
-mult=11
+mult=12
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -195,47 +210,27 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-T {11 units: 5.5 uA, sinks 3.6 uA at fast_hot} 920 -8 0 0 0.2 0.2 {}
+T {12 units: 6 uA, leaves M6 1.8 uA at ff, 1.98 V, -40 C} 920 -8 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 620 -170 0 0 {name=RZ
-L=52
+L=60
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
-T {53 k: zero near crossover, PM 66 deg or more} 330 -178 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 620 -90 0 0 {name=CC model=cap_mim_m3_1 W=36 L=36 MF=1 spiceprefix=X}
-T {2.6 pF: loop crossover near 2 MHz} 380 -132 0 0 0.2 0.2 {}
+T {61 k: zero below crossover, for a starved M6} 330 -178 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 620 -90 0 0 {name=CC model=cap_mim_m3_1 W=28 L=28 MF=2 spiceprefix=X}
+T {3.2 pF in two units: crossover near 2.4 MHz} 380 -132 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 0 -400 0 0 {name=RS3
-L=20
+L=26
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
-T {21 k: degeneration, mirror noise} -250 -408 0 0 0.2 0.2 {}
+T {27 k: degeneration, mirror noise} -250 -408 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 240 -400 0 0 {name=RS4
-L=20
+L=26
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
 T {matches RS3} 360 -408 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} -300 200 0 0 {name=RF1
-L=450
-model=res_high_po_0p35
-spiceprefix=X
-mult=1}
-C {sky130_fd_pr/res_high_po_0p35.sym} -300 320 0 0 {name=RF2
-L=450
-model=res_high_po_0p35
-spiceprefix=X
-mult=1}
-C {sky130_fd_pr/res_high_po_0p35.sym} -300 440 0 0 {name=RF3
-L=450
-model=res_high_po_0p35
-spiceprefix=X
-mult=1}
-C {sky130_fd_pr/res_high_po_0p35.sym} -300 560 0 0 {name=RF4
-L=450
-model=res_high_po_0p35
-spiceprefix=X
-mult=1}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} -100 400 0 0 {name=MCF
 L=20
 W=20
@@ -291,14 +286,115 @@ C {devices/lab_pin.sym} 800 0 0 1 {name=l21 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 800 60 0 1 {name=l22 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 300 100 0 1 {name=l23 sig_type=std_logic lab=ib_filtered}
 C {devices/lab_pin.sym} -460 260 0 1 {name=l25 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} -320 200 0 0 {name=l27 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} -300 260 0 1 {name=l28 sig_type=std_logic lab=ib_chain_1}
-C {devices/lab_pin.sym} -320 320 0 0 {name=l29 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} -300 380 0 1 {name=l30 sig_type=std_logic lab=ib_chain_2}
-C {devices/lab_pin.sym} -320 440 0 0 {name=l31 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} -300 500 0 1 {name=l32 sig_type=std_logic lab=ib_chain_3}
-C {devices/lab_pin.sym} -320 560 0 0 {name=l33 sig_type=std_logic lab=VSS}
-T {4 x 0.45 M: bias line low-pass near 6 kHz} -290 660 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} -380 200 0 0 {name=RF1
+L=100
+model=res_high_po_0p35
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} -400 200 0 0 {name=lrf1 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_high_po_0p35.sym} -380 270 0 0 {name=RF2
+L=100
+model=res_high_po_0p35
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} -400 270 0 0 {name=lrf2 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_high_po_0p35.sym} -380 340 0 0 {name=RF3
+L=100
+model=res_high_po_0p35
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} -400 340 0 0 {name=lrf3 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_high_po_0p35.sym} -380 410 0 0 {name=RF4
+L=100
+model=res_high_po_0p35
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} -400 410 0 0 {name=lrf4 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_high_po_0p35.sym} -380 480 0 0 {name=RF5
+L=100
+model=res_high_po_0p35
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} -400 480 0 0 {name=lrf5 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_high_po_0p35.sym} -380 550 0 0 {name=RF6
+L=100
+model=res_high_po_0p35
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} -400 550 0 0 {name=lrf6 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_high_po_0p35.sym} -300 550 0 0 {name=RF7
+L=100
+model=res_high_po_0p35
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} -320 550 0 0 {name=lrf7 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_high_po_0p35.sym} -300 480 0 0 {name=RF8
+L=100
+model=res_high_po_0p35
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} -320 480 0 0 {name=lrf8 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_high_po_0p35.sym} -300 410 0 0 {name=RF9
+L=100
+model=res_high_po_0p35
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} -320 410 0 0 {name=lrf9 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_high_po_0p35.sym} -300 340 0 0 {name=RF10
+L=100
+model=res_high_po_0p35
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} -320 340 0 0 {name=lrf10 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_high_po_0p35.sym} -300 270 0 0 {name=RF11
+L=100
+model=res_high_po_0p35
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} -320 270 0 0 {name=lrf11 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_high_po_0p35.sym} -300 200 0 0 {name=RF12
+L=100
+model=res_high_po_0p35
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} -320 200 0 0 {name=lrf12 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_high_po_0p35.sym} -220 200 0 0 {name=RF13
+L=100
+model=res_high_po_0p35
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} -240 200 0 0 {name=lrf13 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_high_po_0p35.sym} -220 270 0 0 {name=RF14
+L=100
+model=res_high_po_0p35
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} -240 270 0 0 {name=lrf14 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_high_po_0p35.sym} -220 340 0 0 {name=RF15
+L=100
+model=res_high_po_0p35
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} -240 340 0 0 {name=lrf15 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_high_po_0p35.sym} -220 410 0 0 {name=RF16
+L=100
+model=res_high_po_0p35
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} -240 410 0 0 {name=lrf16 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_high_po_0p35.sym} -220 480 0 0 {name=RF17
+L=100
+model=res_high_po_0p35
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} -240 480 0 0 {name=lrf17 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_high_po_0p35.sym} -220 550 0 0 {name=RF18
+L=100
+model=res_high_po_0p35
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} -240 550 0 0 {name=lrf18 sig_type=std_logic lab=VSS}
+T {18 x 0.1 M: bias line low-pass near 6 kHz} -400 660 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} -80 370 0 1 {name=l34 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} -80 400 0 1 {name=l35 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1100 -130 0 1 {name=l36 sig_type=std_logic lab=tail}
