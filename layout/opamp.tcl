@@ -31,13 +31,13 @@ set other_rows {
     }
     output pfet_01v8_lvt 4 1 {
         {dummy 1 VDD VDD VDD bottom}
-        {M6 4 VDD OUT first top}
+        {M6 3 VDD OUT first top}
         {dummy 1 VDD VDD VDD bottom}
     }
 }
 
 # Sink units of the tail MT and the output sink M7, from one diode MB: counts of 4/8 um units
-set sink_counts {MT 21 M7 11}
+set sink_counts {MT 21 M7 12}
 
 # Interleave the sink units over two rows, two fingers a cell, the diode in the first row's middle
 proc sink_rows {counts} {
@@ -70,20 +70,27 @@ proc sink_rows {counts} {
 lassign [sink_rows $sink_counts] low high
 set rows [concat [list sinks_low nfet_01v8 4 8 $low sinks_high nfet_01v8 4 8 $high] $other_rows]
 
-# Resistors of res_high_po_0p35, left to right: name, length (um), top net, bottom net
+# Resistors of res_high_po_0p35, left to right: name, length (um), top net, bottom net; the
+# bias filter is a chain of equal devices joined alternately at their top and bottom ends
 set resistors {
-    RZ 52 first zero
-    RS3 20 m3_source VDD
-    RS4 20 m4_source VDD
-    RF1 450 ib_chain_1 IB
-    RF2 450 ib_chain_1 ib_chain_2
-    RF3 450 ib_chain_3 ib_chain_2
-    RF4 450 ib_chain_3 ib_filtered
+    RZ 60 first zero
+    RS3 26 m3_source VDD
+    RS4 26 m4_source VDD
+}
+set chain_count 18
+for {set k 1} {$k <= $chain_count} {incr k} {
+    set low [expr {$k == 1 ? "IB" : "chain_[expr {$k - 1}]"}]
+    set high [expr {$k == $chain_count ? "ib_filtered" : "chain_$k"}]
+    if {$k % 2} {
+        lappend resistors RF$k 100 $high $low
+    } else {
+        lappend resistors RF$k 100 $low $high
+    }
 }
 
 # Compensation capacitor: MIM units and their side (um), top plate on zero, bottom on OUT
 set cc_units 2
-set cc_side 25.5
+set cc_side 28
 
 # Metal3 tracks, left to right, beside the rows; ports are labelled at their top ends
 set tracks {VSS IB ib_filtered tail INN INP mirror m3_source m4_source first zero VDD OUT}

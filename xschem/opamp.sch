@@ -246,26 +246,6 @@ model=nfet_01v8_lvt
 spiceprefix=X
 }
 T {8 pF lvt gate, inverted at 0.6 V} -100 450 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1100 -100 0 0 {name=CWTAIL
-m=1
-value=7f
-footprint=1206
-device="ceramic capacitor"}
-C {devices/capa.sym} 1240 -100 0 0 {name=CWMIRROR
-m=1
-value=5f
-footprint=1206
-device="ceramic capacitor"}
-C {devices/capa.sym} 1380 -100 0 0 {name=CWFIRST
-m=1
-value=6f
-footprint=1206
-device="ceramic capacitor"}
-C {devices/capa.sym} 1520 -100 0 0 {name=CWZERO
-m=1
-value=3f
-footprint=1206
-device="ceramic capacitor"}
 C {devices/lab_pin.sym} -20 -400 0 0 {name=l2 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 0 -350 0 0 {name=l3 sig_type=std_logic lab=m3_source}
 C {devices/lab_pin.sym} 0 -300 0 0 {name=l4 sig_type=std_logic lab=VDD}
@@ -397,12 +377,3 @@ C {devices/lab_pin.sym} -240 550 0 0 {name=lrf18 sig_type=std_logic lab=VSS}
 T {18 x 0.1 M: bias line low-pass near 6 kHz} -400 660 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} -80 370 0 1 {name=l34 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} -80 400 0 1 {name=l35 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 1100 -130 0 1 {name=l36 sig_type=std_logic lab=tail}
-C {devices/lab_pin.sym} 1100 -70 0 1 {name=l37 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 1240 -130 0 1 {name=l38 sig_type=std_logic lab=mirror}
-C {devices/lab_pin.sym} 1240 -70 0 1 {name=l39 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 1380 -130 0 1 {name=l40 sig_type=std_logic lab=first}
-C {devices/lab_pin.sym} 1380 -70 0 1 {name=l41 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 1520 -130 0 1 {name=l42 sig_type=std_logic lab=zero}
-C {devices/lab_pin.sym} 1520 -70 0 1 {name=l43 sig_type=std_logic lab=VSS}
-T {wire estimates} 1100 -30 0 0 0.2 0.2 {}
