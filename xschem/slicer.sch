@@ -5,13 +5,84 @@ V {}
 S {}
 E {}
 T {Continuous-time slicer} 0 -1000 0 0 0.6 0.6 {}
-C {devices/iopin.sym} 0 -900 0 0 {name=p_vdd lab=VDD}
-C {devices/iopin.sym} 0 -870 0 0 {name=p_vss lab=VSS}
-C {devices/ipin.sym} 0 -820 0 0 {name=p_inp lab=INP}
-C {devices/ipin.sym} 0 -790 0 0 {name=p_inn lab=INN}
-C {devices/ipin.sym} 0 -760 0 0 {name=p_ib lab=IB}
-C {devices/opin.sym} 0 -710 0 0 {name=p_out lab=OUT}
-C {sky130_fd_pr/nfet_01v8.sym} 160 -150 0 0 {name=MB
+N 20 -100 80 -100 {}
+N 80 -100 80 -60 {}
+N 80 -100 170 -100 {}
+N 170 -100 170 -30 {}
+N 120 -30 170 -30 {}
+N 170 -30 240 -30 {}
+N 40 -260 120 -260 {}
+N 440 -260 500 -260 {}
+N 160 -230 160 -180 {}
+N 160 -180 280 -180 {}
+N 400 -230 400 -180 {}
+N 400 -180 280 -180 {}
+N 280 -180 280 -60 {}
+N 160 -590 160 -470 {}
+N 160 -470 160 -290 {}
+N 400 -590 400 -540 {}
+N 400 -540 400 -290 {}
+N 740 -770 810 -770 {}
+N 810 -770 880 -770 {}
+N 920 -740 920 -700 {}
+N 920 -700 810 -700 {}
+N 810 -700 810 -770 {}
+N 1640 -770 1710 -770 {}
+N 1710 -770 1780 -770 {}
+N 1600 -740 1600 -700 {}
+N 1600 -700 1710 -700 {}
+N 1710 -700 1710 -770 {}
+N 920 -700 920 -500 {}
+N 1600 -700 1600 -500 {}
+N 160 -470 880 -470 {}
+N 400 -540 1540 -540 {}
+N 1540 -540 1540 -470 {}
+N 1540 -470 1560 -470 {}
+N 920 -440 920 -380 {}
+N 920 -380 1260 -380 {}
+N 1600 -440 1600 -380 {}
+N 1600 -380 1260 -380 {}
+N 1260 -380 1260 -350 {}
+N 700 -740 700 -120 {}
+N 700 -120 700 -60 {}
+N 700 -120 780 -120 {}
+N 780 -120 780 -30 {}
+N 740 -30 780 -30 {}
+N 780 -30 1780 -30 {}
+N 1820 -740 1820 -400 {}
+N 1820 -400 1820 -60 {}
+N 1820 -400 1980 -400 {}
+N 1980 -460 1980 -400 {}
+N 1980 -400 1980 -340 {}
+N 2020 -430 2020 -400 {}
+N 2020 -400 2020 -370 {}
+N 2020 -400 2200 -400 {}
+N 2200 -460 2200 -400 {}
+N 2200 -400 2200 -340 {}
+N 2240 -430 2240 -400 {}
+N 2240 -400 2240 -370 {}
+N 2240 -400 2320 -400 {}
+N 160 -650 160 -800 {}
+N 400 -650 400 -800 {}
+N 2020 -490 2020 -800 {}
+N 2240 -490 2240 -800 {}
+N -40 -800 160 -800 {}
+N 160 -800 400 -800 {}
+N 400 -800 700 -800 {}
+N 700 -800 920 -800 {}
+N 920 -800 1600 -800 {}
+N 1600 -800 1820 -800 {}
+N 1820 -800 2020 -800 {}
+N 2020 -800 2240 -800 {}
+N 2020 -310 2020 0 {}
+N 2240 -310 2240 0 {}
+N -40 0 80 0 {}
+N 80 0 280 0 {}
+N 280 0 700 0 {}
+N 700 0 1820 0 {}
+N 1820 0 2020 0 {}
+N 2020 0 2240 0 {}
+C {sky130_fd_pr/nfet_01v8.sym} 100 -30 0 1 {name=MB
 W=8
 L=4
 nf=1
@@ -25,12 +96,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 180 -180 0 1 {name=p1 lab=IB}
-C {devices/lab_pin.sym} 140 -150 0 0 {name=p2 lab=IB}
-C {devices/lab_pin.sym} 180 -120 0 1 {name=p3 lab=VSS}
-C {devices/lab_pin.sym} 180 -150 0 1 {name=p4 lab=VSS}
-T {2 units: takes the 0.5 uA} 40 -105 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 460 -150 0 0 {name=MT1
+C {sky130_fd_pr/nfet_01v8.sym} 260 -30 0 0 {name=MT1
 W=8
 L=4
 nf=1
@@ -44,12 +110,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 480 -180 0 1 {name=p5 lab=pre_tail}
-C {devices/lab_pin.sym} 440 -150 0 0 {name=p6 lab=IB}
-C {devices/lab_pin.sym} 480 -120 0 1 {name=p7 lab=VSS}
-C {devices/lab_pin.sym} 480 -150 0 1 {name=p8 lab=VSS}
-T {12 units, 3 uA: input noise} 340 -105 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1060 -150 0 0 {name=MT2
+C {sky130_fd_pr/nfet_01v8.sym} 1240 -320 0 0 {name=MT2
 W=8
 L=4
 nf=1
@@ -63,30 +124,17 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1080 -180 0 1 {name=p9 lab=stage_tail}
-C {devices/lab_pin.sym} 1040 -150 0 0 {name=p10 lab=IB}
-C {devices/lab_pin.sym} 1080 -120 0 1 {name=p11 lab=VSS}
-C {devices/lab_pin.sym} 1080 -150 0 1 {name=p12 lab=VSS}
-T {1 unit: 0.25 uA} 940 -105 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 380 -600 0 0 {name=R1
+C {sky130_fd_pr/res_high_po_0p35.sym} 160 -620 0 0 {name=R1
 L=400
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
-C {devices/lab_pin.sym} 380 -630 0 1 {name=p13 lab=VDD}
-C {devices/lab_pin.sym} 380 -570 0 1 {name=p14 lab=pre_n}
-C {devices/lab_pin.sym} 360 -600 0 0 {name=p15 lab=VSS}
-T {400 um: gain 14 at 1.5 uA} 260 -555 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 660 -600 0 0 {name=R2
+C {sky130_fd_pr/res_high_po_0p35.sym} 400 -620 0 0 {name=R2
 L=400
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
-C {devices/lab_pin.sym} 660 -630 0 1 {name=p16 lab=VDD}
-C {devices/lab_pin.sym} 660 -570 0 1 {name=p17 lab=pre_p}
-C {devices/lab_pin.sym} 640 -600 0 0 {name=p18 lab=VSS}
-T {400 um: gain 14 at 1.5 uA} 540 -555 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 360 -400 0 0 {name=M1
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 140 -260 0 0 {name=M1
 W=100
 L=3
 nf=10
@@ -100,12 +148,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 380 -430 0 1 {name=p19 lab=pre_n}
-C {devices/lab_pin.sym} 340 -400 0 0 {name=p20 lab=INP}
-C {devices/lab_pin.sym} 380 -370 0 1 {name=p21 lab=pre_tail}
-C {devices/lab_pin.sym} 380 -400 0 1 {name=p22 lab=VSS}
-T {300 um2, L=3: offset and 1/f} 240 -355 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 640 -400 0 0 {name=M2
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 420 -260 0 1 {name=M2
 W=100
 L=3
 nf=10
@@ -119,12 +162,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 660 -430 0 1 {name=p23 lab=pre_p}
-C {devices/lab_pin.sym} 620 -400 0 0 {name=p24 lab=INN}
-C {devices/lab_pin.sym} 660 -370 0 1 {name=p25 lab=pre_tail}
-C {devices/lab_pin.sym} 660 -400 0 1 {name=p26 lab=VSS}
-T {300 um2, L=3: offset and 1/f} 520 -355 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 960 -400 0 0 {name=M3
+C {sky130_fd_pr/nfet_01v8.sym} 1580 -470 0 0 {name=M3
 W=8
 L=4
 nf=1
@@ -138,12 +176,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 980 -430 0 1 {name=p27 lab=load_a}
-C {devices/lab_pin.sym} 940 -400 0 0 {name=p28 lab=pre_p}
-C {devices/lab_pin.sym} 980 -370 0 1 {name=p29 lab=stage_tail}
-C {devices/lab_pin.sym} 980 -400 0 1 {name=p30 lab=VSS}
-T {32 um2: offset after preamp gain} 840 -355 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1160 -400 0 0 {name=M4
+C {sky130_fd_pr/nfet_01v8.sym} 900 -470 0 0 {name=M4
 W=8
 L=4
 nf=1
@@ -157,12 +190,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1180 -430 0 1 {name=p31 lab=load_b}
-C {devices/lab_pin.sym} 1140 -400 0 0 {name=p32 lab=pre_n}
-C {devices/lab_pin.sym} 1180 -370 0 1 {name=p33 lab=stage_tail}
-C {devices/lab_pin.sym} 1180 -400 0 1 {name=p34 lab=VSS}
-T {32 um2: offset after preamp gain} 1040 -355 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 960 -650 0 0 {name=M5
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1620 -770 0 1 {name=M5
 W=2
 L=8
 nf=1
@@ -176,12 +204,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 980 -620 0 1 {name=p35 lab=load_a}
-C {devices/lab_pin.sym} 940 -650 0 0 {name=p36 lab=load_a}
-C {devices/lab_pin.sym} 980 -680 0 1 {name=p37 lab=VDD}
-C {devices/lab_pin.sym} 980 -650 0 1 {name=p38 lab=VDD}
-T {lvt keeps M3 out of triode at slow_cold} 840 -605 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1160 -650 0 0 {name=M6
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 -770 0 0 {name=M6
 W=2
 L=8
 nf=1
@@ -195,12 +218,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1180 -620 0 1 {name=p39 lab=load_b}
-C {devices/lab_pin.sym} 1140 -650 0 0 {name=p40 lab=load_b}
-C {devices/lab_pin.sym} 1180 -680 0 1 {name=p41 lab=VDD}
-C {devices/lab_pin.sym} 1180 -650 0 1 {name=p42 lab=VDD}
-T {lvt keeps M4 out of triode at slow_cold} 1040 -605 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1460 -650 0 0 {name=M7
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1800 -770 0 0 {name=M7
 W=2
 L=8
 nf=1
@@ -214,12 +232,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1480 -620 0 1 {name=p43 lab=stage_out}
-C {devices/lab_pin.sym} 1440 -650 0 0 {name=p44 lab=load_a}
-C {devices/lab_pin.sym} 1480 -680 0 1 {name=p45 lab=VDD}
-C {devices/lab_pin.sym} 1480 -650 0 1 {name=p46 lab=VDD}
-T {1:1 of M5: sources stage_out} 1340 -605 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1660 -650 0 0 {name=M8
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 720 -770 0 1 {name=M8
 W=2
 L=8
 nf=1
@@ -233,12 +246,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1680 -620 0 1 {name=p47 lab=sink}
-C {devices/lab_pin.sym} 1640 -650 0 0 {name=p48 lab=load_b}
-C {devices/lab_pin.sym} 1680 -680 0 1 {name=p49 lab=VDD}
-C {devices/lab_pin.sym} 1680 -650 0 1 {name=p50 lab=VDD}
-T {1:1 of M6: feeds M9} 1540 -605 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1660 -400 0 0 {name=M9
+C {sky130_fd_pr/nfet_01v8.sym} 720 -30 0 1 {name=M9
 W=2
 L=8
 nf=1
@@ -252,12 +260,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1680 -430 0 1 {name=p51 lab=sink}
-C {devices/lab_pin.sym} 1640 -400 0 0 {name=p52 lab=sink}
-C {devices/lab_pin.sym} 1680 -370 0 1 {name=p53 lab=VSS}
-C {devices/lab_pin.sym} 1680 -400 0 1 {name=p54 lab=VSS}
-T {L=8: mirror match} 1540 -355 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1460 -400 0 0 {name=M10
+C {sky130_fd_pr/nfet_01v8.sym} 1800 -30 0 0 {name=M10
 W=2
 L=8
 nf=1
@@ -271,12 +274,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1480 -430 0 1 {name=p55 lab=stage_out}
-C {devices/lab_pin.sym} 1440 -400 0 0 {name=p56 lab=sink}
-C {devices/lab_pin.sym} 1480 -370 0 1 {name=p57 lab=VSS}
-C {devices/lab_pin.sym} 1480 -400 0 1 {name=p58 lab=VSS}
-T {1:1 of M9: sinks stage_out} 1340 -355 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1960 -650 0 0 {name=M11
+C {sky130_fd_pr/pfet_01v8.sym} 2000 -460 0 0 {name=M11
 W=0.84
 L=0.15
 nf=1
@@ -290,12 +288,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1980 -620 0 1 {name=p59 lab=stage_out_b}
-C {devices/lab_pin.sym} 1940 -650 0 0 {name=p60 lab=stage_out}
-C {devices/lab_pin.sym} 1980 -680 0 1 {name=p61 lab=VDD}
-C {devices/lab_pin.sym} 1980 -650 0 1 {name=p62 lab=VDD}
-T {small: light load on stage_out} 1840 -605 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1960 -400 0 0 {name=M12
+C {sky130_fd_pr/nfet_01v8.sym} 2000 -340 0 0 {name=M12
 W=0.42
 L=0.15
 nf=1
@@ -309,12 +302,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1980 -430 0 1 {name=p63 lab=stage_out_b}
-C {devices/lab_pin.sym} 1940 -400 0 0 {name=p64 lab=stage_out}
-C {devices/lab_pin.sym} 1980 -370 0 1 {name=p65 lab=VSS}
-C {devices/lab_pin.sym} 1980 -400 0 1 {name=p66 lab=VSS}
-T {small: light load on stage_out} 1840 -355 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2260 -650 0 0 {name=M13
+C {sky130_fd_pr/pfet_01v8.sym} 2220 -460 0 0 {name=M13
 W=0.84
 L=0.15
 nf=1
@@ -328,12 +316,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 2280 -620 0 1 {name=p67 lab=OUT}
-C {devices/lab_pin.sym} 2240 -650 0 0 {name=p68 lab=stage_out_b}
-C {devices/lab_pin.sym} 2280 -680 0 1 {name=p69 lab=VDD}
-C {devices/lab_pin.sym} 2280 -650 0 1 {name=p70 lab=VDD}
-T {drives one inv_1} 2140 -605 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2260 -400 0 0 {name=M14
+C {sky130_fd_pr/nfet_01v8.sym} 2220 -340 0 0 {name=M14
 W=0.42
 L=0.15
 nf=1
@@ -347,62 +330,99 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 2280 -430 0 1 {name=p71 lab=OUT}
-C {devices/lab_pin.sym} 2240 -400 0 0 {name=p72 lab=stage_out_b}
-C {devices/lab_pin.sym} 2280 -370 0 1 {name=p73 lab=VSS}
-C {devices/lab_pin.sym} 2280 -400 0 1 {name=p74 lab=VSS}
-T {drives one inv_1} 2140 -355 0 0 0.2 0.2 {}
-C {devices/capa.sym} 200 -800 0 0 {name=CW1
+C {devices/ipin.sym} 20 -100 0 0 {name=p_ib lab=IB}
+T {2 units: takes the 0.5 uA} 10 20 0 0 0.2 0.2 {}
+T {12 units, 3 uA: input noise} 240 20 0 0 0.2 0.2 {}
+T {300 um2, L=3: offset and 1/f} -20 -200 0 0 0.2 0.2 {}
+C {devices/ipin.sym} 40 -260 0 0 {name=p_inp lab=INP}
+C {devices/ipin.sym} 500 -260 0 1 {name=p_inn lab=INN}
+T {400 um: gain 14 at 1.5 uA} -40 -580 0 0 0.2 0.2 {}
+T {matches R1} 420 -580 0 0 0.2 0.2 {}
+T {1:1 of M6: feeds M9} 620 -690 0 0 0.2 0.2 {}
+T {1:1 of M5: sources stage_out} 1840 -690 0 0 0.2 0.2 {}
+T {M5, M6 lvt: M3 and M4 stay saturated at slow_cold} 1000 -660 0 0 0.2 0.2 {}
+T {M3, M4 32 um2: offset after preamp gain} 1100 -500 0 0 0.2 0.2 {}
+T {1 unit: 0.25 uA} 1200 -250 0 0 0.2 0.2 {}
+T {L=8: mirror match} 600 20 0 0 0.2 0.2 {}
+T {1:1 of M9: sinks stage_out} 1820 20 0 0 0.2 0.2 {}
+T {small: light load on stage_out} 1920 -270 0 0 0.2 0.2 {}
+T {drives one inv_1} 2220 -270 0 0 0.2 0.2 {}
+C {devices/opin.sym} 2320 -400 0 0 {name=p_out lab=OUT}
+C {devices/iopin.sym} -40 -800 0 1 {name=p_vdd lab=VDD}
+C {devices/iopin.sym} -40 0 0 1 {name=p_vss lab=VSS}
+C {devices/capa.sym} 1200 200 0 0 {name=CW1
 m=1
 value=6f}
-C {devices/lab_pin.sym} 200 -830 0 1 {name=p75 lab=pre_n}
-C {devices/lab_pin.sym} 200 -770 0 1 {name=p76 lab=VSS}
-T {wire estimate} 215 -760 0 0 0.2 0.2 {}
-C {devices/capa.sym} 300 -800 0 0 {name=CW2
+C {devices/capa.sym} 1320 200 0 0 {name=CW2
 m=1
 value=6f}
-C {devices/lab_pin.sym} 300 -830 0 1 {name=p77 lab=pre_p}
-C {devices/lab_pin.sym} 300 -770 0 1 {name=p78 lab=VSS}
-T {wire estimate} 315 -760 0 0 0.2 0.2 {}
-C {devices/capa.sym} 500 -800 0 0 {name=CW3
+C {devices/capa.sym} 1440 200 0 0 {name=CW3
 m=1
 value=3f}
-C {devices/lab_pin.sym} 500 -830 0 1 {name=p79 lab=pre_tail}
-C {devices/lab_pin.sym} 500 -770 0 1 {name=p80 lab=VSS}
-T {wire estimate} 515 -760 0 0 0.2 0.2 {}
-C {devices/capa.sym} 600 -800 0 0 {name=CW4
+C {devices/capa.sym} 1560 200 0 0 {name=CW4
 m=1
 value=3f}
-C {devices/lab_pin.sym} 600 -830 0 1 {name=p81 lab=stage_tail}
-C {devices/lab_pin.sym} 600 -770 0 1 {name=p82 lab=VSS}
-T {wire estimate} 615 -760 0 0 0.2 0.2 {}
-C {devices/capa.sym} 800 -800 0 0 {name=CW5
+C {devices/capa.sym} 1680 200 0 0 {name=CW5
 m=1
 value=2f}
-C {devices/lab_pin.sym} 800 -830 0 1 {name=p83 lab=load_a}
-C {devices/lab_pin.sym} 800 -770 0 1 {name=p84 lab=VSS}
-T {wire estimate} 815 -760 0 0 0.2 0.2 {}
-C {devices/capa.sym} 900 -800 0 0 {name=CW6
+C {devices/capa.sym} 1800 200 0 0 {name=CW6
 m=1
 value=2f}
-C {devices/lab_pin.sym} 900 -830 0 1 {name=p85 lab=load_b}
-C {devices/lab_pin.sym} 900 -770 0 1 {name=p86 lab=VSS}
-T {wire estimate} 915 -760 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1000 -800 0 0 {name=CW7
+C {devices/capa.sym} 1920 200 0 0 {name=CW7
 m=1
 value=2f}
-C {devices/lab_pin.sym} 1000 -830 0 1 {name=p87 lab=sink}
-C {devices/lab_pin.sym} 1000 -770 0 1 {name=p88 lab=VSS}
-T {wire estimate} 1015 -760 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1100 -800 0 0 {name=CW8
+C {devices/capa.sym} 2040 200 0 0 {name=CW8
 m=1
 value=3f}
-C {devices/lab_pin.sym} 1100 -830 0 1 {name=p89 lab=stage_out}
-C {devices/lab_pin.sym} 1100 -770 0 1 {name=p90 lab=VSS}
-T {wire estimate} 1115 -760 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1200 -800 0 0 {name=CW9
+C {devices/capa.sym} 2160 200 0 0 {name=CW9
 m=1
 value=2f}
-C {devices/lab_pin.sym} 1200 -830 0 1 {name=p91 lab=stage_out_b}
-C {devices/lab_pin.sym} 1200 -770 0 1 {name=p92 lab=VSS}
-T {wire estimate} 1215 -760 0 0 0.2 0.2 {}
+T {wire estimates} 1200 260 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 80 -30 0 0 {name=l1 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 280 -30 0 1 {name=l2 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 160 -260 0 1 {name=l3 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 400 -260 0 0 {name=l4 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 280 -180 0 1 {name=l5 sig_type=std_logic lab=pre_tail}
+C {devices/lab_pin.sym} 140 -620 0 0 {name=l6 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 380 -620 0 0 {name=l7 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 160 -470 0 0 {name=l8 sig_type=std_logic lab=pre_n}
+C {devices/lab_pin.sym} 400 -540 0 1 {name=l9 sig_type=std_logic lab=pre_p}
+C {devices/lab_pin.sym} 700 -770 0 0 {name=l10 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 920 -770 0 1 {name=l11 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1600 -770 0 0 {name=l12 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1820 -770 0 1 {name=l13 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 920 -700 0 0 {name=l14 sig_type=std_logic lab=load_b}
+C {devices/lab_pin.sym} 1600 -700 0 1 {name=l15 sig_type=std_logic lab=load_a}
+C {devices/lab_pin.sym} 920 -470 0 1 {name=l16 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1600 -470 0 1 {name=l17 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1260 -320 0 1 {name=l18 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1260 -380 0 1 {name=l19 sig_type=std_logic lab=stage_tail}
+C {devices/lab_pin.sym} 1220 -320 0 0 {name=l20 sig_type=std_logic lab=IB}
+C {devices/lab_pin.sym} 1260 -290 0 1 {name=l21 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 700 -30 0 0 {name=l22 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1820 -30 0 1 {name=l23 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 700 -120 0 0 {name=l24 sig_type=std_logic lab=sink}
+C {devices/lab_pin.sym} 2020 -460 0 1 {name=l25 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 2020 -340 0 1 {name=l26 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 2240 -460 0 1 {name=l27 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 2240 -340 0 1 {name=l28 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1820 -400 0 0 {name=l29 sig_type=std_logic lab=stage_out}
+C {devices/lab_pin.sym} 2020 -400 0 1 {name=l30 sig_type=std_logic lab=stage_out_b}
+C {devices/lab_pin.sym} 1200 170 0 1 {name=l31 sig_type=std_logic lab=pre_n}
+C {devices/lab_pin.sym} 1200 230 0 1 {name=l32 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1320 170 0 1 {name=l33 sig_type=std_logic lab=pre_p}
+C {devices/lab_pin.sym} 1320 230 0 1 {name=l34 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1440 170 0 1 {name=l35 sig_type=std_logic lab=pre_tail}
+C {devices/lab_pin.sym} 1440 230 0 1 {name=l36 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1560 170 0 1 {name=l37 sig_type=std_logic lab=stage_tail}
+C {devices/lab_pin.sym} 1560 230 0 1 {name=l38 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1680 170 0 1 {name=l39 sig_type=std_logic lab=load_a}
+C {devices/lab_pin.sym} 1680 230 0 1 {name=l40 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1800 170 0 1 {name=l41 sig_type=std_logic lab=load_b}
+C {devices/lab_pin.sym} 1800 230 0 1 {name=l42 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1920 170 0 1 {name=l43 sig_type=std_logic lab=sink}
+C {devices/lab_pin.sym} 1920 230 0 1 {name=l44 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 2040 170 0 1 {name=l45 sig_type=std_logic lab=stage_out}
+C {devices/lab_pin.sym} 2040 230 0 1 {name=l46 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 2160 170 0 1 {name=l47 sig_type=std_logic lab=stage_out_b}
+C {devices/lab_pin.sym} 2160 230 0 1 {name=l48 sig_type=std_logic lab=VSS}
