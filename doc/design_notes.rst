@@ -239,8 +239,30 @@ Resting power of one mismatch sample
    THR, which nearly cancels the slicer's own offset, so the second stage's output sits at
    0.76 V and the first inverter conducts. The first-cut op-amp with seven dummy devices in the
    same places reads 82.7 uW on that sample, so the cause is the slicer's gain at rest and not
-   the op-amp. Open: the slicer needs a defined state at rest (hysteresis or a lower-current
-   first inverter).
+   the op-amp. The slicer now has hysteresis (next note).
+
+Slicer output at mid-rail on some dies
+   On this revision ``rest`` at tt read 74.0 to 82.8 uW over ten samples, with samples 3 and 8
+   above 80 uW. With no transmission FILT and THR differ only by the offsets, and a die whose
+   offsets nearly cancel leaves the slicer in its linear region. That region is about 0.22 mV
+   wide at INP (stage_out from 0.4 to 1.4 V, slicer alone, DC sweep), and in it the
+   minimum-length first inverter draws up to 18 uA at tt and 73 uA at fast_hot. The mismatch
+   draws move whenever any cell changes, so no set of ten samples shows the fault reliably.
+   A cross-coupled pair of low-Vt PMOS (M15, M16, 3/8 um) now sits across the second stage's
+   2/8 um diode loads. With a ratio of 1.5 the stage is bistable, and the diode on the losing
+   side turns off with its mirror, so stage_out rests at a rail on any die. ``rest`` at tt reads
+   73.6 to 76.5 uW on the same ten samples and 72.7 to 76.0 uW on 30 more (``--seed 1`` to
+   ``3``). In all 40 samples stage_out stays at a rail and WAKE does not toggle.
+
+Slicer trips further apart on a ramp
+   With the slicer alone on a 2 ms triangle of 8 mV about INN at 0.9 V, the hysteresis reads
+   1.85 mV at INP at tt, 1.42 mV at slow_cold and 2.00 mV at fast_hot, and 1.09 to 2.33 mV over
+   40 mismatch samples at the three corners. That is 0.89 mV referred to IN at tt, or 0.44 mV
+   each side of the trip point. The ramp of ``offset`` (0.2 mV/us at IN) opens the rising and
+   falling trips by 1.6 mV more than before at tt (1.8 mV at slow_cold, 1.3 mV at fast_hot),
+   because the diode nodes of the second stage now slew across 0.5 V on 0.125 uA when the pair
+   switches. The bench takes the mean of both trips, so its offset does not move. The channel's
+   delay in ``ook`` grows from 9.6 to 10.4 us at tt and from 10.5 to 12.4 us at slow_cold.
 
 Filter network layout
 ---------------------

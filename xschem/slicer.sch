@@ -32,6 +32,16 @@ N 1710 -770 1780 -770 {}
 N 1600 -740 1600 -700 {}
 N 1600 -700 1710 -700 {}
 N 1710 -700 1710 -770 {}
+N 920 -700 1140 -700 {}
+N 1140 -700 1220 -700 {}
+N 1140 -740 1140 -700 {}
+N 1320 -700 1400 -700 {}
+N 1400 -700 1600 -700 {}
+N 1400 -740 1400 -700 {}
+N 1180 -770 1220 -770 {}
+N 1220 -770 1320 -700 {}
+N 1360 -770 1320 -770 {}
+N 1320 -770 1220 -700 {}
 N 920 -700 920 -500 {}
 N 1600 -700 1600 -500 {}
 N 160 -470 880 -470 {}
@@ -70,7 +80,9 @@ N -40 -800 160 -800 {}
 N 160 -800 400 -800 {}
 N 400 -800 700 -800 {}
 N 700 -800 920 -800 {}
-N 920 -800 1600 -800 {}
+N 920 -800 1140 -800 {}
+N 1140 -800 1400 -800 {}
+N 1400 -800 1600 -800 {}
 N 1600 -800 1820 -800 {}
 N 1820 -800 2020 -800 {}
 N 2020 -800 2240 -800 {}
@@ -330,10 +342,39 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1380 -770 0 0 {name=M15
+W=3
+L=8
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1160 -770 0 1 {name=M16
+W=3
+L=8
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
 C {devices/ipin.sym} 20 -100 0 0 {name=p_ib lab=IB}
 T {2 units: takes the 0.5 uA} 10 20 0 0 0.2 0.2 {}
 T {12 units, 3 uA: input noise} 240 20 0 0 0.2 0.2 {}
 T {300 um2, L=3: offset and 1/f} -20 -200 0 0 0.2 0.2 {}
+T {matches M1} 420 -200 0 0 0.2 0.2 {}
 C {devices/ipin.sym} 40 -260 0 0 {name=p_inp lab=INP}
 C {devices/ipin.sym} 500 -260 0 1 {name=p_inn lab=INN}
 T {400 um: gain 14 at 1.5 uA} -40 -580 0 0 0.2 0.2 {}
@@ -341,6 +382,7 @@ T {matches R1} 420 -580 0 0 0.2 0.2 {}
 T {1:1 of M6: feeds M9} 620 -690 0 0 0.2 0.2 {}
 T {1:1 of M5: sources stage_out} 1840 -690 0 0 0.2 0.2 {}
 T {M5, M6 lvt: M3 and M4 stay saturated at slow_cold} 1000 -660 0 0 0.2 0.2 {}
+T {M15, M16 3/8 against 2/8: hysteresis about 1.8 mV at INP} 1000 -630 0 0 0.2 0.2 {}
 T {M3, M4 32 um2: offset after preamp gain} 1100 -500 0 0 0.2 0.2 {}
 T {1 unit: 0.25 uA} 1200 -250 0 0 0.2 0.2 {}
 T {L=8: mirror match} 600 20 0 0 0.2 0.2 {}
@@ -389,40 +431,42 @@ C {devices/lab_pin.sym} 160 -470 0 0 {name=l8 sig_type=std_logic lab=pre_n}
 C {devices/lab_pin.sym} 400 -540 0 1 {name=l9 sig_type=std_logic lab=pre_p}
 C {devices/lab_pin.sym} 700 -770 0 0 {name=l10 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 920 -770 0 1 {name=l11 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 1600 -770 0 0 {name=l12 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 1820 -770 0 1 {name=l13 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 920 -700 0 0 {name=l14 sig_type=std_logic lab=load_b}
-C {devices/lab_pin.sym} 1600 -700 0 1 {name=l15 sig_type=std_logic lab=load_a}
-C {devices/lab_pin.sym} 920 -470 0 1 {name=l16 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 1600 -470 0 1 {name=l17 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 1260 -320 0 1 {name=l18 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 1260 -380 0 1 {name=l19 sig_type=std_logic lab=stage_tail}
-C {devices/lab_pin.sym} 1220 -320 0 0 {name=l20 sig_type=std_logic lab=IB}
-C {devices/lab_pin.sym} 1260 -290 0 1 {name=l21 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 700 -30 0 0 {name=l22 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 1820 -30 0 1 {name=l23 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 700 -120 0 0 {name=l24 sig_type=std_logic lab=sink}
-C {devices/lab_pin.sym} 2020 -460 0 1 {name=l25 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 2020 -340 0 1 {name=l26 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 2240 -460 0 1 {name=l27 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 2240 -340 0 1 {name=l28 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 1820 -400 0 0 {name=l29 sig_type=std_logic lab=stage_out}
-C {devices/lab_pin.sym} 2020 -400 0 1 {name=l30 sig_type=std_logic lab=stage_out_b}
-C {devices/lab_pin.sym} 1200 170 0 1 {name=l31 sig_type=std_logic lab=pre_n}
-C {devices/lab_pin.sym} 1200 230 0 1 {name=l32 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 1320 170 0 1 {name=l33 sig_type=std_logic lab=pre_p}
-C {devices/lab_pin.sym} 1320 230 0 1 {name=l34 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 1440 170 0 1 {name=l35 sig_type=std_logic lab=pre_tail}
-C {devices/lab_pin.sym} 1440 230 0 1 {name=l36 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 1560 170 0 1 {name=l37 sig_type=std_logic lab=stage_tail}
-C {devices/lab_pin.sym} 1560 230 0 1 {name=l38 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 1680 170 0 1 {name=l39 sig_type=std_logic lab=load_a}
-C {devices/lab_pin.sym} 1680 230 0 1 {name=l40 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 1800 170 0 1 {name=l41 sig_type=std_logic lab=load_b}
-C {devices/lab_pin.sym} 1800 230 0 1 {name=l42 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 1920 170 0 1 {name=l43 sig_type=std_logic lab=sink}
-C {devices/lab_pin.sym} 1920 230 0 1 {name=l44 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 2040 170 0 1 {name=l45 sig_type=std_logic lab=stage_out}
-C {devices/lab_pin.sym} 2040 230 0 1 {name=l46 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 2160 170 0 1 {name=l47 sig_type=std_logic lab=stage_out_b}
-C {devices/lab_pin.sym} 2160 230 0 1 {name=l48 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1140 -770 0 0 {name=l12 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1400 -770 0 1 {name=l13 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1600 -770 0 0 {name=l14 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1820 -770 0 1 {name=l15 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 920 -700 0 0 {name=l16 sig_type=std_logic lab=load_b}
+C {devices/lab_pin.sym} 1600 -700 0 1 {name=l17 sig_type=std_logic lab=load_a}
+C {devices/lab_pin.sym} 920 -470 0 1 {name=l18 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1600 -470 0 1 {name=l19 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1260 -320 0 1 {name=l20 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1260 -380 0 1 {name=l21 sig_type=std_logic lab=stage_tail}
+C {devices/lab_pin.sym} 1220 -320 0 0 {name=l22 sig_type=std_logic lab=IB}
+C {devices/lab_pin.sym} 1260 -290 0 1 {name=l23 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 700 -30 0 0 {name=l24 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1820 -30 0 1 {name=l25 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 700 -120 0 0 {name=l26 sig_type=std_logic lab=sink}
+C {devices/lab_pin.sym} 2020 -460 0 1 {name=l27 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 2020 -340 0 1 {name=l28 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 2240 -460 0 1 {name=l29 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 2240 -340 0 1 {name=l30 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1820 -400 0 0 {name=l31 sig_type=std_logic lab=stage_out}
+C {devices/lab_pin.sym} 2020 -400 0 1 {name=l32 sig_type=std_logic lab=stage_out_b}
+C {devices/lab_pin.sym} 1200 170 0 1 {name=l33 sig_type=std_logic lab=pre_n}
+C {devices/lab_pin.sym} 1200 230 0 1 {name=l34 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1320 170 0 1 {name=l35 sig_type=std_logic lab=pre_p}
+C {devices/lab_pin.sym} 1320 230 0 1 {name=l36 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1440 170 0 1 {name=l37 sig_type=std_logic lab=pre_tail}
+C {devices/lab_pin.sym} 1440 230 0 1 {name=l38 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1560 170 0 1 {name=l39 sig_type=std_logic lab=stage_tail}
+C {devices/lab_pin.sym} 1560 230 0 1 {name=l40 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1680 170 0 1 {name=l41 sig_type=std_logic lab=load_a}
+C {devices/lab_pin.sym} 1680 230 0 1 {name=l42 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1800 170 0 1 {name=l43 sig_type=std_logic lab=load_b}
+C {devices/lab_pin.sym} 1800 230 0 1 {name=l44 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1920 170 0 1 {name=l45 sig_type=std_logic lab=sink}
+C {devices/lab_pin.sym} 1920 230 0 1 {name=l46 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 2040 170 0 1 {name=l47 sig_type=std_logic lab=stage_out}
+C {devices/lab_pin.sym} 2040 230 0 1 {name=l48 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 2160 170 0 1 {name=l49 sig_type=std_logic lab=stage_out_b}
+C {devices/lab_pin.sym} 2160 230 0 1 {name=l50 sig_type=std_logic lab=VSS}
