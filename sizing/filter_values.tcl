@@ -5,7 +5,7 @@ set values(c1_ideal) 5.93844e-11
 set values(c2_ideal) 2.42039e-11
 set values(c3_ideal) 1.64117e-11
 set values(beta_ideal) 2.10731
-set values(cin) 1.32e-12
+set values(cin) 1.5e-12
 set values(wire_n1) 9.14e-13
 set values(wire_n2) 4.44e-13
 set values(wire_plus) 3.03e-13
@@ -25,7 +25,7 @@ set values(mim_side) 20.0899
 set values(units_c1) 71
 set values(units_c2) 29
 set values(units_c3) 17
-set values(c3_part_side) 17.8992
+set values(c3_part_side) 15.2049
 set values(r) 155000
 set values(c1) 5.90847e-11
 set values(c2) 2.42039e-11

@@ -148,7 +148,8 @@ proc sizing::solve {arguments} {
     # N1, N2 beside C2, and PLUS as part of the capacitors; N2 to VSS and the couplings
     # between N1, N2 and PLUS as they are. The realised network is trimmed to its ripple a
     # kHz under the design edge, which keeps the fast-passive cold crossing within 60 kHz.
-    set o [options $arguments [dict create edge 40e3 trim_edge 39e3 ctot 100e-12 cin 1.32e-12 \
+    # cin: INP in the closed loop at tt with the op-amp extracted (1.50 pF; 1.33 on its schematic).
+    set o [options $arguments [dict create edge 40e3 trim_edge 39e3 ctot 100e-12 cin 1.50e-12 \
         wire_n1 0.914e-12 wire_n2 0.444e-12 wire_plus 0.303e-12 wire_n2_vss 0.242e-12 \
         wire_n1_n2 0.044e-12 wire_n1_plus 0.102e-12 wire_n2_plus 0.075e-12 \
         rsource 20e3 unit_side 20.0 rg_max 14e3 out sizing]]
