@@ -81,13 +81,13 @@ signoff: netlists layout generated
 check: test signoff
 
 # Channel figures at the typical corner
-tt: netlists
+tt: netlists layout
 	@for bench in filter_ac noise loop startup offset ook sizing; do \
 	  signoff sim signoff/channel.toml $$bench --corner tt || exit 1; \
 	done
 
 # Corner crossings, run once outside CI; writes doc/crossings_table.rst
-crossings: netlists
+crossings: netlists layout
 	tclsh crossings/run.tcl
 
 clean:

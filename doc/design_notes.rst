@@ -73,6 +73,19 @@ C3 corrected exactly, and the noise it did not remove
    leave the passband 0.8 dB down at 38 kHz at tt (schematic runs of copies, not kept). The edge
    can't go higher either: the ss, -40 C, low-passive crossing already reads 60.3 kHz.
 
+Edge low again with the op-amp extracted
+   With the op-amp drawn, the channel read 43.8, 36.4 and 52.3 kHz, and 39.51 uV at slow_cold.
+   INP reads 1.50, 1.50 and 1.55 pF in the closed loop at 11 kHz extracted, against 1.34 to
+   1.37 pF on the schematic (a copy of the ``loop`` deck's channel with a 0 V meter in series
+   with INP, not kept): the drawn pair's wiring and the gate-drain overlap of its fingers add
+   0.17 pF. The sizing's ``cin`` is now the extracted 1.50 pF, which shrinks C3's part device
+   from 17.90 to 15.20 um a side. The channel reads 44.5, 37.0 and 53.2 kHz and 39.40 uV at
+   slow_cold (``signoff run signoff/channel.toml``), and the ss, -40 C, low-passive crossing
+   59.3 kHz. With both drawn cells taken from their schematics, which carry neither the wiring
+   nor the extracted INP capacitance, the same network reads 47.3 kHz at tt and 37.97 uV at
+   slow_cold (``signoff sim signoff/channel.toml noise --corner slow_cold --schematic``). The
+   schematic figure is the lower one only because that network lacks 2 pF.
+
 Op-amp
 ------
 

@@ -25,28 +25,41 @@ receiving logic must qualify it (for example by a wake pattern) before it wakes 
 
 ## Results
 
-Every figure below is from the schematic (no layout is extracted yet), from one
-`signoff run signoff/channel.toml` of this revision; offset is the mean plus or minus 3 sigma of
-40 mismatch samples. The design target of 5 mV comes from the decision margin that a dense
-legal pattern leaves. The Verilog-A model does not exist yet.
+Every figure below comes from one `signoff run signoff/channel.toml` of this revision, with the
+op-amp and the filter network extracted from their Magic layouts and the bias, tracker and slicer
+simulated from their schematics ("extracted" below). Schematic figures are from
+`signoff sim signoff/channel.toml BENCH --corner C --schematic`, with every cell from its
+schematic. Offset is the mean minus and plus 3 sigma of 40 mismatch samples; its design target
+of 5 mV comes from the decision margin that a dense legal pattern leaves. The Verilog-A model
+does not exist yet.
 
 | Row | Limit | tt | slow_cold | fast_hot | Source |
 |---|---|---|---|---|---|
-| -3 dB frequency (kHz) | 34 to 60 | 43.4 | 35.9 | 51.5 | schematic, `filter_ac` |
-| Attenuation at 300 kHz (dB) | at least 45 | 56.7 | 62.2 | 51.2 | schematic, `filter_ac` |
-| Input noise, 100 Hz to 38 kHz (uV) | at most 40 | 35.5 | **41.1** | 30.5 | schematic, `noise` (.noise estimate) |
-| Sizing noise prediction against .noise (%) | at most 15 | 0.61 | | | schematic, `sizing` |
-| Offset, 3 sigma about the mean (mV) | -10 to 10 | -1.2 / 1.3 | -1.3 / 1.3 | -1.2 / 1.4 | schematic, `offset` |
-| Offset design target, same runs (mV) | -5 to 5 | -1.2 / 1.3 | -1.3 / 1.3 | -1.2 / 1.4 | schematic, `offset` |
-| Bit errors, 300 data bits | 0 | 0 | 0 | 0 | schematic, `ook` |
-| Bit errors, each of 40 mismatch samples | 0 | 0 | 0 | 0 | schematic, `ook` |
-| Supply power at 1.8 V, 27 C (uW) | at most 80 | 71.9 | | | schematic, `ook` |
-| Op-amp phase margin (deg) | at least 55 | 71.4 | 80.1 | 64.6 | schematic, `loop` |
-| Bias settling after a 1 ms ramp (us) | at most 100 | 0 | 0 | 0 | schematic, `startup` |
-| Power at rest, 10 samples (uW) | at most 80 | 70.2 to 72.9 | | | schematic, `rest` |
+| -3 dB frequency (kHz) | 34 to 60 | 44.5 | 37.0 | 53.2 | extracted, `filter_ac` |
+| -3 dB frequency (kHz) | 34 to 60 | 47.3 | | | schematic, `filter_ac` |
+| Attenuation at 300 kHz (dB) | at least 45 | 65.3 | 81.1 | 55.6 | extracted, `filter_ac` |
+| Input noise, 100 Hz to 38 kHz (uV) | at most 40 | 34.36 | 39.40 | 29.57 | extracted, `noise` (.noise estimate) |
+| Input noise at 1.98 V (uV) | at most 40 | | 39.54 | | extracted, `noise` |
+| Input noise, 100 Hz to 38 kHz (uV) | at most 40 | | 37.97 | | schematic, `noise` |
+| Sizing noise prediction against .noise (%) | at most 15 | 0.04 | | | extracted, `sizing` |
+| Offset, 3 sigma about the mean (mV) | -10 to 10 | -0.92 / 0.94 | -0.98 / 0.91 | -0.86 / 0.99 | extracted, `offset` |
+| Offset design target, same runs (mV) | -5 to 5 | -0.92 / 0.94 | -0.98 / 0.91 | -0.86 / 0.99 | extracted, `offset` |
+| Bit errors, 300 data bits | 0 | 0 | 0 | 0 | extracted, `ook` |
+| Bit errors, each of 40 mismatch samples | 0 | 0 | 0 | 0 | extracted, `ook` |
+| Supply power at 1.8 V, 27 C (uW) | at most 80 | 76.4 | | | extracted, `ook` |
+| Op-amp phase margin (deg) | at least 55 | 63.8 | 62.1 | 67.4 | extracted, `loop` |
+| Op-amp phase margin at -40 C (deg) | at least 55 | | | 62.0 | extracted, `loop` |
+| Op-amp tail current lost over INP 0.88 to 0.96 V (%) | at most 2 | 0.48 | 0.68 | 0.37 | extracted, `inrange` |
+| Input pair's least VDS over the same range (mV) | at least 100 | 591 | 335 | 834 | extracted, `inrange` |
+| Bias settling after a 1 ms ramp (us) | at most 100 | 0 | 0 | 0 | extracted, `startup` |
+| Power at rest, 10 samples (uW) | at most 80 | 74.0 to 77.7 | | | extracted, `rest` |
 | Model -3 dB error (%) | at most 3 | not built | | | |
 
-Bold figures miss their limit; `signoff/pending` lists them with every part not built yet.
+The rows at fast_hot and -40 C and at slow_cold and 1.98 V are the project's own, for two corner
+crossings next to the sign-off corners. The other crossings are run once outside CI and listed
+with their misses in `doc/crossings.rst`. `signoff run signoff/filter.toml` checks the drawn
+cells: DRC clean, LVS matched, and `filter_ac` at three corners. `signoff/pending` lists every
+figure not met and every part not built yet.
 
 ## Ports
 
@@ -62,8 +75,8 @@ Bold figures miss their limit; `signoff/pending` lists them with every part not 
 | Cell | Ports | Schematic |
 |---|---|---|
 | `bias` | VDD VSS IB_OPAMP IB_TRACKER IB_SLICER | `xschem/bias.sch` |
-| `opamp` | VDD VSS INP INN OUT IB | `xschem/opamp.sch` |
-| `filter_network` | IN OUT PLUS MINUS VDD VSS | `xschem/filter_network.sch`, written by `sizing/filter_network.tcl` |
+| `opamp` | VDD VSS INP INN OUT IB | `xschem/opamp.sch`; layout `layout/opamp.tcl` |
+| `filter_network` | IN OUT PLUS MINUS VDD VSS | `xschem/filter_network.sch`, written by `sizing/filter_network.tcl`; layout `layout/filter_network.tcl` |
 | `tracker` | VDD VSS IN THR IB | `xschem/tracker.sch` |
 | `slicer` | VDD VSS INP INN OUT IB | `xschem/slicer.sch` |
 | `filter` | VDD VSS IN OUT IB | `xschem/filter.sch` |
@@ -71,7 +84,8 @@ Bold figures miss their limit; `signoff/pending` lists them with every part not 
 
 ## Use
 
-You need the sky130A kit under `$PDK_ROOT`, xschem, ngspice, Tcl and the `signoff` command.
+You need the sky130A kit under `$PDK_ROOT`, xschem, ngspice, Tcl, Magic, Netgen, KLayout's
+Python module (for the pictures) and the `signoff` command.
 `signoff` is the project's sign-off tool. The last line of `signoff run` decides: only
 SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is on
 `signoff/pending`.
@@ -88,7 +102,14 @@ Run the project's tests and then the whole sign-off:
 `sizing/rtot_curve.csv` (R_TOT against w0) and `xschem/filter_network.sch`; these generated files
 are committed and the sign-off checks that they match their generators.
 
+`make layout` draws the op-amp and the filter network in Magic into `build/layout/`, and
+`make picture` draws their PNGs in `doc/`. `make crossings` runs each block's shortest bench at
+the corner crossings (outside CI, `crossings/crossings.toml`) and writes
+`doc/crossings_table.rst`.
+
 ## Documents
 
 - `doc/design_review.rst`: the review of the plan, with each case and its test.
 - `doc/design_notes.rst`: each design failure met, with its cause and fix.
+- `doc/crossings.rst`: the corner crossings, their table and their misses.
+- `doc/opamp_layout.png`, `doc/filter_network_layout.png`: the drawn cells, made by `make picture`.
