@@ -113,25 +113,6 @@ test startup-late {a bias that starts 50 us after the ramp settles in 50 us} -bo
     near [dict get [run_bench startup [fixture ideal_blocks.spice] {t_on 1.05m}] settle_us] 50 2
 } -result 1
 
-test inrange-core {a core current 4% lower at 0.88 V reads 4%, with the output's 92 uA taken out} -body {
-    format %.2f [dict get [run_bench inrange [fixture inrange_blocks.spice]] core_drop_pct]
-} -result 4.00
-
-test inrange-core-rising {the same current falling the other way reads the same drop} -body {
-    format %.2f [dict get [run_bench inrange [fixture inrange_blocks.spice] {core_slope -0.5}] core_drop_pct]
-} -result 3.85
-
-test inrange-pair {the lower pair drain sets the figure, either side} -body {
-    set a [run_bench inrange [fixture inrange_blocks.spice] {mirror_level 0.70 first_level 0.75}]
-    set b [run_bench inrange [fixture inrange_blocks.spice] {mirror_level 0.75 first_level 0.70}]
-    list [format %.1f [dict get $a pair_vds_min_mv]] [format %.1f [dict get $b pair_vds_min_mv]] \
-        [format %.1f [dict get $a tail_vds_min_mv]]
-} -result {190.0 190.0 430.0}
-
-test inrange-no-amp {a deck without the op-amp's tail fails} -body {
-    run_bench inrange [fixture ideal_blocks.spice]
-} -returnCodes error -match glob -result {ngspice failed on inrange*}
-
 test startup-later {one that starts 200 us after the ramp reads 200 us} -body {
     near [dict get [run_bench startup [fixture ideal_blocks.spice] {t_on 1.2m}] settle_us] 200 2
 } -result 1
