@@ -49,6 +49,29 @@ Start-up read as never settled after a fast ramp
    fault still reads 500 us at all three. The ramp time is a parameter of the bench (1 ms by
    default), so the corner crossings can set 10 us and 20 ms.
 
+CI time with the core drawn
+   Extraction was expected to push the 40-sample ``ook`` rows past the 30 minute budget. On a
+   clean clone with an empty HOME and the core extracted, ``.ci/run`` took 20 min 8 s on 8 cores
+   while one crossing run shared the machine. The channel's ``spec`` check took 19 min 26 s and
+   everything else 42 s. Run times of its benches, from the run folders of that CI:
+
+   =========  ====  ==============  ===========
+   Bench      Runs  Run time (s)    Longest (s)
+   =========  ====  ==============  ===========
+   ook        123   7836            78
+   offset     120   1141            12
+   rest       10    29              4
+   startup    3     17              6
+   inrange    3     16              6
+   loop       4     10              3
+   noise      4     7               2
+   filter_ac  3     4               1
+   sizing     1     2               2
+   =========  ====  ==============  ===========
+
+   ``ook`` sets the time. The two planted faults took 12 s and
+   ``signoff/filter.toml`` 35 s.
+
 Channel
 -------
 

@@ -2,9 +2,12 @@ Design review
 =============
 
 The channel plan was reviewed before design work by reading and hand calculation, and fixed as
-below. A second reading of the plan and the specification added the cases SR1 to SR3. Results are
-from the schematic, in one ``signoff run signoff/channel.toml`` of this revision unless a cell
-says otherwise, with figures in the order tt, slow_cold and fast_hot. "Not run yet" means exactly that.
+below. A second reading of the plan and the specification added the cases SR1 to SR3, and a
+review of the revised plan the cases RR1 to RR5. Results come from one
+``signoff run signoff/channel.toml`` of this revision, with ``opamp`` and ``filter_network``
+extracted from their layouts and the other cells simulated from their schematics, unless a cell
+says otherwise. Figures are in the order tt, slow_cold and fast_hot. "Not built yet" means
+exactly that.
 
 .. list-table::
    :header-rows: 1
@@ -24,8 +27,8 @@ says otherwise, with figures in the order tt, slow_cold and fast_hot. "Not run y
        14 nV/rtHz at tt; MIM units of 20 um. The 25 uV stretch is out of reach by topology
        (ladder alone at least 26.6 uV).
      - ``noise`` at all corners; ``sizing`` prediction; ``ook`` power
-     - 35.5, 41.1 and 30.5 uV at tt, slow_cold and fast_hot, so slow_cold misses and is pending.
-       Sizing within 0.61%. 71.9 uW
+     - 34.36, 39.40 and 29.57 uV, and 39.54 uV at slow_cold and 1.98 V. Sizing within 0.04%.
+       76.4 uW
    * - DR2
      - high
      - Op-amp 1/f noise and the slicer's own noise were not budgeted, and noise taken at the slicer
@@ -33,8 +36,8 @@ says otherwise, with figures in the order tt, slow_cold and fast_hot. "Not run y
      - Op-amp input devices of at least 1000 um2, slicer input devices of at least 200 um2; noise
        probed at the slicer preamp's differential output with per-device contributions.
      - ``noise`` with its post script listing blocks and devices
-     - At slow_cold the op-amp gives 19.6 uV (pair 12.5 and 11.7), the slicer 3.2, the follower and
-       R_T 2.0
+     - At slow_cold the filter network gives 35.8 uV, the op-amp 16.0, the slicer 3.1, the
+       tracker 2.0 and the bias 0.7
    * - DR3
      - high
      - The RC threshold follows bit density. Repeated 11110 holds it at 0.64 of the half swing,
@@ -44,8 +47,8 @@ says otherwise, with figures in the order tt, slow_cold and fast_hot. "Not run y
      - ``ook`` at every corner, nominal and on the 40 mismatch seeds of ``offset``, the worst
        one included
      - No errors at any corner, nominal or in any of 40 mismatch samples. Smallest overdrive at the
-       slicer 15.6, 15.9 and 15.1 mV nominal, 13.9, 14.1 and 13.5 mV over the samples. Offset
-       abs(mean) + 3 sigma 1.31, 1.34 and 1.37 mV against the 5 mV target
+       slicer 15.6, 15.9 and 15.1 mV nominal, 14.5, 14.7 and 14.1 mV over the samples. Offset
+       abs(mean) + 3 sigma 0.94, 0.98 and 0.99 mV against the 5 mV target
    * - DR4
      - high
      - A bias that never starts passes a start-up test whose target is its own final value.
@@ -53,7 +56,8 @@ says otherwise, with figures in the order tt, slow_cold and fast_hot. "Not run y
        printed when the current never settles.
      - ``startup`` at every corner, with and without the start-up fault
      - Settles at once at every corner against 502, 349 and 687 nA. The planted start-up fault
-       reads the whole 500 us window and fails the row
+       reads the whole 500 us window and fails the row. Supply ramps of 10 us and 20 ms are run
+       in the crossings (``doc/crossings.rst``)
    * - DR5
      - high
      - A ramp up from the settled point never trips samples with a negative offset, and a slow
@@ -66,34 +70,38 @@ says otherwise, with figures in the order tt, slow_cold and fast_hot. "Not run y
      - A design on a 9.9 mV offset budget reads over 10 mV on about half of 40-seed sets.
      - Covered by the 5 mV target of DR3.
      - ``offset`` prints mean and sigma
-     - Mean and sigma 0.03 and 0.43 mV at tt, -0.02 and 0.44 at slow_cold, 0.09 and 0.43 at
+     - Mean and sigma 0.01 and 0.31 mV at tt, -0.03 and 0.32 at slow_cold, 0.06 and 0.31 at
        fast_hot
    * - DR7
      - medium
      - The R*C spread over the crossings (1.79) is wider than the 34 to 60 kHz window (1.76).
      - Run both crossings outside CI, record them, list misses with their figures.
      - ``filter_ac`` and ``noise`` at ff/85 C/high passives and ss/-40 C/low passives
-     - not run yet
+     - ``make crossings`` (``doc/crossings.rst``): 59.3 kHz and 22.0 uV at ss, 1.62 V, -40 C, low
+       passives. 33.1 kHz and 55.5 uV at ff, 1.98 V, 85 C, high passives, both missed and listed
+       in ``signoff/pending``
    * - DR8
      - medium
      - The op-amp's input capacitance (about 1 pF) on node 3 moves the -3 dB frequency by 8.8% a pF.
      - C3's MIM is the solved C3 less the op-amp input and wire capacitance.
      - ``filter_ac`` at slow_cold; ``model`` at every corner (model not built yet)
-     - INP reads 1.32 pF at tt at 10 kHz (a copy of ``filter_ac`` with a meter at INP) against
-       the 1.0 pF taken off C3. 35.9 kHz at slow_cold. Model not built yet
+     - INP reads 1.33 pF on the op-amp's schematic and 1.50 pF extracted, in the closed loop at
+       tt and 11 kHz (a copy of the ``loop`` deck's channel with a 0 V meter in series with INP,
+       not kept). C3 is corrected for 1.50 pF. 44.5, 37.0 and 53.2 kHz. Model not built yet
    * - DR9
      - medium
      - A C1 unit wired to C3's node moves -3 dB by only 4%, so no row catches it, and kind models
        runs no LVS.
      - A configuration of kind analog for ``opamp`` and ``filter_network``.
-     - ``signoff run`` of that configuration with and without the fault
-     - not built yet
+     - ``signoff run signoff/filter.toml`` with and without the fault
+     - DRC clean and LVS matched on both cells (31 and 135 devices). The fault is caught by LVS:
+       C1's area in the layout is one unit short and C3's one unit over
    * - DR10
      - low
      - An inductive closed-loop output impedance of 30 kohm at 300 kHz leaves 43.7 dB at fast_hot.
      - abs(Zout) at most 15 kohm at 300 kHz at fast_hot, printed by ``loop``.
      - ``loop`` and ``filter_ac`` at fast_hot
-     - 2.55 kohm at 300 kHz at fast_hot; 51.2 dB there
+     - 2.96 kohm at 300 kHz at fast_hot (2.05 and 1.75 at tt and slow_cold); 55.6 dB there
    * - SR1
      - high
      - Six repeats of 11110 (1.2 time constants) never reach the worst legal threshold at
@@ -108,8 +116,8 @@ says otherwise, with figures in the order tt, slow_cold and fast_hot. "Not run y
      - A one-way ramp adds the filter's and slicer's delay (about 2 mV) to the offset.
      - Each sample ramps up and down from settled points; the two corrected trips are averaged.
      - ``offset`` prints both trips and their mean
-     - The rising trip reads 3.9, 4.7 and 3.3 mV above the falling one on average over 40 samples,
-       and the mean removes it
+     - The rising trip reads 5.4, 6.4 and 4.5 mV above the falling one on average over 40 samples
+       (the slicer's hysteresis adds to the delay), and the mean removes it
    * - SR3
      - medium
      - With no transmission the slicer sees only offset, so WAKE sits at the offset's sign or
@@ -117,4 +125,48 @@ says otherwise, with figures in the order tt, slow_cold and fast_hot. "Not run y
      - WAKE is a data stream, valid after the preamble; the receiving logic must qualify it. A
        resting-input run records WAKE and power over mismatch samples.
      - ``rest`` at tt with 10 samples
-     - WAKE rests high in 8 samples and low in 2, with no toggles; 70.2 to 72.9 uW
+     - WAKE rests high in 8 samples and low in 2, with no toggles; 74.0 to 77.7 uW
+   * - RR1
+     - high
+     - With ``filter_network`` drawn, a C2 fault in the schematic writer alone leaves the extracted
+       netlist clean, so no row would catch it.
+     - The patch plants the same slip in the schematic writer and in
+       ``layout/filter_network.tcl``; its build is ``make netlists layout``.
+     - ``signoff run signoff/channel.toml``, fault ``c2_to_ground``
+     - Caught by ``f3db``: 7.94, 6.50 and 9.96 kHz. The faulted extracted netlist holds the 29 C2
+       units between n2 and VSS, where the clean one holds them between n2 and OUT
+   * - RR2
+     - high
+     - An open-loop run reads INP's capacitance with the first stage's Miller term, several pF
+       instead of the closed loop's 1.3 to 1.5 pF.
+     - The model bench measures INP in the closed loop inside the band.
+     - ``model``, C_INP at tt
+     - Model not built yet. The closed-loop figures of DR8 are the reference
+   * - RR3
+     - medium
+     - Mirror degeneration and a wider pair can break the loop at fast_hot.
+     - Degeneration only with the second stage's VSG raised to match; the pair at most twice its
+       area, capped by the phase margin at fast_hot.
+     - ``loop``, ``filter_ac`` at fast_hot and ``noise`` at slow_cold for each lever, in
+       ``doc/design_notes.rst`` (noise attempts 1 to 8, phase margin attempts 1 to 6)
+     - Kept: bias-line filter, wide degenerated mirror with a 12/1 um output device, 21 tail
+       units, 12 sink units. Phase margin 63.8, 62.1 and 67.4 deg, and 62.0 deg at fast_hot and
+       -40 C; noise 39.40 uV at slow_cold
+   * - RR4
+     - medium
+     - Raising the edge moves the ss, -40 C, low-passive crossing over 60 kHz.
+     - The edge is trimmed so that the realised network is 0.5 dB down at 39 kHz, 44.5 kHz at tt
+       extracted; the miss stays at the hot high-passive end.
+     - ``filter_ac`` at both crossings, schematic and extracted (``doc/crossings.rst``)
+     - Extracted 59.3 kHz at ss, 1.62 V, -40 C, low passives (met) and 33.1 kHz at ff, 1.98 V,
+       85 C, high passives (missed, listed). On the schematic 63.5 and 35.0 kHz, because the drawn
+       cells' schematics carry no wire loads
+   * - RR5
+     - low
+     - The 40-sample ``ook`` rows at three corners may take CI past 30 minutes once the core is
+       extracted.
+     - Each bench's time and the whole CI's recorded with the core drawn.
+     - ``.ci/run`` on a clean clone; times in ``doc/design_notes.rst``
+     - 20 min 8 s for the whole CI on a clean clone, of which 19 min 26 s is the channel's
+       ``spec`` check. The 123 ``ook`` runs take 7836 s of run time (78 s the longest) and span
+       17 min on 8 cores
