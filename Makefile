@@ -10,7 +10,7 @@ NETLISTS := $(patsubst %,build/netlist/%.spice,$(CELLS))
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlists sizing layout picture generated test check signoff tt crossings clean
+.PHONY: all netlists sizing layout picture schematic-pictures generated test check signoff tt crossings clean
 
 all: netlists
 
@@ -58,6 +58,14 @@ picture: doc/filter_network_layout.png doc/opamp_layout.png
 
 doc/%_layout.png: build/layout/%.gds layout/picture.py
 	$(PYTHON_EXE) layout/picture.py $< $@
+
+# Schematic pictures for the documents, drawn by xschem on a virtual display; outside CI
+SCHEMATIC_PICTURES := $(patsubst %,doc/schematic_%.png,$(CELLS))
+
+schematic-pictures: $(SCHEMATIC_PICTURES)
+
+doc/schematic_%.png: xschem/%.sch xschem/picture.tcl $(wildcard xschem/*.sym)
+	tclsh xschem/picture.tcl $* doc
 
 benches/ook_source.spice: benches/ook_pattern.tcl
 	tclsh benches/ook_pattern.tcl $@

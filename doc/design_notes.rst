@@ -370,3 +370,29 @@ MIM spacing to a shield
 Port label off its spine
    With each spine cut to the span of its connections, the IN label was placed below the IN
    spine, and LVS found port IN without its resistor end. A spine now always reaches its label.
+
+Schematics
+----------
+
+Wire estimates on a net of their own
+   The wire-estimate capacitors sit in a row apart from the circuit, each under a label with its
+   net's name. In the first wired bias the core nets carried no label, so xschem named them
+   ``net3``, ``net6`` and so on, and CW1 to CW4 hung on four nets of their own. Every net that a
+   distant part shares now carries one name label in the drawing (``vp``, ``vn``, ``nr``,
+   ``start`` in the bias; ``tail``, ``m1``, ``m2``, ``x``, ``p3``, ``p4``, ``out`` in the tracker;
+   ``FILT``, ``THR`` and the three bias currents in the channel).
+
+Drain bus short of its devices
+   The first wired bias drew the vp bus under MN2A to MN2D 300 units short, and MN2B to MN2D had
+   floating drains. The device-by-device comparison of the new netlist with the one exported
+   from the labelled schematic found it. Every redrawn cell is compared this way, and with
+   Netgen, before it is simulated.
+
+Start-up fault no longer applied
+   The planted start-up fault was a patch against the labelled bias, so it no longer applied to
+   the wired one. It now removes the wire into MSTART's gate and puts a VSS label there.
+
+SVG pictures lost their wires
+   ImageMagick's own SVG renderer drew xschem's SVG export without wires or text ("vector
+   graphics nested too deeply"). The pictures are drawn by xschem itself as PNG on a virtual X
+   display (Xvfb), then trimmed and reduced to a 32-colour palette.

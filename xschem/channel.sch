@@ -4,53 +4,79 @@ K {}
 V {}
 S {}
 E {}
-T {Baseband channel} 0 -400 0 0 0.6 0.6 {}
-C {devices/iopin.sym} 0 -300 0 0 {name=p_VDD lab=VDD}
-C {devices/iopin.sym} 0 -275 0 0 {name=p_VSS lab=VSS}
-C {devices/ipin.sym} 0 -250 0 0 {name=p_IN lab=IN}
-C {devices/opin.sym} 0 -225 0 0 {name=p_WAKE lab=WAKE}
-T {Bias for every block} 200 -120 0 0 0.3 0.3 {}
-C {bias.sym} 300 0 0 0 {name=xbias}
-C {devices/lab_pin.sym} 300 -100 0 0 {name=l13 sel=true lab=VDD}
-C {devices/lab_pin.sym} 300 100 0 0 {name=l14 sel=true lab=VSS}
-C {devices/lab_pin.sym} 380 -40 0 1 {name=l15 sel=true lab=IB_OPAMP}
-C {devices/lab_pin.sym} 380 0 0 1 {name=l16 sel=true lab=IB_TRACKER}
-C {devices/lab_pin.sym} 380 40 0 1 {name=l17 sel=true lab=IB_SLICER}
-T {Low-pass filter} 600 -120 0 0 0.3 0.3 {}
-C {filter.sym} 700 0 0 0 {name=xfilter}
-C {devices/lab_pin.sym} 700 -70 0 0 {name=l18 sel=true lab=VDD}
-C {devices/lab_pin.sym} 700 70 0 0 {name=l19 sel=true lab=VSS}
-C {devices/lab_pin.sym} 620 0 0 0 {name=l20 sel=true lab=IN}
-C {devices/lab_pin.sym} 780 0 0 1 {name=l21 sel=true lab=FILT}
-C {devices/lab_pin.sym} 620 30 0 0 {name=l22 sel=true lab=IB_OPAMP}
-T {Baseline tracker} 600 180 0 0 0.3 0.3 {}
-C {tracker.sym} 700 300 0 0 {name=xtracker}
-C {devices/lab_pin.sym} 700 220 0 0 {name=l23 sel=true lab=VDD}
-C {devices/lab_pin.sym} 700 380 0 0 {name=l24 sel=true lab=VSS}
-C {devices/lab_pin.sym} 620 280 0 0 {name=l25 sel=true lab=FILT}
-C {devices/lab_pin.sym} 780 300 0 1 {name=l26 sel=true lab=THR}
-C {devices/lab_pin.sym} 620 320 0 0 {name=l27 sel=true lab=IB_TRACKER}
-T {Slicer, no latch} 1000 -120 0 0 0.3 0.3 {}
+T {Baseband channel} -200 -320 0 0 0.6 0.6 {}
+T {Bias for every block} 40 480 0 0 0.3 0.3 {}
+C {bias.sym} 150 350 0 0 {name=xbias}
+T {Low-pass filter} 340 -120 0 0 0.3 0.3 {}
+C {filter.sym} 400 0 0 0 {name=xfilter}
+T {Baseline tracker} 640 400 0 0 0.3 0.3 {}
+C {tracker.sym} 700 250 0 0 {name=xtracker}
+T {Slicer, no latch} 1040 -120 0 0 0.3 0.3 {}
 C {slicer.sym} 1100 0 0 0 {name=xslicer}
-C {devices/lab_pin.sym} 1100 -70 0 0 {name=l28 sel=true lab=VDD}
-C {devices/lab_pin.sym} 1100 70 0 0 {name=l29 sel=true lab=VSS}
-C {devices/lab_pin.sym} 1020 -30 0 0 {name=l30 sel=true lab=FILT}
-C {devices/lab_pin.sym} 1020 -10 0 0 {name=l31 sel=true lab=THR}
-C {devices/lab_pin.sym} 1180 -10 0 1 {name=l32 sel=true lab=WAKE}
-C {devices/lab_pin.sym} 1020 30 0 0 {name=l33 sel=true lab=IB_SLICER}
-T {Wire estimates until drawn} 0 500 0 0 0.3 0.3 {}
-C {devices/capa.sym} 40 600 0 0 {name=CW_FILT value=100f m=1}
-C {devices/lab_pin.sym} 40 570 0 0 {name=l34 sel=true lab=FILT}
-C {devices/lab_pin.sym} 40 630 0 0 {name=l35 sel=true lab=VSS}
-C {devices/capa.sym} 140 600 0 0 {name=CW_THR value=50f m=1}
-C {devices/lab_pin.sym} 140 570 0 0 {name=l36 sel=true lab=THR}
-C {devices/lab_pin.sym} 140 630 0 0 {name=l37 sel=true lab=VSS}
-C {devices/capa.sym} 240 600 0 0 {name=CW_IB_OPAMP value=30f m=1}
-C {devices/lab_pin.sym} 240 570 0 0 {name=l38 sel=true lab=IB_OPAMP}
-C {devices/lab_pin.sym} 240 630 0 0 {name=l39 sel=true lab=VSS}
-C {devices/capa.sym} 340 600 0 0 {name=CW_IB_TRACKER value=30f m=1}
-C {devices/lab_pin.sym} 340 570 0 0 {name=l40 sel=true lab=IB_TRACKER}
-C {devices/lab_pin.sym} 340 630 0 0 {name=l41 sel=true lab=VSS}
-C {devices/capa.sym} 440 600 0 0 {name=CW_IB_SLICER value=30f m=1}
-C {devices/lab_pin.sym} 440 570 0 0 {name=l42 sel=true lab=IB_SLICER}
-C {devices/lab_pin.sym} 440 630 0 0 {name=l43 sel=true lab=VSS}
+T {Wire estimates until drawn} 1240 380 0 0 0.3 0.3 {}
+C {devices/capa.sym} 1260 500 0 0 {name=CW_FILT value=100f m=1}
+C {devices/capa.sym} 1480 500 0 0 {name=CW_THR value=50f m=1}
+C {devices/capa.sym} 1700 500 0 0 {name=CW_IB_OPAMP value=30f m=1}
+C {devices/capa.sym} 1920 500 0 0 {name=CW_IB_TRACKER value=30f m=1}
+C {devices/capa.sym} 2140 500 0 0 {name=CW_IB_SLICER value=30f m=1}
+N -150 -200 -150 200 {}
+N -150 -200 400 -200 {}
+N -150 200 150 200 {}
+N -200 -200 -150 -200 {}
+N -200 600 150 600 {}
+N 0 0 320 0 {}
+N 1100 -200 1100 -70 {}
+N 1100 600 1260 600 {}
+N 1100 70 1100 600 {}
+N 1180 -10 1300 -10 {}
+N 1260 530 1260 600 {}
+N 1260 600 1480 600 {}
+N 1480 530 1480 600 {}
+N 1480 600 1700 600 {}
+N 150 200 150 250 {}
+N 150 450 150 600 {}
+N 150 600 400 600 {}
+N 1700 530 1700 600 {}
+N 1700 600 1920 600 {}
+N 1920 530 1920 600 {}
+N 1920 600 2140 600 {}
+N 2140 530 2140 600 {}
+N 230 310 280 310 {}
+N 230 350 580 350 {}
+N 230 390 980 390 {}
+N 280 30 280 310 {}
+N 280 30 320 30 {}
+N 400 -200 400 -70 {}
+N 400 -200 700 -200 {}
+N 400 600 700 600 {}
+N 400 70 400 600 {}
+N 480 0 560 0 {}
+N 560 -30 1020 -30 {}
+N 560 -30 560 0 {}
+N 560 0 560 230 {}
+N 560 230 620 230 {}
+N 580 270 580 350 {}
+N 580 270 620 270 {}
+N 700 -200 1100 -200 {}
+N 700 -200 700 170 {}
+N 700 330 700 600 {}
+N 700 600 1100 600 {}
+N 780 250 860 250 {}
+N 860 -10 1020 -10 {}
+N 860 -10 860 250 {}
+N 980 30 1020 30 {}
+N 980 30 980 390 {}
+C {devices/iopin.sym} -200 -200 0 1 {name=p1 lab=VDD}
+C {devices/iopin.sym} -200 600 0 1 {name=p2 lab=VSS}
+C {devices/ipin.sym} 0 0 0 0 {name=p3 lab=IN}
+C {devices/opin.sym} 1300 -10 0 0 {name=p4 lab=WAKE}
+C {devices/lab_pin.sym} 560 -30 0 0 {name=l5 sig_type=std_logic lab=FILT}
+C {devices/lab_pin.sym} 860 250 0 1 {name=l6 sig_type=std_logic lab=THR}
+C {devices/lab_pin.sym} 280 310 0 1 {name=l7 sig_type=std_logic lab=IB_OPAMP}
+C {devices/lab_pin.sym} 580 350 0 1 {name=l8 sig_type=std_logic lab=IB_TRACKER}
+C {devices/lab_pin.sym} 980 390 0 1 {name=l9 sig_type=std_logic lab=IB_SLICER}
+C {devices/lab_pin.sym} 1260 470 0 0 {name=l10 sig_type=std_logic lab=FILT}
+C {devices/lab_pin.sym} 1480 470 0 0 {name=l11 sig_type=std_logic lab=THR}
+C {devices/lab_pin.sym} 1700 470 0 0 {name=l12 sig_type=std_logic lab=IB_OPAMP}
+C {devices/lab_pin.sym} 1920 470 0 0 {name=l13 sig_type=std_logic lab=IB_TRACKER}
+C {devices/lab_pin.sym} 2140 470 0 0 {name=l14 sig_type=std_logic lab=IB_SLICER}

@@ -4,25 +4,38 @@ K {}
 V {}
 S {}
 E {}
-T {Sallen-Key filter} 0 -400 0 0 0.6 0.6 {}
-C {devices/iopin.sym} 0 -300 0 0 {name=p_VDD lab=VDD}
-C {devices/iopin.sym} 0 -275 0 0 {name=p_VSS lab=VSS}
-C {devices/ipin.sym} 0 -250 0 0 {name=p_IN lab=IN}
-C {devices/opin.sym} 0 -225 0 0 {name=p_OUT lab=OUT}
-C {devices/ipin.sym} 0 -200 0 0 {name=p_IB lab=IB}
-T {Class-4 ladder, beta from RF and RG} 200 -120 0 0 0.3 0.3 {}
+T {Sallen-Key filter} -100 -320 0 0 0.6 0.6 {}
+T {Class-4 ladder, beta from RF and RG} 180 -120 0 0 0.3 0.3 {}
 C {filter_network.sym} 300 0 0 0 {name=xnet}
-C {devices/lab_pin.sym} 220 0 0 0 {name=l1 sel=true lab=IN}
-C {devices/lab_pin.sym} 380 -20 0 1 {name=l2 sel=true lab=OUT}
-C {devices/lab_pin.sym} 380 20 0 1 {name=l3 sel=true lab=PLUS}
-C {devices/lab_pin.sym} 380 40 0 1 {name=l4 sel=true lab=MINUS}
-C {devices/lab_pin.sym} 300 -70 0 0 {name=l5 sel=true lab=VDD}
-C {devices/lab_pin.sym} 300 70 0 0 {name=l6 sel=true lab=VSS}
-T {Two-stage Miller op-amp} 600 -120 0 0 0.3 0.3 {}
+T {Two-stage Miller op-amp} 640 -120 0 0 0.3 0.3 {}
 C {opamp.sym} 700 0 0 0 {name=xamp}
-C {devices/lab_pin.sym} 700 -80 0 0 {name=l7 sel=true lab=VDD}
-C {devices/lab_pin.sym} 700 80 0 0 {name=l8 sel=true lab=VSS}
-C {devices/lab_pin.sym} 620 -30 0 0 {name=l9 sel=true lab=PLUS}
-C {devices/lab_pin.sym} 620 30 0 0 {name=l10 sel=true lab=MINUS}
-C {devices/lab_pin.sym} 780 0 0 1 {name=l11 sel=true lab=OUT}
-C {devices/lab_pin.sym} 660 80 0 0 {name=l12 sel=true lab=IB}
+N -100 -200 300 -200 {}
+N -100 240 300 240 {}
+N 0 0 220 0 {}
+N 300 -200 300 -70 {}
+N 300 -200 700 -200 {}
+N 300 240 700 240 {}
+N 300 70 300 240 {}
+N 380 -20 440 -20 {}
+N 380 20 500 20 {}
+N 380 40 540 40 {}
+N 440 -140 440 -20 {}
+N 440 -140 880 -140 {}
+N 500 -30 500 20 {}
+N 500 -30 620 -30 {}
+N 540 30 540 40 {}
+N 540 30 620 30 {}
+N 560 160 660 160 {}
+N 660 80 660 160 {}
+N 700 -200 700 -80 {}
+N 700 80 700 240 {}
+N 780 0 880 0 {}
+N 880 -140 880 0 {}
+N 880 0 1000 0 {}
+C {devices/iopin.sym} -100 -200 0 1 {name=p1 lab=VDD}
+C {devices/iopin.sym} -100 240 0 1 {name=p2 lab=VSS}
+C {devices/ipin.sym} 0 0 0 0 {name=p3 lab=IN}
+C {devices/opin.sym} 1000 0 0 0 {name=p4 lab=OUT}
+C {devices/ipin.sym} 560 160 0 0 {name=p5 lab=IB}
+C {devices/lab_pin.sym} 500 -30 0 0 {name=l6 sig_type=std_logic lab=PLUS}
+C {devices/lab_pin.sym} 540 40 0 1 {name=l7 sig_type=std_logic lab=MINUS}

@@ -103,8 +103,10 @@ Run the project's tests and then the whole sign-off:
 are committed and the sign-off checks that they match their generators.
 
 `make layout` draws the op-amp and the filter network in Magic into `build/layout/`, and
-`make picture` draws their PNGs in `doc/`. `make crossings` runs each block's shortest bench at
-the corner crossings (outside CI, `crossings/crossings.toml`) and writes
+`make picture` draws their PNGs in `doc/`. `make schematic-pictures` draws every block's
+schematic into `doc/schematic_CELL.png` with xschem on a virtual display. It needs Xvfb (Debian's
+`xvfb`) and ImageMagick's `convert`, and is not part of CI. `make crossings` runs each block's
+shortest bench at the corner crossings (outside CI, `crossings/crossings.toml`) and writes
 `doc/crossings_table.rst`.
 
 ## Documents
@@ -113,3 +115,4 @@ the corner crossings (outside CI, `crossings/crossings.toml`) and writes
 - `doc/design_notes.rst`: each design failure met, with its cause and fix.
 - `doc/crossings.rst`: the corner crossings, their table and their misses.
 - `doc/opamp_layout.png`, `doc/filter_network_layout.png`: the drawn cells, made by `make picture`.
+- `doc/schematic_CELL.png`: each block's schematic, made by `make schematic-pictures`.
