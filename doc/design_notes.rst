@@ -397,6 +397,11 @@ Port label off its spine
 Schematics
 ----------
 
+The wired drawings of the bias, tracker, filter and channel were placed by a one-off Tcl script,
+not kept, which moved each device of the labelled schematic and added the wires. They are edited
+in xschem from this revision on. The device-by-device netlist comparison below was also a script
+that is not kept, while the Netgen comparison is the kit's own.
+
 Wire estimates on a net of their own
    The wire-estimate capacitors sit in a row apart from the circuit, each under a label with its
    net's name. In the first wired bias the core nets carried no label, so xschem named them
