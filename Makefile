@@ -10,7 +10,7 @@ NETLISTS := $(patsubst %,build/netlist/%.spice,$(CELLS))
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlists sizing layout picture generated test check signoff tt crossings clean
+.PHONY: all netlists sizing layout picture generated test check signoff tt crossings plots clean
 
 all: netlists
 
@@ -89,6 +89,10 @@ tt: netlists layout
 # Corner crossings, run once outside CI; writes doc/crossings_table.rst
 crossings: netlists layout
 	tclsh crossings/run.tcl
+
+# Datasheet plots, run outside CI; writes doc/*.png and doc/plots_figures.rst
+plots: netlists layout
+	PYTHON_EXE=$(PYTHON_EXE) tclsh plots/plots.tcl
 
 clean:
 	rm -rf build

@@ -49,6 +49,20 @@ Start-up read as never settled after a fast ramp
    fault still reads 500 us at all three. The ramp time is a parameter of the bench (1 ms by
    default), so the corner crossings can set 10 us and 20 ms.
 
+A vector lost behind ``linearize``
+   The first run of the plots' ``ook_wave`` deck was voided by ``print delay_us`` after
+   ``linearize``. ``linearize`` makes a new current plot, so vectors computed before it are out of
+   reach. The deck keeps the delay in a variable and echoes it.
+
+Plotted noise integral short of ngspice's total
+   The running integral of the input-referred density in ``noise_density.png`` ended 2.6% under
+   ngspice's total at slow_cold (38.40 against 39.40 uV) and within 0.3% at tt and fast_hot, so a
+   1% check in ``plots/plots.tcl`` failed. ngspice integrates each device's input-referred noise
+   over an interval with the gain at the interval's upper end, which reads high where the gain
+   falls inside the band, as it does at slow_cold near 38 kHz. The check now allows 3%, which
+   still catches a garbled file or a lost factor, and the legend gives ngspice's total, the
+   figure that sign-off judges.
+
 Channel
 -------
 
