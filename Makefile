@@ -10,7 +10,7 @@ NETLISTS := $(patsubst %,build/netlist/%.spice,$(CELLS))
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlists sizing layout picture generated test check signoff tt crossings clean
+.PHONY: all netlists sizing layout picture model generated test check signoff tt crossings waterfall clean
 
 all: netlists
 
@@ -22,6 +22,15 @@ build/netlist/%.spice: xschem/%.sch xschem/%.sym $(wildcard xschem/*.sym)
 	@echo "netlist: $*"
 	@xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl '$(XSCHEM_TCL)' -o $(@D) -N $*.spice $< >$(@D)/$*.log 2>&1
 	@head -3 $@ | grep -q '^\.subckt $* ' || { echo "netlist: $* has no .subckt line"; cat $(@D)/$*.log; exit 1; }
+
+# Verilog-A model of the channel, compiled for ngspice
+model: build/model/channel.osdi
+
+build/model/channel.osdi: model/channel.va
+	@mkdir -p $(@D)
+	@echo "model: channel.osdi"
+	@openvaf $< -o $@ >$(@D)/openvaf.log 2>&1 || { cat $(@D)/openvaf.log; exit 1; }
+	@test -s $@ || { echo "model: openvaf wrote no channel.osdi"; exit 1; }
 
 # Filter sizing and the schematic written from it
 sizing: sizing/filter_values.tcl xschem/filter_network.sch
@@ -69,10 +78,10 @@ generated:
 	tclsh sizing/filter_network.tcl build/generated/filter_network.sch
 	tclsh benches/ook_pattern.tcl build/generated/ook_source.spice
 
-test: netlists
+test: netlists model
 	tclsh tests/all.tcl
 
-signoff: netlists layout generated
+signoff: netlists layout generated model
 	@for config in $(CONFIGS); do \
 	  echo "signoff: $$config"; \
 	  signoff run $$config || exit 1; \
@@ -89,6 +98,10 @@ tt: netlists layout
 # Corner crossings, run once outside CI; writes doc/crossings_table.rst
 crossings: netlists layout
 	tclsh crossings/run.tcl
+
+# Model error rate against amplitude, outside CI; writes doc/waterfall_table.rst and doc/waterfall.png
+waterfall: netlists layout model
+	tclsh model/waterfall.tcl
 
 clean:
 	rm -rf build

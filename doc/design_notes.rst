@@ -370,3 +370,43 @@ MIM spacing to a shield
 Port label off its spine
    With each spine cut to the span of its connections, the IN label was placed below the IN
    spine, and LVS found port IN without its resistor end. A spine now always reaches its label.
+
+Model
+-----
+
+Filter gain rising with frequency in the model
+   The first compiled model gave 21 kHz where a SPICE copy of the same ladder with an ideal
+   gain of 2.1 gives 47.3 kHz, and with tiny capacitors its gain rose by 20 dB a decade. The
+   op-amp pole was written as ``ddt(a0/(2*pi*gbw)*V(pole))``, which OpenVAF compiled wrongly,
+   while ``a0/(2*pi*gbw)*ddt(V(pole))`` and ``ddt(1.59e-5*V(pole))`` are right. Every
+   coefficient of the model now stands outside ``ddt``.
+
+Operating point of NaN in the model
+   The slicer's tanh divided by half the supply, which is zero while source stepping starts the
+   supply from 0 V and in the first iteration. The scale now has a floor of 0.1 V.
+
+Slicer sweep that did not finish
+   A DC sweep of the slicer with the tracker (3000 points each way) ran over 10 minutes,
+   because the second stage's positive feedback needed gmin stepping at every point. The bench
+   takes the trips from a triangle of 5 mV at 8 uV/us instead, which runs in 8 s and reads
+   1.95 mV of hysteresis at tt, near the 1.85 mV of the slicer alone.
+
+Model that followed the C2 fault
+   With C2 taken as N2's capacitance to OUT, the planted C2 fault moved the model with the
+   transistors (7.88 against 7.94 kHz, 0.73%), so ``model_f3db`` could not catch it. Taking
+   all of N2's capacitance as C2 stays on the design's topology, but puts 0.53 pF of wiring on
+   the positive-feedback path, and the error grew to 2.8% at tt and 6.2% at fast_hot (the model
+   deck run with the bench's parameters, copies not kept). The bench now runs the network
+   again without N2's MIM devices: C2 is the MIM array plus the wiring to OUT, the rest of the
+   wiring goes to ground, and the fault reads 448% at tt while the model stays at 43.5 kHz.
+
+Output impedance with a capacitive part (not kept)
+   The op-amp's Thevenin impedance is 17.8 - j23.8 kohm at 40 kHz at tt and 0.8 Mohm at DC.
+   Modelled as a resistance in series with a DC resistance shunted by a capacitor, fitted at
+   1 Hz and 40 kHz, the agreement became -2.25% at tt and -2.91% at fast_hot against -0.89% and
+   +1.61% with the real part alone (model deck copies, not kept). The model keeps one
+   resistance.
+
+Negative delay in the pattern run
+   With ``.options interp`` a ``meas ... when`` on WAKE returned -23.7 ms for a crossing near
+   6.21 ms. The bench takes the delay from the stored waveform in Tcl instead.

@@ -1,0 +1,60 @@
+* Ideal blocks with known answers, for the model bench tests
+* network: R1' 80k, R2 and R3 1k, RF 30k, RG 40k to VDD and 60k to VSS (24k in parallel),
+* C1 15.9155p (100 kHz with the 20k source), C2 a 0.2 pF MIM and 0.05 pF of wiring to OUT,
+* 0.03 pF of wiring from N2 to ground, C3 0.1 pF; only R1' makes noise
+* op-amp: gain a0 with one pole, output resistance rout, 2 pF at INP
+* tracker: 1 Mohm and 1 nF; slicer: tanh of gain slicer_gain about slicer_offset
+.subckt sky130_fd_pr__cap_mim_m3_1 c0 c1 w=1 l=1
+c0 c0 c1 {w*l*2e-15}
+.ends
+.subckt filter_network IN OUT PLUS MINUS VDD VSS
+r1 IN N1 80k
+c1 N1 VSS 15.9155p
+r2 N1 N2 1k noisy=0
+xc2 N2 OUT sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+cw_out N2 OUT 0.05p
+cw_ground N2 VSS 0.03p
+r3 N2 PLUS 1k noisy=0
+c3 PLUS VSS 0.1p
+rf OUT MINUS 30k noisy=0
+rg_top VDD MINUS 40k noisy=0
+rg_bottom MINUS VSS 60k noisy=0
+.ends
+.subckt opamp VDD VSS INP INN OUT IB
+cin INP VSS 2p
+bgain g1 VSS v = a0*(v(INP) - v(INN))
+r1 g1 n1 1k noisy=0
+c1 n1 VSS {1/(2*3.14159265358979*pole*1k)}
+bbuf g2 VSS v = 0.5*v(VDD) + v(n1)
+rout g2 OUT {rout} noisy=0
+rib IB VSS 1meg noisy=0
+.ends
+.subckt bias VDD VSS IB_OPAMP IB_TRACKER IB_SLICER
+ro IB_OPAMP VSS 1meg noisy=0
+rt IB_TRACKER VSS 1meg noisy=0
+rs IB_SLICER VSS 1meg noisy=0
+.ends
+.subckt tracker VDD VSS IN THR IB
+rt IN THR 1meg noisy=0
+ct THR VSS 1n
+rib IB VSS 1meg noisy=0
+.ends
+.subckt slicer VDD VSS INP INN OUT IB
+bpre pre_p VSS v = 10*(v(INP) - v(INN))
+vpre pre_n VSS 0
+bout OUT VSS v = 0.5*v(VDD)*(1 + tanh(slicer_gain*(v(INP) - v(INN) - slicer_offset)/(0.5*v(VDD))))
+rib IB VSS 1meg noisy=0
+.ends
+.subckt filter VDD VSS IN OUT IB
+xnet IN OUT PLUS MINUS VDD VSS filter_network
+xamp VDD VSS PLUS MINUS OUT IB opamp
+.ends
+.subckt channel VDD VSS IN WAKE
+xbias VDD VSS IB_OPAMP IB_TRACKER IB_SLICER bias
+xfilter VDD VSS IN FILT IB_OPAMP filter
+xtracker VDD VSS FILT THR IB_TRACKER tracker
+xslicer VDD VSS FILT THR WAKE IB_SLICER slicer
+.ends
+.subckt sky130_fd_sc_hd__inv_1 A VGND VNB VPB VPWR Y
+rload A VGND 1g noisy=0
+.ends

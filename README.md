@@ -30,8 +30,9 @@ op-amp and the filter network extracted from their Magic layouts and the bias, t
 simulated from their schematics ("extracted" below). Schematic figures are from
 `signoff sim signoff/channel.toml BENCH --corner C --schematic`, with every cell from its
 schematic. Offset is the mean minus and plus 3 sigma of 40 mismatch samples; its design target
-of 5 mV comes from the decision margin that a dense legal pattern leaves. The Verilog-A model
-does not exist yet.
+of 5 mV comes from the decision margin that a dense legal pattern leaves. The model rows come
+from `signoff sim signoff/channel.toml model --corner C`, with the same cells extracted, and
+`doc/model.rst` describes the model and its parameters.
 
 | Row | Limit | tt | slow_cold | fast_hot | Source |
 |---|---|---|---|---|---|
@@ -53,7 +54,9 @@ does not exist yet.
 | Input pair's least VDS over the same range (mV) | at least 100 | 591 | 335 | 834 | extracted, `inrange` |
 | Bias settling after a 1 ms ramp (us) | at most 100 | 0 | 0 | 0 | extracted, `startup` |
 | Power at rest, 10 samples (uW) | at most 80 | 74.0 to 77.7 | | | extracted, `rest` |
-| Model -3 dB error (%) | at most 3 | not built | | | |
+| Model against transistors, -3 dB (%) | at most 3 | 0.89 | 0.96 | 1.60 | model and extracted, `model` |
+| Model -3 dB frequency (kHz) | 34 to 60 | 44.14 | 36.62 | 54.04 | model, `model` |
+| Model bit errors, 10,000 random bits | printed | 0 | 0 | 0 | model, `model` |
 
 The rows at fast_hot and -40 C and at slow_cold and 1.98 V are the project's own, for two corner
 crossings next to the sign-off corners. The other crossings are run once outside CI and listed
@@ -84,8 +87,9 @@ figure not met and every part not built yet.
 
 ## Use
 
-You need the sky130A kit under `$PDK_ROOT`, xschem, ngspice, Tcl, Magic, Netgen, KLayout's
-Python module (for the pictures) and the `signoff` command.
+You need the sky130A kit under `$PDK_ROOT`, xschem, ngspice, OpenVAF, Tcl, Magic, Netgen,
+KLayout's Python module (for the pictures), gnuplot (for the waterfall plot) and the `signoff`
+command.
 `signoff` is the project's sign-off tool. The last line of `signoff run` decides: only
 SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is on
 `signoff/pending`.
@@ -102,6 +106,11 @@ Run the project's tests and then the whole sign-off:
 `sizing/rtot_curve.csv` (R_TOT against w0) and `xschem/filter_network.sch`; these generated files
 are committed and the sign-off checks that they match their generators.
 
+`make model` compiles the Verilog-A model `model/channel.va` into `build/model/channel.osdi`;
+`make test` and `make signoff` build it first. `make waterfall` runs the model's error rate
+against the input step at tt (outside CI) and writes `doc/waterfall_table.rst` and
+`doc/waterfall.png`.
+
 `make layout` draws the op-amp and the filter network in Magic into `build/layout/`, and
 `make picture` draws their PNGs in `doc/`. `make crossings` runs each block's shortest bench at
 the corner crossings (outside CI, `crossings/crossings.toml`) and writes
@@ -112,4 +121,6 @@ the corner crossings (outside CI, `crossings/crossings.toml`) and writes
 - `doc/design_review.rst`: the review of the plan, with each case and its test.
 - `doc/design_notes.rst`: each design failure met, with its cause and fix.
 - `doc/crossings.rst`: the corner crossings, their table and their misses.
+- `doc/model.rst`: the Verilog-A model, its parameters at three corners, its agreement and its
+  error rate.
 - `doc/opamp_layout.png`, `doc/filter_network_layout.png`: the drawn cells, made by `make picture`.
