@@ -51,40 +51,29 @@ Start-up read as never settled after a fast ramp
 
 CI time with the core drawn
    Extraction was expected to push the 40-sample ``ook`` rows past the 30 minute budget. On a
-   clean clone with an empty HOME and the core extracted, ``.ci/run`` took 20 min 8 s on 8 cores
-   while one crossing run shared the machine. The channel's ``spec`` check took 19 min 26 s and
-   everything else 42 s. Run times of its benches, from the run folders of that CI:
+   clean clone with an empty HOME, the core extracted and the model bench in, ``.ci/run`` took
+   23 min 4 s on 8 cores. The channel's ``spec`` check took 19 min 32 s, its three planted
+   faults 2 min 56 s (the model fault runs the ``model`` bench at three corners), and
+   ``signoff/filter.toml`` 36 s. Run times of the channel's benches, from the run folders of
+   that CI:
 
    =========  ====  ==============  ===========
    Bench      Runs  Run time (s)    Longest (s)
    =========  ====  ==============  ===========
-   ook        123   7836            78
-   offset     120   1141            12
-   rest       10    29              4
-   startup    3     17              6
-   inrange    3     16              6
-   loop       4     10              3
+   ook        123   7955            87
+   offset     120   934             13
+   model      3     243             89
+   rest       10    27              4
+   inrange    3     15              6
+   startup    3     13              5
+   loop       4     8               2
    noise      4     7               2
    filter_ac  3     4               1
    sizing     1     2               2
    =========  ====  ==============  ===========
 
-   ``ook`` sets the time. The two planted faults took 12 s and
-   ``signoff/filter.toml`` 35 s.
-
-A vector lost behind ``linearize``
-   The first run of the plots' ``ook_wave`` deck was voided by ``print delay_us`` after
-   ``linearize``. ``linearize`` makes a new current plot, so vectors computed before it are out of
-   reach. The deck keeps the delay in a variable and echoes it.
-
-Plotted noise integral short of ngspice's total
-   The running integral of the input-referred density in ``noise_density.png`` ended 2.6% under
-   ngspice's total at slow_cold (38.40 against 39.40 uV) and within 0.3% at tt and fast_hot, so a
-   1% check in ``plots/plots.tcl`` failed. ngspice integrates each device's input-referred noise
-   over an interval with the gain at the interval's upper end, which reads high where the gain
-   falls inside the band, as it does at slow_cold near 38 kHz. The check now allows 3%, which
-   still catches a garbled file or a lost factor, and the legend gives ngspice's total, the
-   figure that sign-off judges.
+   ``ook`` sets the time. The CI before the model took 20 min 8 s with one crossing run
+   sharing the machine.
 
 Channel
 -------

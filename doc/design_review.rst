@@ -6,8 +6,7 @@ below. A second reading of the plan and the specification added the cases SR1 to
 review of the revised plan the cases RR1 to RR5. Results come from one
 ``signoff run signoff/channel.toml`` of this revision, with ``opamp`` and ``filter_network``
 extracted from their layouts and the other cells simulated from their schematics, unless a cell
-says otherwise. Figures are in the order tt, slow_cold and fast_hot. "Not built yet" means
-exactly that.
+says otherwise. Figures are in the order tt, slow_cold and fast_hot.
 
 .. list-table::
    :header-rows: 1
@@ -84,10 +83,11 @@ exactly that.
      - medium
      - The op-amp's input capacitance (about 1 pF) on node 3 moves the -3 dB frequency by 8.8% a pF.
      - C3's MIM is the solved C3 less the op-amp input and wire capacitance.
-     - ``filter_ac`` at slow_cold; ``model`` at every corner (model not built yet)
+     - ``filter_ac`` at slow_cold; ``model`` at every corner
      - INP reads 1.33 pF on the op-amp's schematic and 1.50 pF extracted, in the closed loop at
        tt and 11 kHz (a copy of the ``loop`` deck's channel with a 0 V meter in series with INP,
-       not kept). C3 is corrected for 1.50 pF. 44.5, 37.0 and 53.2 kHz. Model not built yet
+       not kept). C3 is corrected for 1.50 pF. 44.5, 37.0 and 53.2 kHz. The ``model`` bench reads
+       1.484, 1.488 and 1.536 pF, and the model agrees within 0.89, 0.96 and 1.60%
    * - DR9
      - medium
      - A C1 unit wired to C3's node moves -3 dB by only 4%, so no row catches it, and kind models
@@ -132,16 +132,18 @@ exactly that.
        netlist clean, so no row would catch it.
      - The patch plants the same slip in the schematic writer and in
        ``layout/filter_network.tcl``; its build is ``make netlists layout``.
-     - ``signoff run signoff/channel.toml``, fault ``c2_to_ground``
+     - ``signoff run signoff/channel.toml``, faults ``c2_to_ground`` and ``c2_to_ground_model``
      - Caught by ``f3db``: 7.94, 6.50 and 9.96 kHz. The faulted extracted netlist holds the 29 C2
-       units between n2 and VSS, where the clean one holds them between n2 and OUT
+       units between n2 and VSS, where the clean one holds them between n2 and OUT. Caught by
+       ``model_f3db`` too: 448, 456 and 433%, the model staying at 43.5, 36.2 and 53.1 kHz
    * - RR2
      - high
      - An open-loop run reads INP's capacitance with the first stage's Miller term, several pF
        instead of the closed loop's 1.3 to 1.5 pF.
      - The model bench measures INP in the closed loop inside the band.
      - ``model``, C_INP at tt
-     - Model not built yet. The closed-loop figures of DR8 are the reference
+     - 1.484 pF at tt in the closed loop at 10 kHz (1.488 and 1.536 pF at slow_cold and
+       fast_hot), against 1.50 pF from the ``loop`` deck's copy of DR8
    * - RR3
      - medium
      - Mirror degeneration and a wider pair can break the loop at fast_hot.
@@ -167,6 +169,6 @@ exactly that.
        extracted.
      - Each bench's time and the whole CI's recorded with the core drawn.
      - ``.ci/run`` on a clean clone; times in ``doc/design_notes.rst``
-     - 20 min 8 s for the whole CI on a clean clone, of which 19 min 26 s is the channel's
-       ``spec`` check. The 123 ``ook`` runs take 7836 s of run time (78 s the longest) and span
-       17 min on 8 cores
+     - 23 min 4 s for the whole CI on a clean clone with the model, of which 19 min 32 s is the
+       channel's ``spec`` check and 2 min 56 s its planted faults. The 123 ``ook`` runs take
+       7955 s of run time (87 s the longest). Before the model: 20 min 8 s

@@ -1,7 +1,4 @@
 # Layout picture
-#
-# Draws a cell's GDS with the kit's layer colours into a PNG for the documents (make picture);
-# the pictures are committed beside this script.
 
 import os
 import sys

@@ -1,0 +1,591 @@
+Wake-up receiver baseband channel
+=================================
+
+The channel is the analog baseband of a sub-GHz wake-up receiver on SKY130 (sky130A). It takes the
+envelope detector's on-off keyed output, 40 mV peak-to-peak at 10 kb/s resting at 0.9 V behind
+20 kohm, and returns a CMOS wake bit. It runs from 1.62 to 1.98 V over -40 to 85 C and takes
+76.4 uW at 1.8 V and 27 C.
+
+::
+
+            20 kohm (detector)        FILT
+   IN ───/\/\/───┬─[ filter: class-4 Sallen-Key, beta 2.1 ]──┬──────────────[+ slicer ]──▷▷── WAKE
+      0.9 V      │     one two-stage Miller op-amp           └─[ follower ]── R_T ─┬─[-  no latch ]
+      at rest    │                                                               C_T   THR
+                 └── on-chip R1 is the filter's R less 20 kohm   [ bias: beta multiplier + start-up ] ──▶ every block
+
+A third-order 0.5 dB Chebyshev low-pass removes the detector's ripple and noise above 38 kHz. A
+follower drives a 2 ms RC from the filter output, so the threshold THR is the filter output's own
+average. A continuous-time slicer compares the two, and two inverters drive WAKE to the rails.
+Because the filter output feeds both slicer inputs, the filter's offset cancels, and only the
+follower and the slicer add offset. One beta multiplier with its own start-up biases every block.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 15 15 70
+
+   * - Port
+     - Direction
+     - Description
+   * - VDD
+     - supply
+     - 1.62 to 1.98 V
+   * - VSS
+     - ground
+     - ground and substrate
+   * - IN
+     - input
+     - detector output through its own 20 kohm, resting at 0.9 V, a logic 1 40 mV higher
+   * - WAKE
+     - output
+     - CMOS wake bit, drives one standard-cell input (sky130_fd_sc_hd__inv_1 in every testbench)
+
+The blocks and their ports:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 40 42
+
+   * - Cell
+     - Ports
+     - Content
+   * - ``bias``
+     - VDD VSS IB_OPAMP IB_TRACKER IB_SLICER
+     - beta multiplier with a res_high_po resistor, start-up that turns itself off
+   * - ``opamp``
+     - VDD VSS INP INN OUT IB
+     - two-stage Miller op-amp, NMOS input pair, nulling resistor (drawn)
+   * - ``filter_network``
+     - IN OUT PLUS MINUS VDD VSS
+     - R1', R2, R3 and the gain resistors of res_high_po, C1, C2, C3 of cap_mim_m3_1 (drawn)
+   * - ``tracker``
+     - VDD VSS IN THR IB
+     - unity-gain follower driving R_T (20 Mohm) and C_T (99 pF)
+   * - ``slicer``
+     - VDD VSS INP INN OUT IB
+     - differential preamp, second stage with a cross-coupled load, two inverters
+   * - ``filter``
+     - VDD VSS IN OUT IB
+     - ``filter_network`` around ``opamp``
+   * - ``channel``
+     - VDD VSS IN WAKE
+     - all of the above
+
+Operation
+---------
+
+The filter's first resistor is the detector's 20 kohm plus the on-chip R1'. Its gain is beta =
+2.09, so a 40 mV step at IN moves FILT by about 84 mV. FILT rests at VDD/2 + beta(0.9 V - VDD/2),
+from 0.80 V at 1.98 V to 1.00 V at 1.62 V.
+
+WAKE is a data stream and follows the received bits after a settling preamble. The testbenches send
+64 bits of 1010 first, which brings THR to the middle of the swing. After that WAKE is high for a
+1 and low for a 0, delayed by the filter, with runs of up to four equal bits. Longer runs pull THR
+towards the held level and eat the decision margin. With no transmission the slicer sees only its
+offset, so WAKE rests high or low depending on the die, and does not toggle (``rest`` testbench,
+10 mismatch samples at tt: high in 8, low in 2). The receiving logic must qualify WAKE, for example
+by a wake pattern, before it wakes the chip.
+
+The slicer has a small hysteresis from a cross-coupled PMOS pair in its second stage, 1.9 mV at
+its input at tt (``model`` bench), about 0.9 mV at IN. On the ``offset`` ramp at tt the rising
+trip lies 5.4 mV above the falling one at IN, because the filter's delay on the ramp adds to it.
+The offset figures below are the mean of the two trips.
+
+Electrical characteristics
+--------------------------
+
+Most rows are judged at all three corners, and power and the sizing check at tt. In the tables, "extracted" means the op-amp and the
+filter network were extracted from their Magic layouts (capacitance only) and the bias, tracker and
+slicer simulated from their schematics with estimated wire loads. ``signoff`` prints such rows as
+"met on the schematic", since three cells still come from their schematics. "Schematic" means every cell from its
+schematic.
+
+.. list-table:: Corners
+   :header-rows: 1
+   :widths: 20 15 15 15 35
+
+   * - Corner
+     - Process
+     - VDD (V)
+     - Temp (C)
+     - Resistors and capacitors
+   * - tt
+     - tt
+     - 1.80
+     - 27
+     - typical
+   * - slow_cold
+     - ss
+     - 1.62
+     - -40
+     - high
+   * - fast_hot
+     - ff
+     - 1.98
+     - 85
+     - low
+
+Extracted figures are from ``signoff run signoff/channel.toml`` in the CI run of this revision.
+Schematic figures are from ``signoff sim signoff/channel.toml BENCH --corner tt,slow_cold,fast_hot
+--schematic``.
+
+.. list-table:: Filter and loop
+   :header-rows: 1
+   :widths: 34 14 12 12 12 16
+
+   * - Parameter
+     - Limit
+     - tt
+     - slow_cold
+     - fast_hot
+     - Source
+   * - -3 dB frequency (kHz)
+     - 34 to 60
+     - 44.5
+     - 37.0
+     - 53.2
+     - extracted
+   * - -3 dB frequency (kHz)
+     - 34 to 60
+     - 47.3
+     - 38.9
+     - 57.2
+     - schematic
+   * - Attenuation at 300 kHz (dB)
+     - at least 45
+     - 65.3
+     - 81.1
+     - 55.6
+     - extracted
+   * - Attenuation at 300 kHz (dB)
+     - at least 45
+     - 56.0
+     - 61.6
+     - 50.2
+     - schematic
+   * - Input noise, 100 Hz to 38 kHz (uVrms)
+     - at most 40
+     - 34.36
+     - 39.40
+     - 29.57
+     - extracted
+   * - Input noise, 100 Hz to 38 kHz (uVrms)
+     - at most 40
+     - 33.34
+     - 37.97
+     - 28.89
+     - schematic
+   * - Op-amp phase margin in the loop (deg)
+     - at least 55
+     - 63.8
+     - 62.1
+     - 67.4
+     - extracted
+   * - Op-amp phase margin in the loop (deg)
+     - at least 55
+     - 77.3
+     - 75.1
+     - 79.4
+     - schematic
+   * - Closed-loop output impedance at 300 kHz (kohm)
+     - at most 15
+     - 2.05
+     - 1.75
+     - 2.96
+     - extracted
+   * - Op-amp tail current lost over INP 0.88 to 0.96 V (%)
+     - at most 2
+     - 0.48
+     - 0.68
+     - 0.37
+     - extracted
+   * - Input pair's least VDS over the same range (mV)
+     - at least 100
+     - 591
+     - 335
+     - 834
+     - extracted
+   * - Bias settling after a 1 ms supply ramp (us)
+     - at most 100
+     - 0
+     - 0
+     - 0
+     - extracted
+
+Noise is the .noise estimate referred to IN with the detector's 20 kohm noiseless. The 25 uV
+stretch goal is missed at every corner. The prescribed ladder alone gives at least 26.6 uV, so it
+is out of reach with this filter. At slow_cold and 1.98 V the extracted noise is 39.54 uV (schematic
+38.08), and at fast_hot and -40 C the phase margin is 62.0 deg (schematic 71.8). Both are project
+rows for crossings next to the corners.
+
+The extracted phase margin is 10 to 15 degrees lower than the schematic's, and the extracted
+-3 dB frequency 6% lower, because the schematics of the two drawn cells carry no wire loads and
+extraction brings the real ones. C3 is sized for the
+extracted input capacitance of the op-amp (1.50 pF).
+
+The plots below are made by ``make plots`` (see *Datasheet plots*, ``doc/plots.rst``) from
+simulations of the nominal die with the core extracted. Each names its run under its title.
+
+.. figure:: filter_response.png
+   :width: 80%
+
+   Filter response at three corners, extracted. -3 dB at 44.5, 37.0 and 53.2 kHz, 65.3, 81.1 and
+   55.6 dB down at 300 kHz.
+
+.. figure:: noise_density.png
+   :width: 80%
+
+   Input-referred noise density and its running integral, extracted. The density is lowest, 86
+   to 95 nV/sqrt(Hz), near 2 kHz, and the ladder's resistors set most of it.
+
+.. figure:: temperature.png
+   :width: 80%
+
+   -3 dB frequency and noise from -40 to 85 C at tt and 1.8 V, with low, nominal and high
+   resistors and capacitors, extracted.
+
+The temperature sweep shows where the noise row depends on the passives. With nominal passives
+the noise stays within 40 uV over the whole range (29.2 to 39.2 uV). With high resistors and
+capacitors it exceeds 40 uV from -20 C upwards (42.0 uV at -20 C, 47.4 uV at 27 C and 54.6 uV at
+85 C), mostly because the filter edge moves down towards the 38 kHz band edge, and the resistors
+are higher too. The sign-off corner slow_cold pairs high passives with -40 C only, where they read 39.4 uV. These
+cases are listed with the crossings below. The -3 dB frequency stays within 34.7 to 58.5 kHz over
+the sweep.
+
+.. figure:: sizing_curve.png
+   :width: 80%
+
+   R_TOT against the design frequency w0 of the minimum-resistance sizing (C_TOT = 100 pF), with
+   the chosen point: w0/2pi = 17.28 kHz, R_TOT = 465.3 kohm, beta = 2.107. Analytic, from
+   ``sizing/sizing.tcl``. The resistor noise it predicts agrees with ngspice .noise within 0.04%
+   at tt (``sizing`` bench, row limit 15%).
+
+
+Offset and bit errors
+---------------------
+
+The offset is referred to IN, from 40 mismatch samples at each corner (``offset`` testbench, a ramp
+up and down from settled points, extracted). The bit errors are counted by ``ook``, which sends the
+preamble and then three records of 100 bits at 40 mV peak-to-peak with 1 us edges: 11110 twenty
+times, 10000 twenty times, and 100 PRBS9 bits with runs cut at four. WAKE is sampled at each
+bit's centre after the channel's delay.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - Parameter
+     - Limit
+     - tt
+     - slow_cold
+     - fast_hot
+   * - Offset mean (mV)
+     -
+     - 0.01
+     - -0.03
+     - 0.06
+   * - Offset sigma (mV)
+     -
+     - 0.31
+     - 0.32
+     - 0.31
+   * - Offset, mean minus and plus 3 sigma (mV)
+     - -10 to 10 (design target -5 to 5)
+     - -0.92 / 0.94
+     - -0.98 / 0.91
+     - -0.86 / 0.99
+   * - Bit errors, nominal die
+     - 0
+     - 0
+     - 0
+     - 0
+   * - Bit errors, each of 40 mismatch samples
+     - 0
+     - 0
+     - 0
+     - 0
+   * - Least overdrive at a bit centre, nominal die (mV)
+     -
+     - 15.6
+     - 15.9
+     - 15.1
+   * - Least overdrive over the 40 samples (mV)
+     -
+     - 14.5
+     - 14.7
+     - 14.1
+
+The offset target of 5 mV comes from the decision margin. The densest legal pattern (11110
+repeated) holds THR at 0.64 of the half swing above the middle, which leaves 7.2 mV at IN. The
+least overdrive is measured at FILT against THR and is about twice the input figure.
+
+.. figure:: ook_slow_cold.png
+   :width: 80%
+
+   IN, FILT, THR and WAKE at slow_cold, extracted (``make plots``). THR settles during the
+   preamble, and WAKE follows the dense and sparse records about 12 us behind the source.
+
+Model
+-----
+
+A Verilog-A model (``model/channel.va``, compiled by OpenVAF) holds the filter's state equations,
+the follower's first-order tracker and a slicer with offset, hysteresis and finite gain. The
+``model`` command bench measures every parameter from block runs at the corner that sign-off sets,
+with the core extracted, and compares the model's -3 dB frequency with the transistor filter's in
+the same run. *Channel model* (``doc/model.rst``) gives its equations and its parameters at the
+three corners.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - Figure
+     - Limit
+     - tt
+     - slow_cold
+     - fast_hot
+   * - Transistor filter -3 dB, extracted (kHz)
+     - 34 to 60
+     - 44.54
+     - 36.98
+     - 53.20
+   * - Model -3 dB (kHz)
+     - 34 to 60
+     - 44.14
+     - 36.62
+     - 54.04
+   * - Model against transistors (%)
+     - at most 3
+     - 0.89
+     - 0.96
+     - 1.60
+   * - Bit errors of the model over 10,000 random bits
+     - printed
+     - 0
+     - 0
+     - 0
+
+The long pattern runs 10,000 random bits at 10 kb/s with runs of at most four after the preamble,
+40 mV peak-to-peak, with a seeded ``trrandom`` noise source whose power from 100 Hz to 38 kHz equals
+the ``.noise`` figure of the same corner, and with the slicer offset measured in the same run. A
+count of zero over 10,000 bits bounds the error rate below 3e-4 at 95% confidence. It does not
+measure the rate. The model's noise is white, while the channel's density rises at low
+frequency.
+
+``make waterfall`` runs the model at tt against the input step, with the nominal offset and with
+the 10 mV offset limit at IN, 10,000 bits a point (outside CI):
+
+.. include:: waterfall_table.rst
+
+.. figure:: waterfall.png
+   :width: 70%
+
+   Error rate of the model against the input step at tt (``make waterfall``).
+
+With the nominal offset the model makes no error down to 2 mV peak-to-peak, because the input
+noise is only 34 uVrms. At the offset limit WAKE does not follow the preamble up to 16 mV. The
+rate then falls from 0.41 at 18 mV to 2.2e-3 at 28 mV, and no error is seen from 32 mV. The noise
+is far too small to spread the fall over 18 to 32 mV, so the errors there come from the patterns
+whose threshold shift the offset leaves no margin for.
+
+
+Power
+-----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 20 30
+
+   * - Condition
+     - Power (uW)
+     - Source
+   * - 1.8 V, 27 C, receiving the ``ook`` pattern
+     - 76.4
+     - extracted, ``ook`` at tt
+   * - 1.8 V, 27 C, input at rest, 10 mismatch samples
+     - 74.0 to 77.7
+     - extracted, ``rest`` at tt
+
+The limit is 80 uW at 1.8 V and 27 C. The resting power depends on the rail at which the slicer's
+second stage rests on each die.
+
+Corner crossings
+----------------
+
+Outside CI, ``make crossings`` runs each block's shortest testbench once at the crossings that the
+ranges allow: slow and fast process, cold and hot, low and high supply, and low and high passives
+against the transistors, with supply ramps of 10 us, 1 ms and 20 ms for the bias start-up. The
+results, with the core extracted, are in *Corner crossings* (``doc/crossings.rst``). Every bias
+start-up settles within 8 us after a 10 us ramp and before the end of the slower ramps, and the
+slicer and follower work at every crossing. The misses are listed below and in
+``signoff/pending``. Nothing was eased to meet them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 35 25 40
+
+   * - Crossing
+     - Figure (limit)
+     - Reason
+   * - ff, 1.98 V, 85 C, high passives
+     - -3 dB 33.1 kHz (34 to 60)
+     - The R·C spread over the crossings (1.81) is wider than the window (1.76). The edge is set
+       so that the cold low-passive end stays inside (59.3 kHz at ss, 1.62 V, -40 C). Meeting both
+       ends would take a trim that centres R·C.
+   * - tt 1.8 V 27 C; ss 1.62 V, tt 1.8 V and ff 1.98 V, 85 C; all with high passives
+     - noise 47.4 uV at 27 C; 54.0, 54.6 and 55.5 uV at 85 C (at most 40)
+     - The edge moves down towards the 38 kHz band edge and the resistors are higher. The
+       prescribed ladder alone gives 45.8 uV at 85 C. With high passives only the cold end
+       (-40 C) meets 40 uV.
+
+Layout
+------
+
+The op-amp and the filter network are drawn by Magic scripts (``layout/opamp.tcl`` and
+``layout/filter_network.tcl``). ``signoff run signoff/filter.toml`` runs DRC (zero errors on both
+cells), LVS (31 and 135 devices match), capacitance extraction and ``filter_ac`` on the extracted
+cells at three corners.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 25 50
+
+   * - Cell
+     - Area (um²)
+     - Arrangement
+   * - ``opamp``
+     - 59,603
+     - input pair as a common-centroid quad, PMOS mirror interdigitated, Miller capacitor as MIM
+       units, nulling resistor as res_high_po units
+   * - ``filter_network``
+     - 219,160
+     - 5 kohm res_high_po units of the ladder and the gain resistors in common-centroid rows with
+       dummies. 71, 29 and 17 MIM units of 20 um for C1, C2 and C3 (and one smaller part device of
+       C3) in one common-centroid array inside a ring of dummies, C2's bottom plates on the op-amp
+       output
+
+.. figure:: core_layout.png
+   :width: 80%
+
+   The filter core as drawn: the filter network (346 x 633 um) and the op-amp (244 x 244 um),
+   from ``make plots``.
+
+
+Planted faults
+--------------
+
+Each planted fault is a patch applied to a copy of the project by ``signoff run``, and the named
+row must fail on it. The results are from the CI run of this revision.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 30 40
+
+   * - Fault
+     - Caught by
+     - Result
+   * - Start-up device's gate tied to the wrong node (``bias``)
+     - ``startup`` in ``signoff/channel.toml``
+     - 500 us, the whole window, at every corner
+   * - C2 returned to VSS instead of the op-amp output, in the schematic writer and the layout
+       script alike
+     - ``f3db`` in ``signoff/channel.toml``
+     - 7.94, 6.50 and 9.96 kHz at tt, slow_cold and fast_hot
+   * - One C1 unit wired to C3's node in the layout
+     - LVS in ``signoff/filter.toml``
+     - C1 one unit short and C3 one unit over
+
+The C2 fault has a second entry, ``c2_to_ground_model``, caught by ``model_f3db``. The model keeps
+C2 on the op-amp output as its equations say, while the transistor filter carries the slip. In the
+CI run the transistor filter read 7.94, 6.50 and 9.96 kHz and the model 43.49, 36.18 and
+53.07 kHz at tt, slow_cold and fast_hot, an error of 448, 456 and 433%.
+
+Schematics
+----------
+
+Each block's schematic, as xschem draws it (``make schematic-pictures``). The device notes give
+the reason for each size.
+
+.. figure:: schematic_channel.png
+   :width: 100%
+
+   The channel: filter, tracker, slicer and bias.
+
+.. figure:: schematic_filter.png
+   :width: 100%
+
+   The filter: the network around the op-amp.
+
+.. figure:: schematic_filter_network.png
+   :width: 100%
+
+   The filter network, written by the sizing script from its unit counts.
+
+.. figure:: schematic_opamp.png
+   :width: 100%
+
+   The two-stage Miller op-amp.
+
+.. figure:: schematic_bias.png
+   :width: 100%
+
+   The beta-multiplier bias with its start-up.
+
+.. figure:: schematic_tracker.png
+   :width: 100%
+
+   The baseline tracker: follower, R_T and C_T.
+
+.. figure:: schematic_slicer.png
+   :width: 100%
+
+   The continuous-time slicer.
+
+
+Running it
+----------
+
+You need the sky130A kit under ``$PDK_ROOT``, xschem, ngspice, Tcl, Magic, Netgen, OpenVAF,
+KLayout's Python module and the ``signoff`` command. Only ``SIGNOFF PASS`` on the last line of
+``signoff run`` is signed off. ``SIGNOFF OPEN`` means that everything that failed stands in
+``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Command
+     - What it does
+   * - ``make netlists``
+     - exports every schematic to ``build/netlist/``
+   * - ``make layout``
+     - draws the op-amp and the filter network into ``build/layout/``
+   * - ``make tt``
+     - runs every channel testbench at tt and prints its figures
+   * - ``make test``
+     - runs the project's own tests of its measurements
+   * - ``make check``
+     - runs the tests, then ``signoff run`` on each configuration in ``signoff/``
+   * - ``make sizing``
+     - solves the filter again and rewrites the generated sizing files and ``filter_network.sch``
+   * - ``make crossings``
+     - runs the corner crossings and writes their table (about 21 minutes)
+   * - ``make model``
+     - compiles the Verilog-A model into ``build/model/channel.osdi``
+   * - ``make waterfall``
+     - runs the model's error rate against the input step and writes its table and plot
+   * - ``make plots``
+     - runs the simulations of the datasheet's plots and draws them (needs ``gnuplot-nox``)
+   * - ``make picture``, ``make schematic-pictures``
+     - draw the layout pictures and the schematic pictures (the latter needs Xvfb)
+
+To run one testbench at one corner while you work::
+
+    signoff sim signoff/channel.toml BENCH --corner tt
+
+``.ci/run`` builds everything from source, runs ``make check`` and prints ``signoff/pending``. On a
+clean clone with an empty HOME it took 23 minutes on 8 cores, with the core extracted and the
+model included, and ended in ``SIGNOFF PASS`` for both configurations.

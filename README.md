@@ -25,6 +25,10 @@ receiving logic must qualify it (for example by a wake pattern) before it wakes 
 
 ## Results
 
+The datasheet, `doc/datasheet.rst`, holds the full electrical tables with schematic and extracted
+figures side by side, the model's agreement and error rate, the crossings, the planted faults and
+the plots. The table below is its summary.
+
 Every figure below comes from one `signoff run signoff/channel.toml` of this revision, with the
 op-amp and the filter network extracted from their Magic layouts and the bias, tracker and slicer
 simulated from their schematics ("extracted" below). Schematic figures are from
@@ -88,7 +92,7 @@ figure not met and every part not built yet.
 ## Use
 
 You need the sky130A kit under `$PDK_ROOT`, xschem, ngspice, OpenVAF, Tcl, Magic, Netgen,
-KLayout's Python module (for the pictures), gnuplot (for the waterfall plot) and the `signoff`
+KLayout's Python module (for the pictures), gnuplot (for the plots and the waterfall) and the `signoff`
 command.
 `signoff` is the project's sign-off tool. The last line of `signoff run` decides: only
 SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is on
@@ -116,10 +120,13 @@ against the input step at tt (outside CI) and writes `doc/waterfall_table.rst` a
 schematic into `doc/schematic_CELL.png` with xschem on a virtual display. It needs Xvfb (Debian's
 `xvfb`) and ImageMagick's `convert`, and is not part of CI. `make crossings` runs each block's
 shortest bench at the corner crossings (outside CI, `crossings/crossings.toml`) and writes
-`doc/crossings_table.rst`.
+`doc/crossings_table.rst`. `make plots` runs the datasheet's simulations (outside CI,
+`plots/plots.toml`) and draws its plots with gnuplot.
 
 ## Documents
 
+- `doc/datasheet.rst`: the datasheet, written as a user guide.
+- `doc/plots.rst`: the datasheet's plots, with the runs that made them (`make plots`).
 - `doc/design_review.rst`: the review of the plan, with each case and its test.
 - `doc/design_notes.rst`: each design failure met, with its cause and fix.
 - `doc/crossings.rst`: the corner crossings, their table and their misses.
