@@ -2,6 +2,7 @@
 # Channel model from block runs
 
 set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root benches bench_lib.tcl]
 source [file join $root benches noise_lib.tcl]
 
 namespace eval model {
@@ -18,54 +19,9 @@ namespace eval model {
     variable noise_seed 7
 }
 
-# File helpers
-proc model::read_text {path} {
-    if {![file readable $path]} { error "no file $path" }
-    set file [open $path]
-    set text [read $file]
-    close $file
-    return $text
-}
-
-proc model::write_text {path text} {
-    set file [open $path w]
-    puts $file $text
-    close $file
-}
-
-# Run ngspice on a deck. An error or a failed measure voids the run, because a failed measure
-# keeps its old value.
-proc model::ngspice {deck log} {
-    if {[catch {exec ngspice -b $deck > $log 2>@1} message]} {
-        error "ngspice failed on [file tail $deck]: $message"
-    }
-    set text [read_text $log]
-    foreach pattern {{^.*\mError\M.*$} {^.*error:.*$} {^.*meas.*failed.*$} {^.*simulation\(s\) aborted.*$}} {
-        if {[regexp -line -nocase $pattern $text line]} {
-            error "ngspice on [file tail $deck]: [string trim $line]"
-        }
-    }
-    return $text
-}
-
-# One printed figure, "name = number"
-proc model::figure {text name} {
-    set number {[-+]?[0-9]*\.?[0-9]+(?:[eE][-+]?[0-9]+)?}
-    if {![regexp -line "^\\s*$name\\s*=\\s*($number)\\s*$" $text -> value]} {
-        error "no figure $name in the ngspice log"
-    }
-    return $value
-}
-
-proc model::figures {text names} {
-    set result [dict create]
-    foreach name $names { dict set result $name [figure $text $name] }
-    return $result
-}
-
 # Subcircuits named in a netlist, as text; each must be there
 proc model::subcircuits {path names} {
-    set lines [split [read_text $path] \n]
+    set lines [split [bench::read_text $path] \n]
     set result {}
     foreach name $names {
         set inside 0
@@ -173,9 +129,9 @@ echo "c3_f = $c3"
 
 proc model::passives {dir includes {tag passives}} {
     set deck [file join $dir $tag.sp]
-    write_text $deck [passives_deck $includes]
-    set text [ngspice $deck [file join $dir $tag.log]]
-    set values [figures $text {r1_ohm r2_ohm r3_ohm rf_ohm rg_ohm c1_f c2_f c2_out_f c3_f}]
+    bench::write_text $deck [passives_deck $includes]
+    set text [bench::ngspice $deck [file join $dir $tag.log]]
+    set values [bench::figures $text {r1_ohm r2_ohm r3_ohm rf_ohm rg_ohm c1_f c2_f c2_out_f c3_f}]
     dict with values {
         set result [dict create r1 $r1_ohm r2 $r2_ohm r3 $r3_ohm rf $rf_ohm rg $rg_ohm \
             c1 $c1_f c2 $c2_f c3 $c3_f]
@@ -188,7 +144,7 @@ proc model::passives {dir includes {tag passives}} {
 
 # Netlist copy without the MIM devices on one node of a cell, for that node's wiring alone
 proc model::without_mims {path cell node} {
-    set text [string map [list "\n+" " "] [read_text $path]]
+    set text [string map [list "\n+" " "] [bench::read_text $path]]
     set inside 0
     set removed 0
     set kept {}
@@ -214,7 +170,7 @@ proc model::without_mims {path cell node} {
 proc model::network {dir includes netlist} {
     lassign [passives $dir $includes] parameters c2_out
     set copy [file join $dir without_c2.spice]
-    write_text $copy [without_mims $netlist filter_network n2]
+    bench::write_text $copy [without_mims $netlist filter_network n2]
     set index [lsearch -exact $includes $netlist]
     if {$index < 0} { error "the cells' netlist is not among the includes" }
     lassign [passives $dir [lreplace $includes $index $index $copy] without_c2] wiring wire_out
@@ -290,15 +246,15 @@ proc model::thevenin {values index} {
 proc model::opamp {dir includes {low 1.0} {high 40e3}} {
     variable pi
     set deck [file join $dir opamp.sp]
-    write_text $deck [opamp_deck $includes [list $low $high]]
-    set text [ngspice $deck [file join $dir opamp.log]]
+    bench::write_text $deck [opamp_deck $includes [list $low $high]]
+    set text [bench::ngspice $deck [file join $dir opamp.log]]
     set names {}
     foreach index {0 1} {
         foreach run {drive inject} {
             foreach name {vo io vd} { lappend names ${name}_${run}_${index}_re ${name}_${run}_${index}_im }
         }
     }
-    set values [figures $text $names]
+    set values [bench::figures $text $names]
     lassign [thevenin $values 0] gain_low
     lassign [thevenin $values 1] gain_high impedance_high
     set a0 [cabs $gain_low]
@@ -349,9 +305,9 @@ let c_inp = imag(i(vmeter)/v(inp))/(2*pi*real(frequency))
 
 proc model::filter {dir includes {frequency 10e3}} {
     set deck [file join $dir filter.sp]
-    write_text $deck [filter_deck $includes $frequency]
-    set text [ngspice $deck [file join $dir filter.log]]
-    set values [figures $text {f3db_hz c_inp_f}]
+    bench::write_text $deck [filter_deck $includes $frequency]
+    set text [bench::ngspice $deck [file join $dir filter.log]]
+    set values [bench::figures $text {f3db_hz c_inp_f}]
     if {[dict get $values c_inp_f] <= 0} { error "INP capacitance reads [dict get $values c_inp_f]" }
     return $values
 }
@@ -390,9 +346,9 @@ xload wake 0 0 vlogic vlogic wake_b sky130_fd_sc_hd__inv_1
 
 proc model::slicer {dir includes vdd {span 5e-3} {ramp 1e-3}} {
     set deck [file join $dir slicer.sp]
-    write_text $deck [slicer_deck $includes $vdd $span $ramp]
-    set text [ngspice $deck [file join $dir slicer.log]]
-    slicer_figures [figures $text {up_low up_half up_high down_high down_half down_low}] $vdd
+    bench::write_text $deck [slicer_deck $includes $vdd $span $ramp]
+    set text [bench::ngspice $deck [file join $dir slicer.log]]
+    slicer_figures [bench::figures $text {up_low up_half up_high down_high down_half down_low}] $vdd
 }
 
 # Offset is the mean of both trips and hysteresis their difference. Gain is the slope at the
@@ -445,9 +401,9 @@ print t_track_s
 
 proc model::tracker {dir includes {step 0.02} {stop 4e-3}} {
     set deck [file join $dir tracker.sp]
-    write_text $deck [tracker_deck $includes $step $stop]
-    set text [ngspice $deck [file join $dir tracker.log]]
-    set t_track [figure $text t_track_s]
+    bench::write_text $deck [tracker_deck $includes $step $stop]
+    set text [bench::ngspice $deck [file join $dir tracker.log]]
+    set t_track [bench::figure $text t_track_s]
     if {$t_track <= 0} { error "tracker time constant reads $t_track" }
     return $t_track
 }
@@ -477,10 +433,11 @@ proc model::noise {dir includes} {
     set deck [file join $dir noise.sp]
     set listing [file join $dir noise_devices.txt]
     file delete $listing
-    write_text $deck [noise_deck $includes $listing]
-    set text [ngspice $deck [file join $dir noise.log]]
-    set total [figure $text inoise_total]
-    noise::check [noise::read $listing] [noise::devices [noise::read $listing]]
+    bench::write_text $deck [noise_deck $includes $listing]
+    set text [bench::ngspice $deck [file join $dir noise.log]]
+    set total [bench::figure $text inoise_total]
+    set devices [noise::read $listing]
+    noise::check $devices [noise::devices $devices]
     if {$total <= 0} { error "noise reads $total" }
     return $total
 }
@@ -535,8 +492,8 @@ print f3db_hz
 
 proc model::model_f3db {dir osdi vdd parameters} {
     set deck [file join $dir model_ac.sp]
-    write_text $deck [model_ac_deck $osdi $vdd $parameters]
-    figure [ngspice $deck [file join $dir model_ac.log]] f3db_hz
+    bench::write_text $deck [model_ac_deck $osdi $vdd $parameters]
+    bench::figure [bench::ngspice $deck [file join $dir model_ac.log]] f3db_hz
 }
 
 # Relative error of the model against the transistors, in percent
@@ -561,18 +518,6 @@ proc model::pattern {count seed} {
         lappend bits $bit
     }
     return $bits
-}
-
-proc model::longest_run {bits} {
-    set best 0
-    set run 0
-    set last -1
-    foreach bit $bits {
-        set run [expr {$bit == $last ? $run + 1 : 1}]
-        set last $bit
-        set best [expr {max($best, $run)}]
-    }
-    return $best
 }
 
 # PWL source of the bits: steps of the amplitude above rest with straight edges
@@ -621,7 +566,7 @@ proc model::pattern_deck {osdi vdd parameters bits amplitude sigma seed waveform
 
 # Wake samples at each bit centre plus the delay, linear between stored points
 proc model::read_waveform {path} {
-    set lines [split [string trim [read_text $path]] \n]
+    set lines [split [string trim [bench::read_text $path]] \n]
     if {[llength $lines] < 3} { error "waveform $path is empty" }
     set times {}
     set values {}
@@ -693,8 +638,8 @@ proc model::run_pattern {dir osdi vdd parameters count amplitude sigma {tag patt
     set deck [file join $dir $tag.sp]
     set waveform [file join $dir $tag.data]
     file delete $waveform
-    write_text $deck [pattern_deck $osdi $vdd $parameters $bits $amplitude $sigma $noise_seed $waveform]
-    set text [ngspice $deck [file join $dir $tag.log]]
+    bench::write_text $deck [pattern_deck $osdi $vdd $parameters $bits $amplitude $sigma $noise_seed $waveform]
+    set text [bench::ngspice $deck [file join $dir $tag.log]]
     lassign [read_waveform $waveform] times values
     file delete $waveform
 
@@ -707,7 +652,7 @@ proc model::run_pattern {dir osdi vdd parameters count amplitude sigma {tag patt
         set delay [expr {$rise - $edge}]
     }
     if {$delay < 0 || $delay > $bit_time/2} {
-        return [dict create errors $count bits $count delay $delay noise_rms [figure $text noise_rms]]
+        return [dict create errors $count bits $count delay $delay noise_rms [bench::figure $text noise_rms]]
     }
     set instants {}
     for {set k $preamble} {$k < [llength $bits]} {incr k} {
@@ -715,7 +660,7 @@ proc model::run_pattern {dir osdi vdd parameters count amplitude sigma {tag patt
     }
     set decisions [decide [samples $times $values $instants] [expr {$vdd/2.0}]]
     set errors [count_errors [lrange $bits $preamble end] $decisions]
-    dict create errors $errors bits $count delay $delay noise_rms [figure $text noise_rms]
+    dict create errors $errors bits $count delay $delay noise_rms [bench::figure $text noise_rms]
 }
 
 # Every parameter of the model at this corner
@@ -730,26 +675,26 @@ proc model::parameters {dir includes netlist vdd} {
     list $parameters [dict get $closed f3db_hz] [noise $dir $includes] $c2_out $array
 }
 
-# Parameter table: name, scale, unit and meaning
+# Printed parameters: name, scale and unit
 proc model::units {} {
     return {
-        r1 1e-3 kohm "on-chip R1'"
-        r2 1e-3 kohm "R2"
-        r3 1e-3 kohm "R3"
-        rf 1e-3 kohm "RF"
-        rg 1e-3 kohm "RG, both strings in parallel"
-        c1 1e12 pf "C1"
-        c2 1e12 pf "C2, N2's MIM array and wiring to OUT"
-        c2_wire 1e12 pf "N2's wiring, to ground"
-        c3 1e12 pf "C3"
-        c_inp 1e12 pf "op-amp INP in the closed loop"
-        a0 1.0 vv "op-amp DC gain"
-        gbw 1e-6 mhz "op-amp gain-bandwidth"
-        r_out 1e-3 kohm "op-amp output resistance"
-        t_track 1e3 ms "tracker R_T*C_T"
-        gain 1.0 vv "slicer gain"
-        offset 1e3 mv "slicer trip, follower included"
-        hysteresis 1e3 mv "slicer rising less falling trip"
+        r1 1e-3 kohm
+        r2 1e-3 kohm
+        r3 1e-3 kohm
+        rf 1e-3 kohm
+        rg 1e-3 kohm
+        c1 1e12 pf
+        c2 1e12 pf
+        c2_wire 1e12 pf
+        c3 1e12 pf
+        c_inp 1e12 pf
+        a0 1.0 vv
+        gbw 1e-6 mhz
+        r_out 1e-3 kohm
+        t_track 1e3 ms
+        gain 1.0 vv
+        offset 1e3 mv
+        hysteresis 1e3 mv
     }
 }
 
@@ -766,13 +711,13 @@ proc model::run {} {
 
     # parents from the netlists, leaf cells from sign-off
     set parents [file join $dir parents.spice]
-    write_text $parents [subcircuits [file join $root build netlist channel.spice] {channel filter}]
+    bench::write_text $parents [subcircuits [file join $root build netlist channel.spice] {channel filter}]
     set includes [list $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST) $parents]
 
     # block runs
     puts "model $corner: block runs at $vdd V, $env(SIGNOFF_TEMP) C"
     lassign [parameters $dir $includes $env(SIGNOFF_NETLIST) $vdd] parameters f3db_transistor noise_total c2_out array
-    foreach {name scale unit meaning} [units] {
+    foreach {name scale unit} [units] {
         puts [format "%s_%s = %.6g" $name $unit [expr {[dict get $parameters $name]*$scale}]]
     }
     set beta [expr {1.0 + [dict get $parameters rf]/[dict get $parameters rg]}]
@@ -788,7 +733,7 @@ proc model::run {} {
     set lines {}
     dict for {name value} $parameters { lappend lines "$name $value" }
     lappend lines "noise_density $density" "beta $beta" "vdd $vdd"
-    write_text [file join $dir parameters.txt] [join $lines \n]
+    bench::write_text [file join $dir parameters.txt] [join $lines \n]
 
     # model against the transistor filter
     set f3db_model [model_f3db $dir $osdi $vdd $parameters]

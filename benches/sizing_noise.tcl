@@ -3,6 +3,7 @@
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root sizing filter.tcl]
+source [file join $root benches bench_lib.tcl]
 source [file join $root benches noise_lib.tcl]
 
 namespace eval bench {}
@@ -52,24 +53,6 @@ proc bench::spice_number {text} {
     }
     if {$suffix eq ""} { return [expr {double($value)}] }
     expr {$value*[dict get $scale [string tolower $suffix]]}
-}
-
-proc bench::ngspice {deck log} {
-    if {[catch {exec ngspice -b $deck > $log 2>@1} message]} {
-        error "ngspice failed on $deck: $message"
-    }
-    set file [open $log]
-    set text [read $file]
-    close $file
-    if {[regexp -line {^.*(Error|error:).*$} $text line]} { error "ngspice reported: $line" }
-    return $text
-}
-
-proc bench::figure {text name} {
-    if {![regexp -line "^$name\\s*=\\s*(\\S+)" $text -> value] || ![string is double -strict $value]} {
-        error "no figure $name in the ngspice log"
-    }
-    return $value
 }
 
 proc bench::run {} {

@@ -3,6 +3,7 @@
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 cd $root
+source benches/bench_lib.tcl
 set config crossings/crossings.toml
 set output doc/crossings_table.rst
 
@@ -58,29 +59,17 @@ proc run_one {bench corner} {
     set pipe [open |[list signoff sim $config $bench --corner $corner 2>@1]]
     set text [read $pipe]
     set code [catch {close $pipe}]
-    set figures {}
+    set all [bench::sim_figures $text $bench]
+    set figures [expr {[dict exists $all $corner] ? [dict get $all $corner] : {}}]
     set verdicts {}
-    set problems {}
-    set schematic ""
     foreach line [split $text \n] {
-        if {[string match "$bench $corner: *" $line]} {
-            foreach item [split [string range $line [string length "$bench $corner: "] end] ,] {
-                if {[regexp {^\s*(\w+)=([-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?)\s*$} $item -> name value]} {
-                    dict set figures $name $value
-                } else {
-                    lappend problems [string trim $item]
-                }
-            }
-        } elseif {[regexp {^row (\w+), (met|missed) on the (\w+): (\S+) (\S*) ?\((.*)\) at (\w+)$} $line \
-                       -> row status netlist value unit limit where]} {
+        if {[regexp {^row (\w+), (met|missed) on the (\w+): (\S+) (\S*) ?\((.*)\) at (\w+)$} $line \
+                 -> row status netlist value unit limit where]} {
             dict set verdicts $row [dict create status $status netlist $netlist value $value unit $unit limit $limit]
-        } elseif {[regexp {^Not a sign-off\. Schematic of (.+); runs in } $line -> cells]} {
-            set schematic $cells
         }
     }
-    if {[llength $problems]} { return -code error [join $problems "; "] }
     if {$code && ![dict size $verdicts]} { return -code error "signoff sim failed: [string trim $text]" }
-    if {$schematic eq ""} { return -code error "signoff sim did not say which cells are from schematics" }
+    set schematic [bench::schematic_cells $text]
     list $figures $verdicts $schematic
 }
 
@@ -112,29 +101,6 @@ proc cell {results bench corner figure fmt} {
         }
     }
     return $text
-}
-
-# Simple table
-proc simple_table {header rows} {
-    set widths {}
-    foreach text $header { lappend widths [string length $text] }
-    foreach row $rows {
-        set index 0
-        foreach text $row {
-            lset widths $index [expr {max([lindex $widths $index], [string length $text])}]
-            incr index
-        }
-    }
-    set rule [join [lmap width $widths { string repeat = $width }] "  "]
-    set lines [list $rule]
-    foreach row [concat [list $header] [list {}] $rows] {
-        if {$row eq {}} { lappend lines $rule; continue }
-        set cells {}
-        foreach text $row width $widths { lappend cells [format %-*s $width $text] }
-        lappend lines [string trimright [join $cells "  "]]
-    }
-    lappend lines $rule
-    join $lines \n
 }
 
 # Collect runs from the rows
@@ -175,8 +141,7 @@ foreach run $runs {
         continue
     }
     lassign $answer figures verdicts schematic
-    foreach name [split [regsub -all {, | and } $schematic ,] ,] {
-        if {[regexp {^\d+ more$} $name]} { error "signoff sim cut the list of schematic cells: $schematic" }
+    foreach name $schematic {
         if {$name ni $sources} { lappend sources $name }
     }
     set checked {}
@@ -216,7 +181,7 @@ proc corner_table {columns} {
         }
         if {$any} { lappend lines $row }
     }
-    simple_table $header $lines
+    bench::rst_table $header $lines
 }
 
 # Build start-up table
@@ -237,7 +202,7 @@ dict for {key cells} $startup_lines {
     foreach ramp $ramps { lappend row [expr {[dict exists $cells $ramp] ? [dict get $cells $ramp] : "not run"}] }
     lappend lines $row
 }
-set startup_table [simple_table $header $lines]
+set startup_table [bench::rst_table $header $lines]
 
 # List misses
 set misses {}

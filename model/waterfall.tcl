@@ -14,7 +14,7 @@ set osdi [file join $root build model channel.osdi]
 # Read the parameters that the model bench wrote
 proc read_parameters {path} {
     set values [dict create]
-    foreach line [split [string trim [model::read_text $path]] \n] {
+    foreach line [split [string trim [bench::read_text $path]] \n] {
         if {[llength $line] != 2 || ![string is double -strict [lindex $line 1]]} { error "unparsed parameter line: $line" }
         dict set values {*}$line
     }
@@ -77,10 +77,10 @@ proc write_outputs {results values} {
         lappend lines $row "+--------------+------------------+------------------+"
         lappend data [join $plot " "]
     }
-    model::write_text [file join $root doc waterfall_table.rst] [join $lines \n]
-    model::write_text [file join $out waterfall.dat] [join $data \n]
+    bench::write_text [file join $root doc waterfall_table.rst] [join $lines \n]
+    bench::write_text [file join $out waterfall.dat] [join $data \n]
     set script [file join $out waterfall.gp]
-    model::write_text $script [join [list \
+    bench::write_text $script [join [list \
         "set terminal pngcairo size 640,420 font ',10'" \
         "set output '[file join $root doc waterfall.png]'" \
         "set logscale y" "set yrange \[[expr {0.3/$bits}]:1\]" "set xrange \[0:42\]" \

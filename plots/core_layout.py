@@ -4,12 +4,13 @@ import os
 import sys
 
 import klayout.db as db
-import klayout.lay as lay
+
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "layout"))
+from picture import colours, layout_view
 
 if len(sys.argv) != 5:
     sys.exit("usage: core_layout.py OPAMP.gds FILTER_NETWORK.gds OUTPUT.png OUTLINES.txt")
 opamp_gds, network_gds, png, outlines = sys.argv[1:]
-colours = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A/libs.tech/klayout/tech/sky130A.lyp")
 for path in (opamp_gds, network_gds, colours):
     if not os.path.exists(path):
         sys.exit(f"core_layout: {path} is missing")
@@ -41,13 +42,7 @@ merged = os.path.splitext(png)[0] + ".gds"
 layout.write(merged)
 
 # Draw with the kit's layer colours, without labels
-view = lay.LayoutView()
-view.load_layout(merged, True)
-view.load_layer_props(colours)
-view.max_hier()
-view.set_config("background-color", "#ffffff")
-view.set_config("grid-visible", "false")
-view.set_config("text-visible", "false")
+view = layout_view(merged, False)
 bounds = view.active_cellview().cell.dbbox()
 box = db.DBox(bounds.left - 5, bounds.bottom - 5, bounds.right + 5, bounds.top + 5)
 view.zoom_box(box)

@@ -60,29 +60,6 @@ proc plots::running_rms {rows} {
     return $result
 }
 
-# Figures that signoff sim prints for one bench, as a dict of "CORNER[ temp=T]" to name and value
-proc plots::read_figures {text bench} {
-    set result [dict create]
-    foreach line [split $text \n] {
-        if {![regexp "^$bench (\\S+(?: \\S+=\\S+)*): (.*)\$" $line -> where items]} { continue }
-        foreach item [split $items ,] {
-            if {![regexp {^\s*(\w+)=([-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?)\s*$} $item -> name value]} {
-                error "unparsed figure in \"$line\": [string trim $item]"
-            }
-            dict set result $where $name $value
-        }
-    }
-    return $result
-}
-
-# Cells that a signoff sim run took from their schematics
-proc plots::schematic_cells {text} {
-    if {![regexp -line {^Not a sign-off\. Schematic of (.+); runs in } $text -> cells]} {
-        error "signoff sim did not say which cells are from schematics"
-    }
-    lmap cell [split $cells ,] { string trim $cell }
-}
-
 # Add a tEXt chunk to a PNG, after its header chunk
 proc plots::png_text {path keyword text} {
     set file [open $path rb]

@@ -4,6 +4,7 @@ package require tcltest 2
 namespace import ::tcltest::*
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root benches model.tcl]
+source [file join $root benches ook_pattern.tcl]
 set cases [file join $root tests cases]
 set blocks [file join $cases model_blocks.spice]
 set osdi [file join $root build model channel.osdi]
@@ -18,7 +19,7 @@ proc header {args} {
     set lines [list "* ideal corner" ".temp 27"]
     dict for {name value} $values { lappend lines ".param $name=$value" }
     set path [file join $::work header_[incr ::headers].spice]
-    model::write_text $path [join $lines \n]
+    bench::write_text $path [join $lines \n]
     return $path
 }
 set headers 0
@@ -158,7 +159,7 @@ test model-pattern {preamble, length, runs of at most four, both bits} -body {
     set bits [model::pattern 10000 20261224]
     set data [lrange $bits 64 end]
     set ones [tcl::mathop::+ {*}$data]
-    list [llength $bits] [lrange $bits 0 3] [model::longest_run $data] [expr {$ones > 4500 && $ones < 5500}]
+    list [llength $bits] [lrange $bits 0 3] [longest_run $bits] [expr {$ones > 4500 && $ones < 5500}]
 } -result {10064 {1 0 1 0} 4 1}
 
 test model-pattern-seed {the same seed repeats and another differs} -body {
@@ -212,15 +213,15 @@ test model-run-pattern {a clean pattern has no errors; a slicer stuck low errs o
 # Figures in the logs
 
 test model-figure {a printed figure is read} -body {
-    model::figure "x = 1\nf3db_hz = 4.45e+04\n" f3db_hz
+    bench::figure "x = 1\nf3db_hz = 4.45e+04\n" f3db_hz
 } -result 4.45e+04
 
 test model-figure-missing {a missing figure fails} -body {
-    model::figure "c1_f = 5e-11\n" f3db_hz
+    bench::figure "c1_f = 5e-11\n" f3db_hz
 } -returnCodes error -result {no figure f3db_hz in the ngspice log}
 
 test model-figure-garbled {a garbled figure fails} -body {
-    model::figure "f3db_hz = nan\n" f3db_hz
+    bench::figure "f3db_hz = nan\n" f3db_hz
 } -returnCodes error -result {no figure f3db_hz in the ngspice log}
 
 test model-subcircuits {parents are taken whole, and a missing one fails} -body {
