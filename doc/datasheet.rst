@@ -4,7 +4,7 @@ Wake-up receiver baseband channel
 The channel is the analog baseband of a sub-GHz wake-up receiver on SKY130 (sky130A). It takes the
 envelope detector's on-off keyed output, 40 mV peak-to-peak at 10 kb/s resting at 0.9 V behind
 20 kohm, and returns a CMOS wake bit. It runs from 1.62 to 1.98 V over -40 to 85 C and takes
-76.4 uW at 1.8 V and 27 C.
+76.4 uW at 1.8 V and 27 C (``ook`` testbench, extracted core).
 
 ::
 
@@ -196,6 +196,18 @@ Schematic figures are from ``signoff sim signoff/channel.toml BENCH --corner tt,
      - 1.75
      - 2.96
      - extracted
+   * - Follower closed-loop peaking (dB)
+     - at most 1
+     - 0.00
+     - 0.00
+     - 0.06
+     - extracted
+   * - Follower closed-loop bandwidth (MHz)
+     -
+     - 0.46
+     - 0.40
+     - 0.52
+     - extracted
    * - Op-amp tail current lost over INP 0.88 to 0.96 V (%)
      - at most 2
      - 0.48
@@ -220,6 +232,11 @@ stretch goal is missed at every corner. The prescribed ladder alone gives at lea
 is out of reach with this filter. At slow_cold and 1.98 V the extracted noise is 39.54 uV (schematic
 38.08), and at fast_hot and -40 C the phase margin is 62.0 deg (schematic 71.8). Both are project
 rows for crossings next to the corners.
+
+The tracker's follower is the channel's second feedback amplifier. The ``follower`` testbench
+takes its response from FILT to its output under its real load (R_T, C_T and the slicer). The row
+allows 1 dB of peaking, which a second-order loop reaches at about 55 degrees of phase margin.
+The follower is not drawn, so its schematic and extracted figures are the same.
 
 The extracted phase margin is 10 to 15 degrees lower than the schematic's, and the extracted
 -3 dB frequency 6% lower, because the schematics of the two drawn cells carry no wire loads and

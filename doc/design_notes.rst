@@ -112,6 +112,15 @@ Edge low again with the op-amp extracted
    slow_cold (``signoff sim signoff/channel.toml noise --corner slow_cold --schematic``). The
    schematic figure is the lower one only because that network lacks 2 pF.
 
+Noise over the limit with high passives away from -40 C
+   The temperature sweep of ``make plots`` (tt, 1.8 V, high resistors and capacitors, core
+   extracted) reads 39.8 uV at -40 C, 42.0 uV at -20 C, 47.4 uV at 27 C and 54.6 uV at 85 C, and
+   the crossing tt 1.8 V 27 C high in ``make crossings`` reads 47.4 uV. The sign-off corner
+   slow_cold pairs high passives with -40 C only, so it does not see this. With high passives the
+   edge sits at 35.7 kHz at 27 C, close to the 38 kHz band edge, and the resistors are 14% higher.
+   No change outside the ladder closes a gap of this size, so the cases stay listed in
+   ``signoff/pending`` until a trim centres R·C.
+
 Op-amp
 ------
 

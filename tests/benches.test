@@ -132,4 +132,23 @@ test rest-level {WAKE rests at the sign of the offset, both ways, and does not t
         [expr {int([dict get $high wake_toggles])}]
 } -result {1 0 0}
 
+test follower-butterworth {a Q of 0.707 at 3 MHz reads no peaking and 3 MHz} -body {
+    set f [run_bench follower [fixture follower_channel.spice] {fq 0.7071}]
+    list [expr {[dict get $f follower_peaking_db] < 0.01}] [near [dict get $f follower_bw_mhz] 3.0 0.03]
+} -result {1 1}
+
+test follower-peaking {Q of 1 and 2 peak by 1.25 and 6.30 dB} -body {
+    set one [run_bench follower [fixture follower_channel.spice] {fq 1}]
+    set two [run_bench follower [fixture follower_channel.spice] {fq 2}]
+    list [near [dict get $one follower_peaking_db] 1.249 0.02] [near [dict get $two follower_peaking_db] 6.301 0.05]
+} -result {1 1}
+
+test follower-critical {two equal poles at 3 MHz read 1.93 MHz} -body {
+    near [dict get [run_bench follower [fixture follower_channel.spice] {fq 0.5}] follower_bw_mhz] 1.931 0.02
+} -result 1
+
+test follower-missing {a channel without the follower's output node fails} -body {
+    run_bench follower [fixture ideal_channel.spice]
+} -returnCodes error -match glob -result {ngspice failed on follower*}
+
 cleanupTests

@@ -1,0 +1,18 @@
+* Channel whose follower is a second-order low-pass of known Q, for the follower bench
+* fq: quality factor; f0: natural frequency; C is 1 pF
+.param fq=0.7071 f0=3e6
+.subckt tracker IN THR
+rser IN mid {sqrt(1/((2*3.14159265*f0)**2*1e-12)/1e-12)/fq}
+lser mid out {1/((2*3.14159265*f0)**2*1e-12)}
+cout out 0 1p
+rthr out THR 1e12
+cthr THR 0 1p
+.ends
+.subckt channel VDD VSS IN WAKE
+bfilt FILT VSS v = 0.9 + 2*(v(IN) - 0.9)
+xtracker FILT THR tracker
+rwake WAKE VSS 1meg
+.ends
+.subckt sky130_fd_sc_hd__inv_1 A VGND VNB VPB VPWR Y
+rload A VGND 1g
+.ends

@@ -54,6 +54,7 @@ from `signoff sim signoff/channel.toml model --corner C`, with the same cells ex
 | Supply power at 1.8 V, 27 C (uW) | at most 80 | 76.4 | | | extracted, `ook` |
 | Op-amp phase margin (deg) | at least 55 | 63.8 | 62.1 | 67.4 | extracted, `loop` |
 | Op-amp phase margin at -40 C (deg) | at least 55 | | | 62.0 | extracted, `loop` |
+| Follower closed-loop peaking (dB) | at most 1 | 0.00 | 0.00 | 0.06 | extracted, `follower` |
 | Op-amp tail current lost over INP 0.88 to 0.96 V (%) | at most 2 | 0.48 | 0.68 | 0.37 | extracted, `inrange` |
 | Input pair's least VDS over the same range (mV) | at least 100 | 591 | 335 | 834 | extracted, `inrange` |
 | Bias settling after a 1 ms ramp (us) | at most 100 | 0 | 0 | 0 | extracted, `startup` |
