@@ -99,7 +99,7 @@ check: test signoff
 
 # Channel figures at the typical corner
 tt: netlists layout
-	@for bench in filter_ac noise loop startup offset ook sizing; do \
+	@for bench in filter_ac noise loop follower inrange startup offset ook sizing; do \
 	  signoff sim signoff/channel.toml $$bench --corner tt || exit 1; \
 	done
 
