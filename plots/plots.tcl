@@ -122,13 +122,16 @@ proc make_response {} {
     foreach corner {tt slow_cold fast_hot} {
         set data $folder/spec/response/$corner/response.dat
         set rows [plots::read_table $data rel_db 300]
-        if {[lindex $rows 0 0] > 1e3 || [lindex $rows end 0] < 1e6} { error "$data does not span 1 kHz to 1 MHz" }
+        if {[lindex $rows 0 0] > 1e3 || [lindex $rows end 0] < 10e6} { error "$data does not span 1 kHz to 10 MHz" }
         set f3db [figure $figures response $corner f3db_khz]
         set atten [figure $figures response $corner atten_300k_db]
+        set wide [figure $figures response $corner atten_wide_db]
         lappend variables data_$corner $data title_$corner \
-            [format "%s (%s): -3 dB at %.1f kHz, %.1f dB down at 300 kHz" $corner [corner_text $corner] $f3db $atten]
+            [format "%s (%s): -3 dB at %.1f kHz, %.1f dB down at 300 kHz, at least %.1f dB to 10 MHz" \
+                $corner [corner_text $corner] $f3db $atten $wide]
         lappend read [list response $corner "-3 dB frequency" [format %.1f $f3db] kHz] \
-            [list response $corner "Attenuation at 300 kHz" [format %.1f $atten] dB]
+            [list response $corner "Attenuation at 300 kHz" [format %.1f $atten] dB] \
+            [list response $corner "Least attenuation, 300 kHz to 10 MHz" [format %.1f $wide] dB]
     }
     draw plots/response.gp doc/filter_response.png "Filter magnitude response at three corners, core extracted" \
         "signoff sim plots/plots.toml response --corner tt,slow_cold,fast_hot" [footer $cells] $variables
