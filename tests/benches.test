@@ -49,6 +49,36 @@ test filter-ac-half {a pole at half the frequency reads half} -body {
     list [near [dict get $f f3db_khz] 22.5 0.2] [near [dict get $f atten_300k_db] 22.52 0.1]
 } -result {1 1}
 
+test filter-ac-wide-monotonic {a falling response is worst at 300 kHz itself} -body {
+    set f [run_bench filter_ac [fixture ideal_channel.spice]]
+    list [near [dict get $f atten_wide_db] 16.57 0.05] \
+        [expr {abs([dict get $f atten_wide_db] - [dict get $f atten_300k_db]) < 1e-3}]
+} -result {1 1}
+
+test filter-ac-wide-climb {a stopband that climbs back to 52 dB down at 5 MHz reads 52 dB} -body {
+    set f [run_bench filter_ac [fixture stopband_channel.spice]]
+    list [near [dict get $f atten_wide_db] 52.0 0.1] [expr {[dict get $f atten_300k_db] > 70}]
+} -result {1 1}
+
+test filter-ac-wide-order {the higher of two peaks wins, whichever comes first} -body {
+    set low [run_bench filter_ac [fixture stopband_channel.spice] {low_db -50 high_db -58}]
+    set high [run_bench filter_ac [fixture stopband_channel.spice] {low_db -58 high_db -47}]
+    list [format %.1f [dict get $low atten_wide_db]] [format %.1f [dict get $high atten_wide_db]]
+} -result {50.0 47.0}
+
+test filter-ac-wide-beyond {a peak at 20 MHz, past the band, leaves the one at 700 kHz} -body {
+    format %.1f [dict get [run_bench filter_ac [fixture stopband_channel.spice] {high_f 20e6}] atten_wide_db]
+} -result 56.0
+
+test filter-ac-wide-short {a sweep that ends at 3 MHz gives no wide figure} -body {
+    set f [run_bench filter_ac [fixture stopband_channel.spice] {} 1.8 {{^ac dec 100 100 10e6$} {ac dec 100 100 3e6}}]
+    list [dict exists $f atten_wide_db] [dict exists $f atten_300k_db]
+} -result {0 1}
+
+test filter-ac-missing {a channel without the filter output fails} -body {
+    run_bench filter_ac [fixture inrange_blocks.spice]
+} -returnCodes error -match glob -result {ngspice failed on filter_ac*}
+
 test offset-threshold {a follower offset of +4 mV reads +2 mV at the input through a gain of 2} -body {
     format %.2f [dict get [run_bench offset [fixture ideal_channel.spice] {thr_offset 0.004}] offset_mv]
 } -result 2.00

@@ -3,11 +3,14 @@
 set root [file dirname [file dirname [file normalize [info script]]]]
 
 # Run a bench deck with the channel replaced by a fixture; returns the printed figures
-proc run_bench {bench fixture {params {}} {vdd 1.8}} {
+proc run_bench {bench fixture {params {}} {vdd 1.8} {edits {}}} {
     global root
     set file [open [file join $root benches $bench.sp]]
     set text [read $file]
     close $file
+    foreach {pattern replacement} $edits {
+        if {![regsub -line $pattern $text $replacement text]} { error "$bench has no line matching $pattern" }
+    }
     set replacement ".include $fixture"
     foreach {name value} $params { append replacement "\n.param $name=$value" }
     if {![regsub -line {^\.include build/netlist/channel\.spice$} $text $replacement text]} {
