@@ -18,6 +18,8 @@ proc rect {layer x1 y1 x2 y2} {
 # Magic wants each metal to reach past its via, so both metals are painted wider than the cut area
 proc via {cut lower upper x y width {height ""}} {
     if {$height eq ""} { set height $width }
+    set x [grid $x]
+    set y [grid $y]
     set w [expr {$width / 2.0}]
     set h [expr {$height / 2.0}]
     set margin [expr {$cut eq "via4" ? 0.2 : 0.1}]
@@ -121,13 +123,25 @@ proc draw {} {
     set ends 2
     set track 0.8
 
-    # Resistor strings, start net and end net
-    set strings [list \
-        R1 IN N1 [expr {$values(units_r) - $values(units_source)}] \
-        R2 N1 N2 $values(units_r) \
-        R3 N2 PLUS $values(units_r) \
-        RGT VDD MINUS $values(units_rg) \
-        RGB MINUS VSS $values(units_rg)]
+    # Reserved width left of the ladder rows for R2's trim switches
+    set trim_left 100.0
+
+    # Ladder rows, top to bottom: string, start net, end net, units, first unit on the left, start side
+    set ladder_units [expr {$values(units_r) - $values(units_source)}]
+    set ladder [list \
+        R1 IN N1 $ladder_units 1 top \
+        R2 N1 N2 $values(units_r) 1 top \
+        SHIELD VSS VSS 0 1 top \
+        R3 N2 PLUS $values(units_r) 0 top]
+    set widest 0
+    foreach {name first last count leftward side} $ladder {
+        set widest [expr {max($widest, $count)}]
+    }
+    set ladder_slots [expr {$widest + 2 * $ends}]
+    set axis [grid [expr {$trim_left + $ladder_slots * $pitch / 2.0 + 1.0}]]
+
+    # Gain network strings, interleaved in two rows of their own
+    set strings [list RGT VDD MINUS $values(units_rg) RGB MINUS VSS $values(units_rg)]
     for {set s 1} {$s <= $values(strings_rf)} {incr s} {
         lappend strings RF$s OUT MINUS $values(units_rf)
     }
@@ -153,7 +167,7 @@ proc draw {} {
     set row_units [expr {$columns + 2 * $ends}]
     set resistor [master sky130_fd_pr__res_high_po_1p41 w $values(res_width) l $length nx $row_units guard 1] ;# 5 kohm, the sizing's unit
     set half_row [expr {$row_units * $pitch / 2.0 + 0.325}]
-    set centre_x [expr {$half_row + 2.0}]
+    set centre_x $axis
 
     # Unit terminals by chain
     foreach {name first last count} $strings {
@@ -219,7 +233,7 @@ proc draw {} {
     lappend channel(2) [list [expr {$guard_x + $pitch / 2.0}] VSS 1 guard]
 
     # Spine columns on the right, one a net, reached by every array
-    set nets {VSS OUT N2 N1 VDD PLUS MINUS IN}
+    set nets {VSS OUT N2 N1 VDD PLUS MINUS}
     set side_cap [format %.2f $values(mim_side)]
     set half_cap [expr {$side_cap / 2.0}]
     set cap_width [expr {2 * $half_cap + 1.86}]
@@ -235,8 +249,9 @@ proc draw {} {
     set cap_columns [expr {$inner_columns + 2}]
     set cap_rows [expr {$inner_rows + 2}]
     set cap_right [expr {$cap_columns * $cap_column}]
-    set resistor_right [expr {2 * $centre_x + $pitch}]
-    set first_spine [expr {max($cap_right, $resistor_right) + 6.0}]
+    set ladder_right [expr {$axis + $ladder_slots * $pitch / 2.0 + $pitch}]
+    set trim_right 120.0
+    set first_spine [expr {max($cap_right, $ladder_right + $trim_right) + 6.0}]
     set index 0
     foreach net $nets {
         set spine_x($net) [expr {$first_spine + 4.0 * $index}]
@@ -264,6 +279,12 @@ proc draw {} {
         set ends_at {}
         foreach segment [lsort -real -index 1 [lsort -index 0 $segments]] {
             lassign $segment net low high
+
+            # VSS keeps the top track over the gain network, so it shields R3's PLUS track above it
+            if {$number == 2 && $net eq "VSS"} {
+                set shield_segment $segment
+                continue
+            }
             set chosen -1
             for {set t 0} {$t < [llength $ends_at]} {incr t} {
                 if {[lindex $ends_at $t] + 1.0 < $low} {
@@ -279,6 +300,12 @@ proc draw {} {
             }
             set track_of($number,$net) $chosen
             set segment_of($number,$net) [list $low $high]
+        }
+        if {$number == 2} {
+            lassign $shield_segment net low high
+            set track_of(2,VSS) [llength $ends_at]
+            set segment_of(2,VSS) [list $low $high]
+            lappend ends_at $high
         }
         set tracks($number) [llength $ends_at]
     }
@@ -306,14 +333,15 @@ proc draw {} {
             if {$side eq "guard"} {
                 if {$row == 0} {
                     set edge [expr {$row_y(0) - $ring}]
+                    set tie [expr {$edge + 0.3}]
                     rect locali [expr {$x - 0.3}] $edge [expr {$x + 0.5}] [expr {$edge + 0.6}]
-                    via mcon locali metal1 $x [expr {$edge + 0.3}] 0.23
                 } else {
                     set edge [expr {$row_y(1) + $ring}]
+                    set tie [expr {$edge - 0.3}]
                     rect locali [expr {$x - 0.3}] $edge [expr {$x + 0.5}] [expr {$edge - 0.6}]
-                    via mcon locali metal1 $x [expr {$edge - 0.3}] 0.23
                 }
-                rect metal1 [expr {$x - 0.15}] [expr {$edge}] [expr {$x + 0.15}] $y
+                via mcon locali metal1 $x $tie 0.23
+                rect metal1 [expr {$x - 0.15}] $tie [expr {$x + 0.15}] $y
             } else {
                 set contact [expr {$side eq "top" ? $row_y($row) + $head - 1.0 : $row_y($row) - $head + 1.0}]
                 rect metal1 [expr {$x - 0.15}] $contact [expr {$x + 0.15}] $y
@@ -335,7 +363,141 @@ proc draw {} {
         }
     }
     set resistor_bottom [expr {$base(0) - ($tracks(0) + 1) * $track}]
-    set resistor_top [expr {$base(2) + ($tracks(2) + 1) * $track}]
+
+    # Ladder rows, from R3 up to R1
+    #
+    # Each string is a meander of neighbouring units joined head to head in metal1, so no track carries
+    # a string's inner node. R1 and R2 run the same way, which puts IN beside N1's end of R2 and N1's
+    # end of R1 beside N2. Each channel carries only its rows' end nets and a VSS track, and a dummy row
+    # on VSS parts R1 and R2 from R3 and the gain network.
+    set bottom_up {}
+    foreach {name first last count leftward side} $ladder {
+        set bottom_up [linsert $bottom_up 0 [list $name $first $last $count $leftward $side]]
+    }
+
+    # The channel under R3 shares the gain network's top VSS track, so it starts one track down
+    set channel_nets [list {VSS PLUS} {N2 VSS} {VSS N2} {VSS N1} {VSS IN}]
+    set lower_edge [expr {$base(2) + ($tracks(2) - 1) * $track}]
+    set index 0
+    array unset ladder_row
+    foreach entry $bottom_up {
+        lassign $entry name first last count leftward side
+        set gap [expr {max(([llength [lindex $channel_nets $index]] + 1) * $track, 2.0)}]
+        set channel_low($index) $lower_edge
+        set ladder_y [expr {$lower_edge + $gap + $head}]
+        set slots [expr {$count > 0 ? $count + 2 * $ends : $ladder_slots}]
+        set cx [expr {$axis + ($index % 2 ? 0.0 : $pitch / 2.0)}]
+        set ladder_row($name) [list $ladder_y $cx $slots]
+        set lower_edge [expr {$ladder_y + $head}]
+        incr index
+    }
+    set channel_low($index) $lower_edge
+
+    set index 0
+    foreach entry $bottom_up {
+        lassign $entry name first last count leftward side
+        lassign $ladder_row($name) ladder_y cx slots
+        set cell [master sky130_fd_pr__res_high_po_1p41 w $values(res_width) l $length nx $slots guard 1]
+        place $cell $cx $ladder_y
+        set half [expr {$slots * $pitch / 2.0 + 0.325}]
+        set ladder_edges($name) [list [expr {$cx - $half - 0.4}] [expr {$cx + $half + 0.4}] \
+            [expr {$ladder_y - $ring}] [expr {$ladder_y + $ring}]]
+
+        # Meander: unit k enters on one side and leaves on the other, where it meets unit k + 1
+        array unset real
+        for {set k 1} {$k <= $count} {incr k} {
+            set slot [expr {$leftward ? $ends + $k - 1 : $ends + $count - $k}]
+            set real($slot) $k
+            set x [expr {$cx + ($slot - ($slots - 1) / 2.0) * $pitch}]
+            set exit [expr {$side eq "top" ? "bottom" : "top"}]
+            if {$k == 1} { lappend pins($index,$side) [list $x $first $ladder_y $side] }
+            if {$k == $count} {
+                lappend pins($index,$exit) [list $x $last $ladder_y $exit]
+            } else {
+                set next [expr {$leftward ? $x + $pitch : $x - $pitch}]
+                set y [expr {$exit eq "top" ? $ladder_y + $head - 1.0 : $ladder_y - $head + 1.0}]
+                rect metal1 [expr {min($x, $next) - 0.4}] [expr {$y - 0.6}] [expr {max($x, $next) + 0.4}] [expr {$y + 0.6}]
+            }
+            set side $exit
+        }
+
+        # Dummies on VSS at both heads, and the guard ring tied at its top edge
+        for {set slot 0} {$slot < $slots} {incr slot} {
+            if {[info exists real($slot)]} continue
+            set x [expr {$cx + ($slot - ($slots - 1) / 2.0) * $pitch}]
+            lappend pins($index,top) [list $x VSS $ladder_y top]
+            lappend pins($index,bottom) [list $x VSS $ladder_y bottom]
+        }
+        lappend pins($index,top) [list [expr {$cx - $half - 0.4}] VSS $ladder_y guard]
+        incr index
+    }
+
+    # Channel tracks: channel n lies under ladder row n, the last one over R1
+    set rows_drawn $index
+    for {set number 0} {$number <= $rows_drawn} {incr number} {
+        set channel_pins {}
+        if {$number < $rows_drawn && [info exists pins($number,bottom)]} { set channel_pins $pins($number,bottom) }
+        if {$number > 0 && [info exists pins([expr {$number - 1}],top)]} {
+            set channel_pins [concat $channel_pins $pins([expr {$number - 1}],top)]
+        }
+        set low $channel_low($number)
+        set nets_here [lindex $channel_nets $number]
+        array unset span
+        foreach pin $channel_pins {
+            lassign $pin x net ladder_y side
+            set t [lsearch -exact $nets_here $net]
+            if {$t < 0} { error "ladder channel $number has no track for $net" }
+            set y [expr {$low + ($t + 1) * $track}]
+            if {$side eq "guard"} {
+                set edge [expr {$ladder_y + $ring}]
+                rect locali [expr {$x - 0.3}] $edge [expr {$x + 0.5}] [expr {$edge - 0.6}]
+                via mcon locali metal1 $x [expr {$edge - 0.3}] 0.23
+                rect metal1 [expr {$x - 0.15}] [expr {$edge - 0.3}] [expr {$x + 0.15}] $y
+            } else {
+                set contact [expr {$side eq "top" ? $ladder_y + $head - 1.0 : $ladder_y - $head + 1.0}]
+                rect metal1 [expr {$x - 0.15}] $contact [expr {$x + 0.15}] $y
+            }
+            via via1 metal1 metal2 $x $y 0.26
+            if {![info exists span($net)]} {
+                set span($net) [list $x $x]
+            } else {
+                lassign $span($net) a b
+                set span($net) [list [expr {min($a, $x)}] [expr {max($b, $x)}]]
+            }
+        }
+        foreach net [array names span] {
+            lassign $span($net) a b
+            set y [expr {$low + ([lsearch -exact $nets_here $net] + 1) * $track}]
+            set track_y($number,$net) $y
+            if {[info exists spine_x($net)]} {
+                set b $spine_x($net)
+                set x $spine_x($net)
+                rect metal3 [expr {$x - 0.9}] [expr {$y - 0.3}] [expr {$x + 0.9}] [expr {$y + 0.3}]
+                via via2 metal2 metal3 [expr {$x - 0.5}] $y 0.4
+                via via3 metal3 metal4 [expr {$x + 0.5}] $y 0.4
+                lappend reach($net) $y
+                rect metal2 [expr {$a - 0.2}] [expr {$y - 0.15}] [expr {$b + 0.2}] [expr {$y + 0.15}]
+            } else {
+                rect metal2 [expr {$a - 1.0}] [expr {$y - 0.3}] [expr {$a + 1.0}] [expr {$y + 0.3}]
+                set port_box($net) [list [expr {$a - 1.0}] [expr {$y - 0.3}] [expr {$a + 1.0}] [expr {$y + 0.3}]]
+            }
+        }
+    }
+    set resistor_top [expr {$channel_low($rows_drawn) + ([llength [lindex $channel_nets end]] + 1) * $track}]
+
+    # Trim areas kept clear beside the N1 ends of R1 and R2 and the N2 end of R3
+    lassign $ladder_edges(R1) left right bottom top
+    set trim(R1) [list [expr {$right + 3.0}] [expr {$track_y(3,N1) + 1.0}] [expr {$spine_x(VSS) - 4.0}] [expr {$track_y(4,VSS) - 1.0}]]
+    lassign $ladder_edges(R2) left right bottom top
+    lassign $ladder_row(SHIELD) shield_y
+    set trim(R2) [list 0.0 $shield_y [expr {$left - 3.0}] $top]
+    lassign $ladder_edges(R3) left right bottom top
+    set trim(R3) [list [expr {$right + 3.0}] [expr {$track_y(0,PLUS) + 1.0}] [expr {$spine_x(VSS) - 4.0}] [expr {$track_y(1,N2) - 1.0}]]
+    foreach name {R1 R2 R3} {
+        lassign $trim($name) x1 y1 x2 y2
+        puts [format "filter_network: trim area beside %s, %.1f x %.1f um at (%.1f, %.1f) to (%.1f, %.1f)" \
+            $name [expr {$x2 - $x1}] [expr {$y2 - $y1}] $x1 $y1 $x2 $y2]
+    }
 
     # Capacitor groups: top plate and bottom plate
     set caps [list \
@@ -469,9 +631,15 @@ proc draw {} {
         }
     }
 
+    # IN is labelled at R1's own end, so no IN wire runs beside the other nets
+    lassign $port_box(IN) x1 y1 x2 y2
+    box values [grid $x1]um [grid $y1]um [grid $x2]um [grid $y2]um
+    label IN center metal2
+    port make
+
     set width [expr {$spine_x([lindex $nets end]) + 1.0}]
     set height [expr {$resistor_top - $cap_bottom}]
-    puts "filter_network: resistors $units units in 2 rows of $columns, capacitors $cap_columns x $cap_rows with the dummy ring"
+    puts "filter_network: ladder in rows of [expr {$ladder_units + 2 * $ends}] and [expr {$values(units_r) + 2 * $ends}] units beside a dummy row, gain network $units units in 2 rows of $columns, capacitors $cap_columns x $cap_rows with the dummy ring"
     puts [format "filter_network: %.1f x %.1f um" $width $height]
 }
 

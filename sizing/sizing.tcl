@@ -144,14 +144,15 @@ proc sizing::gain_network {beta unit rg_max} {
 }
 
 proc sizing::solve {arguments} {
-    # Wiring of the drawn network, from its extraction (signoff run signoff/filter.toml, pex):
-    # N1, N2 beside C2, and PLUS as part of the capacitors; N2 to VSS and the couplings
-    # between N1, N2 and PLUS as they are. The realised network is trimmed to its ripple a
-    # kHz under the design edge, which keeps the fast-passive cold crossing within 60 kHz.
+    # Wiring of the drawn network with its ladder rows grouped by node, from its extraction
+    # (signoff extract signoff/filter.toml filter_network): N1 and PLUS to VSS and N2 to OUT as
+    # part of the capacitors, N2 to VSS and the couplings between N1, N2 and PLUS as they are.
+    # The realised network is trimmed to its ripple a kHz under the design edge, which keeps the
+    # fast-passive cold crossing within 60 kHz.
     # cin: INP in the closed loop at tt with the op-amp extracted (1.50 pF; 1.33 on its schematic).
     set o [options $arguments [dict create edge 40e3 trim_edge 39e3 ctot 100e-12 cin 1.50e-12 \
-        wire_n1 0.914e-12 wire_n2 0.444e-12 wire_plus 0.303e-12 wire_n2_vss 0.242e-12 \
-        wire_n1_n2 0.044e-12 wire_n1_plus 0.102e-12 wire_n2_plus 0.075e-12 \
+        wire_n1 0.924e-12 wire_n2 0.447e-12 wire_plus 0.324e-12 wire_n2_vss 0.256e-12 \
+        wire_n1_n2 0.047e-12 wire_n1_plus 0.082e-12 wire_n2_plus 0.075e-12 \
         rsource 20e3 unit_side 20.0 rg_max 14e3 out sizing]]
     dict with o {}
 
