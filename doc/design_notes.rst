@@ -406,6 +406,44 @@ Port label off its spine
    With each spine cut to the span of its connections, the IN label was placed below the IN
    spine, and LVS found port IN without its resistor end. A spine now always reaches its label.
 
+Stopband brought back by coupling between strings
+   In the first layout every string was interleaved in one pair of common-centroid rows, and the
+   strings shared the metal2 channels. Its extraction (``signoff extract signoff/filter.toml
+   filter_network``, coupling summed over each string's inner nodes) gave 25 fF from R1's inner
+   nodes to R2's, 23 fF to R3's and 20 fF from IN to N2. Together they made a transmission zero
+   above 300 kHz, which met 45 dB there, but above it the response climbed back to 40.7 dB down at
+   4.57 MHz at tt (``signoff sim signoff/channel.toml filter_ac --corner tt`` on that layout,
+   network extracted). The strings are now grouped by node. R1 and R2 are meanders of neighbouring
+   units in rows of their own, a row of dummies on VSS lies below them, and R3 and the gain network
+   follow, each row with its own channels. The interleave is kept only within the gain network,
+   where beta depends on it. R1 and R2 run the same way, so IN lies beside the N1 end of R2 and the
+   N1 end of R1 beside N2, and the IN port is labelled at R1's own end, so that no IN wire reaches
+   the spines. The same extraction of the new layout gives 0.62 fF from R1 to R2 and none from R1
+   or IN to R3, N2, PLUS or MINUS. The response falls monotonically, and its worst point from 300
+   kHz to 10 MHz is 300 kHz itself: 58.7, 65.0 and 52.5 dB down at tt, slow_cold and fast_hot
+   (``filter_ac`` at each corner, network extracted). Without the zero the tt figure at 300 kHz is
+   6.6 dB lower than the 65.3 dB it was.
+
+   PLUS gained 21 fF to VSS in the new drawing, so the sizing's wiring defaults were measured again
+   from this extraction, and C3's part unit went from 15.20 to 14.98 um. The tt edge reads 44.8 kHz
+   (44.5 kHz before).
+
+   Clear areas are kept for the trim switches, which the layout script prints with their corners:
+   146 x 24 um right of R1's N1 end, 98 x 40 um left of R2's N1 end and 142 x 24 um right of R3's
+   N2 end.
+
+Via cuts lost off the 5 nm grid
+   The first grouped layout moved alternate rows by a quarter of the 1.89 um pitch, which put via
+   centres on 2.5 nm. Rounding made some 0.26 um via1 areas 0.255 um wide, too small for a cut,
+   so Magic wrote none there, and LVS found 41 resistors after series merging where the schematic
+   has 6. Rows now move by half a pitch, and every via is centred on the grid first.
+
+Metal1 notch at a guard tie
+   A guard ring's metal1 stub started at the ring's edge, 0.085 um from its mcon pad. The landed
+   layout hid the notch because the VSS track there was the nearest one, whose via pad filled it.
+   With VSS moved to the top track of a channel, DRC found m1.2 and met1.2 at two ties. The stub
+   now starts at the mcon.
+
 Schematics
 ----------
 
