@@ -425,12 +425,15 @@ Stopband brought back by coupling between strings
    6.6 dB lower than the 65.3 dB it was.
 
    PLUS gained 21 fF to VSS in the new drawing, so the sizing's wiring defaults were measured again
-   from this extraction, and C3's part unit went from 15.20 to 14.98 um. The tt edge reads 44.8 kHz
+   from this extraction, and C3's part unit went from 15.20 to 15.12 um. The tt edge reads 44.8 kHz
    (44.5 kHz before).
 
    Clear areas are kept for the trim switches, which the layout script prints with their corners:
-   146 x 24 um right of R1's N1 end, 98 x 40 um left of R2's N1 end and 142 x 24 um right of R3's
-   N2 end.
+   146 x 24 um right of R1's N1 end, 98 x 40 um left of R2's N1 end and 142 x 51 um right of R3's
+   N2 end and the dummy row, where the switches and their dummies need twice the room. The channel
+   over R3 stops at R3's ends for that, and its N2 and VSS tracks rise on metal3 to the channel
+   over the dummy row. The PLUS track runs along the lower edge of R3's area, so switches there
+   should keep to its upper part or have a VSS line between.
 
 Via cuts lost off the 5 nm grid
    The first grouped layout moved alternate rows by a quarter of the 1.89 um pitch, which put via

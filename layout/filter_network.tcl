@@ -433,7 +433,12 @@ proc draw {} {
     }
 
     # Channel tracks: channel n lies under ladder row n, the last one over R1
+    #
+    # The channel over R3 stops short of R3's trim area: its N2 track rises to the next channel at R3's
+    # right end, and its VSS track at the dummy row's left end.
     set rows_drawn $index
+    set strap_right [expr {[lindex $ladder_edges(R3) 1] + 1.5}]
+    set strap_left [expr {[lindex $ladder_edges(SHIELD) 0] - 1.0}]
     for {set number 0} {$number <= $rows_drawn} {incr number} {
         set channel_pins {}
         if {$number < $rows_drawn && [info exists pins($number,bottom)]} { set channel_pins $pins($number,bottom) }
@@ -465,11 +470,18 @@ proc draw {} {
                 set span($net) [list [expr {min($a, $x)}] [expr {max($b, $x)}]]
             }
         }
+        if {$number == 1} {
+            set span(N2) [list [lindex $span(N2) 0] $strap_right]
+            set span(VSS) [list $strap_left [lindex $span(VSS) 1]]
+        }
+        if {$number == 2} { set span(VSS) [list $strap_left [lindex $span(VSS) 1]] }
         foreach net [array names span] {
             lassign $span($net) a b
             set y [expr {$low + ([lsearch -exact $nets_here $net] + 1) * $track}]
             set track_y($number,$net) $y
-            if {[info exists spine_x($net)]} {
+            if {$number == 1} {
+                rect metal2 [expr {$a - 0.2}] [expr {$y - 0.15}] [expr {$b + 0.2}] [expr {$y + 0.15}]
+            } elseif {[info exists spine_x($net)]} {
                 set b $spine_x($net)
                 set x $spine_x($net)
                 rect metal3 [expr {$x - 0.9}] [expr {$y - 0.3}] [expr {$x + 0.9}] [expr {$y + 0.3}]
@@ -484,6 +496,13 @@ proc draw {} {
         }
     }
     set resistor_top [expr {$channel_low($rows_drawn) + ([llength [lindex $channel_nets end]] + 1) * $track}]
+    foreach net {N2 VSS} x [list $strap_right $strap_left] {
+        set low [expr {min($track_y(1,$net), $track_y(2,$net))}]
+        set high [expr {max($track_y(1,$net), $track_y(2,$net))}]
+        rect metal3 [expr {$x - 0.3}] [expr {$low - 0.3}] [expr {$x + 0.3}] [expr {$high + 0.3}]
+        via via2 metal2 metal3 $x $low 0.4
+        via via2 metal2 metal3 $x $high 0.4
+    }
 
     # Trim areas kept clear beside the N1 ends of R1 and R2 and the N2 end of R3
     lassign $ladder_edges(R1) left right bottom top
@@ -492,7 +511,7 @@ proc draw {} {
     lassign $ladder_row(SHIELD) shield_y
     set trim(R2) [list 0.0 $shield_y [expr {$left - 3.0}] $top]
     lassign $ladder_edges(R3) left right bottom top
-    set trim(R3) [list [expr {$right + 3.0}] [expr {$track_y(0,PLUS) + 1.0}] [expr {$spine_x(VSS) - 4.0}] [expr {$track_y(1,N2) - 1.0}]]
+    set trim(R3) [list [expr {$strap_right + 1.5}] [expr {$track_y(0,PLUS) + 1.0}] [expr {$spine_x(VSS) - 4.0}] [expr {$track_y(2,VSS) - 1.0}]]
     foreach name {R1 R2 R3} {
         lassign $trim($name) x1 y1 x2 y2
         puts [format "filter_network: trim area beside %s, %.1f x %.1f um at (%.1f, %.1f) to (%.1f, %.1f)" \

@@ -151,7 +151,7 @@ proc sizing::solve {arguments} {
     # fast-passive cold crossing within 60 kHz.
     # cin: INP in the closed loop at tt with the op-amp extracted (1.50 pF; 1.33 on its schematic).
     set o [options $arguments [dict create edge 40e3 trim_edge 39e3 ctot 100e-12 cin 1.50e-12 \
-        wire_n1 0.924e-12 wire_n2 0.447e-12 wire_plus 0.324e-12 wire_n2_vss 0.256e-12 \
+        wire_n1 0.924e-12 wire_n2 0.447e-12 wire_plus 0.324e-12 wire_n2_vss 0.241e-12 \
         wire_n1_n2 0.047e-12 wire_n1_plus 0.082e-12 wire_n2_plus 0.075e-12 \
         rsource 20e3 unit_side 20.0 rg_max 14e3 out sizing]]
     dict with o {}
