@@ -69,10 +69,11 @@ proc model::cdiv {a b} {
 
 proc model::cabs {a} { expr {hypot([lindex $a 0], [lindex $a 1])} }
 
-# Filter network: R from DC currents, C from AC currents at 1 kHz, each node's capacitance
-# whole. The model places C2 as the design does, returned to the output, so a slip in the
-# network's wiring moves the transistor filter and not the model. The part of N2 that returns
-# to OUT is printed beside them for the record.
+# Filter network: R from DC currents, C from AC currents at 1 kHz. Each ladder node is driven
+# alone with the others at AC ground; its own current gives its whole capacitance and the
+# currents into the other nodes give the couplings. The model places C2 as the design does,
+# returned to the output, so a slip in the network's wiring moves the transistor filter and
+# not the model. The part of N2 that returns to OUT is printed beside them for the record.
 proc model::passives_deck {includes} {
     set text [head "model: filter network passives" $includes]
     append text {
@@ -98,48 +99,58 @@ let top = -i(vvdd)
 let bottom = -i(vout) + top - i(vminus)
 let rg_ohm = 1/(top/(v(vdd) - 0.9) + bottom/0.9)
 print r1_ohm r2_ohm r3_ohm rf_ohm rg_ohm
-
-* each ladder node driven alone, the others at AC ground
-
-alter @vn1[acmag] = 1
-ac lin 1 1e3 1e3
-let c1_f = -imag(i(vn1))/(2*pi*1e3)
-set c1 = "$&c1_f"
-alter @vn1[acmag] = 0
-alter @vn2[acmag] = 1
-ac lin 1 1e3 1e3
-let c2_f = -imag(i(vn2))/(2*pi*1e3)
-let c2_out_f = imag(i(vout))/(2*pi*1e3)
-set c2 = "$&c2_f"
-set c2_out = "$&c2_out_f"
-alter @vn2[acmag] = 0
-alter @vplus[acmag] = 1
-ac lin 1 1e3 1e3
-let c3_f = -imag(i(vplus))/(2*pi*1e3)
-set c3 = "$&c3_f"
-echo "c1_f = $c1"
-echo "c2_f = $c2"
-echo "c2_out_f = $c2_out"
-echo "c3_f = $c3"
-.endc
-.end
 }
+    set names {}
+    foreach {source own couplings} [passive_runs] {
+        append text "\n* $source driven alone\nalter @$source\[acmag\] = 1\nac lin 1 1e3 1e3\n"
+        append text "let part = -imag(i($source))/(2*pi*1e3)\nset ${own}_f = \"\$&part\"\n"
+        lappend names ${own}_f
+        foreach {other name} $couplings {
+            append text "let part = imag(i($other))/(2*pi*1e3)\nset ${name}_f = \"\$&part\"\n"
+            lappend names ${name}_f
+        }
+        append text "alter @$source\[acmag\] = 0\n"
+    }
+    foreach name $names { append text "echo \"$name = \$$name\"\n" }
+    append text ".endc\n.end"
     return $text
 }
 
+# Driven source, its node's capacitance, and the couplings read at the other sources
+proc model::passive_runs {} {
+    return {
+        vn1 c1 {vn2 c_n1_n2 vplus c_n1_plus vout c_n1_filt vminus c_n1_minus}
+        vn2 c2 {vout c2_out vplus c_n2_plus vminus c_n2_minus}
+        vplus c3 {vout c_plus_filt vminus c_plus_minus}
+    }
+}
+
+# Couplings between the network's nodes; C2 itself is N2 to OUT
+proc model::couplings {} {
+    return {c_n1_n2 c_n1_plus c_n1_filt c_n1_minus c_n2_plus c_n2_minus c_plus_filt c_plus_minus}
+}
+
+# Each node's capacitance less its couplings goes to ground; N2's keeps C2 to OUT
 proc model::passives {dir includes {tag passives}} {
     set deck [file join $dir $tag.sp]
     bench::write_text $deck [passives_deck $includes]
     set text [bench::ngspice $deck [file join $dir $tag.log]]
-    set values [bench::figures $text {r1_ohm r2_ohm r3_ohm rf_ohm rg_ohm c1_f c2_f c2_out_f c3_f}]
+    set names {r1_ohm r2_ohm r3_ohm rf_ohm rg_ohm c1_f c2_f c2_out_f c3_f}
+    foreach name [couplings] { lappend names ${name}_f }
+    set values [bench::figures $text $names]
+    set result [dict create]
+    foreach name {r1 r2 r3 rf rg} { dict set result $name [dict get $values ${name}_ohm] }
+    foreach name [couplings] { dict set result $name [dict get $values ${name}_f] }
     dict with values {
-        set result [dict create r1 $r1_ohm r2 $r2_ohm r3 $r3_ohm rf $rf_ohm rg $rg_ohm \
-            c1 $c1_f c2 $c2_f c3 $c3_f]
+        dict set result c1 [expr {$c1_f - $c_n1_n2_f - $c_n1_plus_f - $c_n1_filt_f - $c_n1_minus_f}]
+        dict set result c2 [expr {$c2_f - $c_n1_n2_f - $c_n2_plus_f - $c_n2_minus_f}]
+        dict set result c3 [expr {$c3_f - $c_n1_plus_f - $c_n2_plus_f - $c_plus_filt_f - $c_plus_minus_f}]
     }
-    dict for {name value} $result {
+    foreach name {r1 r2 r3 rf rg c1 c2 c3} {
+        set value [dict get $result $name]
         if {$value <= 0} { error "filter network: $name reads $value" }
     }
-    list $result $c2_out_f
+    list $result [dict get $values c2_out_f]
 }
 
 # Netlist copy without the MIM devices on one node of a cell, for that node's wiring alone
@@ -177,6 +188,7 @@ proc model::network {dir includes netlist} {
     set array [expr {[dict get $parameters c2] - [dict get $wiring c2]}]
     dict set parameters c2 [expr {$array + $wire_out}]
     dict set parameters c2_wire [expr {[dict get $wiring c2] - $wire_out}]
+    if {[dict get $parameters c2_wire] < 0} { error "filter network: N2's wiring to ground reads [dict get $parameters c2_wire]" }
     list $parameters $c2_out $array
 }
 
@@ -243,8 +255,25 @@ proc model::thevenin {values index} {
     list $gain $impedance
 }
 
+# Gain and output impedance at the low frequency, the pole through the gain at the high one.
+# The impedance shares that pole, as in a Miller op-amp, and falls to r_out_hf above it:
+# z*(1 + j*f/pole) = r_out + j*(f/pole)*r_out_hf.
+proc model::opamp_fit {low high gain_low gain_high impedance_low impedance_high} {
+    set a0 [cabs $gain_low]
+    set magnitude [cabs $gain_high]
+    if {$a0 <= $magnitude} { error [format "op-amp gain does not fall: %.4g at %g Hz, %.4g at %g Hz" $a0 $low $magnitude $high] }
+    set pole [expr {$high/sqrt(($a0/$magnitude)**2 - 1.0)}]
+    set r_out [lindex $impedance_low 0]
+    if {$r_out <= 0} { error "op-amp output resistance reads $r_out" }
+    lassign $impedance_high real imaginary
+    set r_out_hf [expr {$real + $imaginary*$pole/$high}]
+    if {$r_out_hf <= 0 || $r_out_hf >= $r_out} {
+        error [format "op-amp output resistance above the pole reads %.4g ohm against %.4g ohm at DC" $r_out_hf $r_out]
+    }
+    dict create a0 $a0 gbw [expr {$a0*$pole}] r_out $r_out r_out_hf $r_out_hf
+}
+
 proc model::opamp {dir includes {low 1.0} {high 40e3}} {
-    variable pi
     set deck [file join $dir opamp.sp]
     bench::write_text $deck [opamp_deck $includes [list $low $high]]
     set text [bench::ngspice $deck [file join $dir opamp.log]]
@@ -255,20 +284,12 @@ proc model::opamp {dir includes {low 1.0} {high 40e3}} {
         }
     }
     set values [bench::figures $text $names]
-    lassign [thevenin $values 0] gain_low
+    lassign [thevenin $values 0] gain_low impedance_low
     lassign [thevenin $values 1] gain_high impedance_high
-    set a0 [cabs $gain_low]
-    set magnitude [cabs $gain_high]
-    if {$a0 <= $magnitude} { error [format "op-amp gain does not fall: %.4g at %g Hz, %.4g at %g Hz" $a0 $low $magnitude $high] }
-
-    # fit the single pole through both gains
-    set pole [expr {$high/sqrt(($a0/$magnitude)**2 - 1.0)}]
-    set r_out [lindex $impedance_high 0]
-    if {$r_out <= 0} { error "op-amp output resistance reads $r_out" }
-    dict create a0 $a0 gbw [expr {$a0*$pole}] r_out $r_out
+    opamp_fit $low $high $gain_low $gain_high $impedance_low $impedance_high
 }
 
-# Transistor filter's -3 dB in the channel, as filter_ac, and the op-amp's INP capacitance
+# Transistor filter's -3 dB and DC gain in the channel, as filter_ac, and the op-amp's INP capacitance
 # in the closed loop of a copy with a meter at INP
 proc model::filter_deck {includes frequency} {
     set text [head "model: filter response and INP capacitance" $includes]
@@ -299,7 +320,7 @@ meas ac f3db when rel_db=-3 fall=1
 let c_inp = imag(i(vmeter)/v(inp))/(2*pi*real(frequency))
 }
     append text "meas ac c_inp_f find c_inp at=$frequency\n"
-    append text "let f3db_hz = f3db\nprint f3db_hz c_inp_f\n.endc\n.end"
+    append text "let f3db_hz = f3db\nlet dc_gain = 10^(dc_db/20)\nprint f3db_hz dc_gain c_inp_f\n.endc\n.end"
     return $text
 }
 
@@ -307,7 +328,7 @@ proc model::filter {dir includes {frequency 10e3}} {
     set deck [file join $dir filter.sp]
     bench::write_text $deck [filter_deck $includes $frequency]
     set text [bench::ngspice $deck [file join $dir filter.log]]
-    set values [bench::figures $text {f3db_hz c_inp_f}]
+    set values [bench::figures $text {f3db_hz dc_gain c_inp_f}]
     if {[dict get $values c_inp_f] <= 0} { error "INP capacitance reads [dict get $values c_inp_f]" }
     return $values
 }
@@ -470,7 +491,7 @@ proc model::model_head {title osdi vdd parameters} {
         "pre_osdi $osdi" ".endc"] \n
 }
 
-# Model's -3 dB frequency from the source to FILT
+# Model's -3 dB frequency and DC gain from the source to FILT
 proc model::model_ac_deck {osdi vdd parameters} {
     set text [model_head "model: filter response of the model" $osdi $vdd $parameters]
     append text {
@@ -484,16 +505,19 @@ meas ac dc_db find gain_db at=100
 let rel_db = gain_db - dc_db
 meas ac f3db when rel_db=-3 fall=1
 let f3db_hz = f3db
-print f3db_hz
+let dc_gain = 10^(dc_db/20)
+print f3db_hz dc_gain
 .endc
 .end}
     return $text
 }
 
-proc model::model_f3db {dir osdi vdd parameters} {
+proc model::model_response {dir osdi vdd parameters} {
     set deck [file join $dir model_ac.sp]
     bench::write_text $deck [model_ac_deck $osdi $vdd $parameters]
-    bench::figure [bench::ngspice $deck [file join $dir model_ac.log]] f3db_hz
+    set values [bench::figures [bench::ngspice $deck [file join $dir model_ac.log]] {f3db_hz dc_gain}]
+    if {[dict get $values dc_gain] <= 0} { error "model DC gain reads [dict get $values dc_gain]" }
+    return $values
 }
 
 # Relative error of the model against the transistors, in percent
@@ -672,7 +696,7 @@ proc model::parameters {dir includes netlist vdd} {
     dict set parameters t_track [tracker $dir $includes]
     set slicer [slicer $dir $includes $vdd]
     set parameters [dict merge $parameters $slicer]
-    list $parameters [dict get $closed f3db_hz] [noise $dir $includes] $c2_out $array
+    list $parameters [dict remove $closed c_inp_f] [noise $dir $includes] $c2_out $array
 }
 
 # Printed parameters: name, scale and unit
@@ -687,10 +711,19 @@ proc model::units {} {
         c2 1e12 pf
         c2_wire 1e12 pf
         c3 1e12 pf
+        c_n1_n2 1e15 ff
+        c_n1_plus 1e15 ff
+        c_n1_filt 1e15 ff
+        c_n1_minus 1e15 ff
+        c_n2_plus 1e15 ff
+        c_n2_minus 1e15 ff
+        c_plus_filt 1e15 ff
+        c_plus_minus 1e15 ff
         c_inp 1e12 pf
         a0 1.0 vv
         gbw 1e-6 mhz
         r_out 1e-3 kohm
+        r_out_hf 1e-3 kohm
         t_track 1e3 ms
         gain 1.0 vv
         offset 1e3 mv
@@ -716,7 +749,7 @@ proc model::run {} {
 
     # block runs
     puts "model $corner: block runs at $vdd V, $env(SIGNOFF_TEMP) C"
-    lassign [parameters $dir $includes $env(SIGNOFF_NETLIST) $vdd] parameters f3db_transistor noise_total c2_out array
+    lassign [parameters $dir $includes $env(SIGNOFF_NETLIST) $vdd] parameters transistor noise_total c2_out array
     foreach {name scale unit} [units] {
         puts [format "%s_%s = %.6g" $name $unit [expr {[dict get $parameters $name]*$scale}]]
     }
@@ -736,10 +769,15 @@ proc model::run {} {
     bench::write_text [file join $dir parameters.txt] [join $lines \n]
 
     # model against the transistor filter
-    set f3db_model [model_f3db $dir $osdi $vdd $parameters]
+    set response [model_response $dir $osdi $vdd $parameters]
+    set f3db_transistor [dict get $transistor f3db_hz]
+    set f3db_model [dict get $response f3db_hz]
     puts [format "f3db_transistor_khz = %.4f" [expr {$f3db_transistor/1e3}]]
     puts [format "f3db_khz = %.4f" [expr {$f3db_model/1e3}]]
     puts [format "f3db_error_pct = %.3f" [error_pct $f3db_model $f3db_transistor]]
+    puts [format "dc_gain_transistor = %.5f" [dict get $transistor dc_gain]]
+    puts [format "dc_gain = %.5f" [dict get $response dc_gain]]
+    puts [format "gain_error_pct = %.3f" [error_pct [dict get $response dc_gain] [dict get $transistor dc_gain]]]
 
     # long random pattern with the noise and the measured offset
     puts "model $corner: 10000 random bits"

@@ -6,7 +6,7 @@
 module channel(vdd, vss, src, filt, thr, wake);
     inout vdd, vss, src, filt, thr, wake;
     electrical vdd, vss, src, filt, thr, wake;
-    electrical n1, n2, plus, minus, pole;
+    electrical n1, n2, plus, minus, pole, shunt;
 
     // Filter network
     parameter real r_source = 20e3 from (0:inf);     // ohm, detector's source resistance, part of R1
@@ -17,6 +17,14 @@ module channel(vdd, vss, src, filt, thr, wake);
     parameter real c2 = 24e-12 from (0:inf);         // F, C2 from N2 to the op-amp output
     parameter real c2_wire = 0 from [0:inf);         // F, wiring of N2 to ground
     parameter real c3 = 15e-12 from (0:inf);         // F, C3 from PLUS to ground
+    parameter real c_n1_n2 = 0;                      // F, coupling from N1 to N2
+    parameter real c_n1_plus = 0;                    // F, coupling from N1 to PLUS
+    parameter real c_n1_filt = 0;                    // F, coupling from N1 to the output
+    parameter real c_n1_minus = 0;                   // F, coupling from N1 to MINUS
+    parameter real c_n2_plus = 0;                    // F, coupling from N2 to PLUS
+    parameter real c_n2_minus = 0;                   // F, coupling from N2 to MINUS
+    parameter real c_plus_filt = 0;                  // F, coupling from PLUS to the output
+    parameter real c_plus_minus = 0;                 // F, coupling from PLUS to MINUS
     parameter real c_inp = 1.5e-12 from [0:inf);     // F, op-amp input capacitance in the closed loop
     parameter real rf = 27.5e3 from (0:inf);         // ohm, feedback resistor from the output to MINUS
     parameter real rg = 25e3 from (0:inf);           // ohm, gain resistor, built as 2*rg to each rail
@@ -24,7 +32,8 @@ module channel(vdd, vss, src, filt, thr, wake);
     // Op-amp
     parameter real a0 = 3000 from (0:inf);           // V/V, DC gain of the Thevenin source
     parameter real gbw = 2e6 from (0:inf);           // Hz, gain-bandwidth product; the pole is at gbw/a0
-    parameter real r_out = 10e3 from (0:inf);        // ohm, output resistance
+    parameter real r_out = 1e6 from (0:inf);         // ohm, output resistance at DC
+    parameter real r_out_hf = 25e3 from (0:inf);     // ohm, output resistance above the pole, less than r_out
 
     // Threshold tracker and slicer
     parameter real t_track = 2e-3 from (0:inf);      // s, R_T*C_T of the follower's RC
@@ -34,7 +43,7 @@ module channel(vdd, vss, src, filt, thr, wake);
     parameter real r_wake = 1e3 from (0:inf);        // ohm, slicer output resistance
     parameter real t_slicer = 0.1e-6 from (0:inf);   // s, slicer output time constant
 
-    real vmid, swing, state;
+    real vmid, swing, state, tau, r_shunt, c_shunt;
 
     analog begin
         vmid = 0.5*V(vdd, vss);
@@ -51,6 +60,16 @@ module channel(vdd, vss, src, filt, thr, wake);
         I(n2, plus) <+ V(n2, plus)/r3;
         I(plus, vss) <+ (c3 + c_inp)*ddt(V(plus, vss));
 
+        // Couplings between the network's nodes
+        I(n1, n2) <+ c_n1_n2*ddt(V(n1, n2));
+        I(n1, plus) <+ c_n1_plus*ddt(V(n1, plus));
+        I(n1, filt) <+ c_n1_filt*ddt(V(n1, filt));
+        I(n1, minus) <+ c_n1_minus*ddt(V(n1, minus));
+        I(n2, plus) <+ c_n2_plus*ddt(V(n2, plus));
+        I(n2, minus) <+ c_n2_minus*ddt(V(n2, minus));
+        I(plus, filt) <+ c_plus_filt*ddt(V(plus, filt));
+        I(plus, minus) <+ c_plus_minus*ddt(V(plus, minus));
+
         // Gain network
         I(filt, minus) <+ V(filt, minus)/rf;
         I(vdd, minus) <+ V(vdd, minus)/(2*rg);
@@ -58,9 +77,17 @@ module channel(vdd, vss, src, filt, thr, wake);
 
         // Op-amp pole on a unit conductance, so that the state reads in volts. Coefficients stay
         // outside ddt, because OpenVAF gave a rising gain for ddt(a0/(2*pi*gbw)*V).
+        tau = a0/(`M_TWO_PI*gbw);
         I(pole, vss) <+ V(pole, vss) - a0*V(plus, minus);
-        I(pole, vss) <+ a0/(`M_TWO_PI*gbw)*ddt(V(pole, vss));
+        I(pole, vss) <+ tau*ddt(V(pole, vss));
+
+        // Output impedance r_out, falling to r_out_hf above the same pole as the Miller capacitor
+        // closes the output stage's loop: r_out beside r_shunt and c_shunt in series
+        r_shunt = r_out*r_out_hf/(r_out - r_out_hf);
+        c_shunt = tau/(r_out + r_shunt);
         I(filt, vss) <+ (V(filt, vss) - vmid - V(pole, vss))/r_out;
+        I(filt, shunt) <+ V(filt, shunt)/r_shunt;
+        I(shunt, vss) <+ c_shunt*ddt(V(shunt, vss) - vmid - V(pole, vss));
 
         // Tracker: first-order lag of FILT on a unit conductance
         I(thr, vss) <+ V(thr, filt);

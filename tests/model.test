@@ -15,7 +15,7 @@ proc near {value expected tolerance} { expr {abs($value - $expected) <= $toleran
 
 # Write a corner header for the ideal blocks
 proc header {args} {
-    set values [dict merge {vdd 1.8 a0 1000 pole 1000 rout 5k slicer_gain 1000 slicer_offset 1m} $args]
+    set values [dict merge {vdd 1.8 a0 1000 pole 1000 rout 5k rshunt 20k slicer_gain 1000 slicer_offset 1m} $args]
     set lines [list "* ideal corner" ".temp 27"]
     dict for {name value} $values { lappend lines ".param $name=$value" }
     set path [file join $::work header_[incr ::headers].spice]
@@ -27,19 +27,29 @@ set headers 0
 # Ideal model parameters: a one-pole RC of 100 kHz, gain 2.2, a fast op-amp
 proc first_order {args} {
     dict merge {r1 80e3 r2 1 r3 1 c1 15.9155e-12 c2 1e-18 c2_wire 0 c3 1e-18 c_inp 0 rf 30e3 rg 25e3
-        a0 1e7 gbw 1e13 r_out 1 t_track 1e-3 gain 1e4 offset 0 hysteresis 1e-3} $args
+        a0 1e7 gbw 1e13 r_out 1 r_out_hf 0.5 t_track 1e-3 gain 1e4 offset 0 hysteresis 1e-3} $args
 }
 
 # Filter network
 
-test model-passives {R from DC and C from AC of the ideal network} -body {
+test model-passives {R from DC, C to ground and couplings from AC of the ideal network} -body {
     lassign [model::passives $work [list [header] $blocks]] values c2_out
+    set couplings {}
+    foreach name [model::couplings] { lappend couplings [format %.4g [expr {[dict get $values $name]*1e12}]] }
     list [near [dict get $values r1] 80e3 1e-6] [near [dict get $values r2] 1e3 1e-6] \
         [near [dict get $values r3] 1e3 1e-6] [near [dict get $values rf] 30e3 1e-6] \
         [near [dict get $values rg] 24e3 1e-6] [near [dict get $values c1] 15.9155e-12 1e-4] \
         [near [dict get $values c2] 0.28e-12 1e-4] [near $c2_out 0.25e-12 1e-4] \
-        [near [dict get $values c3] 0.1e-12 1e-4]
-} -result {1 1 1 1 1 1 1 1 1}
+        [near [dict get $values c3] 0.1e-12 1e-4] $couplings
+} -result {1 1 1 1 1 1 1 1 1 {0 0.01 0 0 0.005 0 0.5 0}}
+
+test model-passives-garbled {a coupling missing from the log fails} -body {
+    set saved [info body model::couplings]
+    proc model::couplings {} { return {c_n1_n2 c_n1_ground} }
+    set code [catch {model::passives $work [list [header] $blocks]} message]
+    proc model::couplings {} $saved
+    list $code $message
+} -result {1 {no figure c_n1_ground_f in the ngspice log}}
 
 test model-network {C2 splits into the MIM array with wiring to OUT, and wiring to ground} -body {
     set header [header]
@@ -74,11 +84,53 @@ test model-thevenin {gain and impedance from two known drives} -body {
     list [format %.6g [lindex $a 0]] [format %.6g [lindex $a 1]] [format %.6g [lindex $z 0]] [format %.6g [lindex $z 1]]
 } -result {100 -20 5000 100}
 
-test model-opamp {A0, GBW and output resistance of the ideal op-amp under its load} -body {
+# Gain and impedance of a Miller op-amp: a0 1000, pole 1 kHz, 1 Mohm falling to 25 kohm
+proc miller {frequency} {
+    set u [expr {$frequency/1e3}]
+    set gain [model::cdiv {1000.0 0.0} [list 1.0 $u]]
+    set impedance [model::cdiv [list 1e6 [expr {$u*25e3}]] [list 1.0 $u]]
+    list $gain $impedance
+}
+
+test model-opamp-fit {a0 and r_out at the low frequency, the pole and r_out_hf at the high one} -body {
+    lassign [miller 1.0] gain_low impedance_low
+    lassign [miller 40e3] gain_high impedance_high
+    set values [model::opamp_fit 1.0 40e3 $gain_low $gain_high $impedance_low $impedance_high]
+    list [near [dict get $values a0] 1000 1e-4] [near [dict get $values gbw] 1e6 1e-4] \
+        [near [dict get $values r_out] 1e6 1e-4] [near [dict get $values r_out_hf] 25e3 1e-4]
+} -result {1 1 1 1}
+
+test model-opamp-fit-sign {an inductive impedance reads a higher r_out_hf} -body {
+    lassign [miller 1.0] gain_low impedance_low
+    lassign [miller 40e3] gain_high impedance_high
+    lassign $impedance_high real imaginary
+    set values [model::opamp_fit 1.0 40e3 $gain_low $gain_high $impedance_low [list $real [expr {-$imaginary}]]]
+    near [dict get $values r_out_hf] [expr {2*$real - 25e3}] 1e-4
+} -result 1
+
+test model-opamp-fit-rising {an impedance that rises above the pole fails} -body {
+    lassign [miller 1.0] gain_low impedance_low
+    lassign [miller 40e3] gain_high
+    model::opamp_fit 1.0 40e3 $gain_low $gain_high $impedance_low {2e6 0.0}
+} -returnCodes error -match glob -result {op-amp output resistance above the pole reads*}
+
+test model-opamp-fit-flat {a gain that does not fall fails} -body {
+    lassign [miller 1.0] gain_low impedance_low
+    lassign [miller 40e3] gain_high impedance_high
+    model::opamp_fit 1.0 40e3 $gain_high $gain_low $impedance_low $impedance_high
+} -returnCodes error -match glob -result {op-amp gain does not fall*}
+
+test model-opamp {A0, GBW and output resistances of the ideal op-amp under its load} -body {
     set values [model::opamp $work [list [header] $blocks]]
     list [near [dict get $values a0] 1000 1e-3] [near [dict get $values gbw] 1e6 1e-3] \
-        [near [dict get $values r_out] 5e3 1e-3]
-} -result {1 1 1}
+        [near [dict get $values r_out] 5e3 1e-3] [near [dict get $values r_out_hf] 4e3 1e-3]
+} -result {1 1 1 1}
+
+test model-opamp-miller {1 Mohm at DC falling to 25 kohm, under the network's load} -body {
+    set values [model::opamp $work [list [header rout 1meg rshunt 25.641026k] $blocks]]
+    list [near [dict get $values a0] 1000 1e-3] [near [dict get $values gbw] 1e6 1e-3] \
+        [near [dict get $values r_out] 1e6 1e-3] [near [dict get $values r_out_hf] 25e3 1e-3]
+} -result {1 1 1 1}
 
 test model-opamp-double {twice the pole reads twice the GBW} -body {
     set values [model::opamp $work [list [header pole 2000] $blocks]]
@@ -88,10 +140,10 @@ test model-opamp-double {twice the pole reads twice the GBW} -body {
 # Closed loop
 
 # R2 and R3 are small, so the ideal filter is one pole of 100 kohm and every capacitor on
-# N1, N2 and PLUS, C2 taken 1 - beta times
+# N1, N2 and PLUS, C2 and the coupling from PLUS to OUT taken 1 - beta times
 test model-filter {-3 dB and INP capacitance of the ideal filter} -body {
     set values [model::filter $work [list [header a0 1e6] $blocks]]
-    set capacitance [expr {15.9155e-12 + 0.03e-12 + 0.1e-12 + 2e-12 + (1 - 2.25)*0.25e-12}]
+    set capacitance [expr {15.9155e-12 + 0.03e-12 + 0.1e-12 + 2e-12 + (1 - 2.25)*(0.25e-12 + 0.5e-12)}]
     set expected [expr {1/(2*3.14159265358979*100e3*$capacitance)}]
     list [near [dict get $values f3db_hz] $expected 0.005] [near [dict get $values c_inp_f] 2e-12 1e-3]
 } -result {1 1}
@@ -137,12 +189,47 @@ test model-noise-sigma {white density and its Gaussian steps} -body {
 
 # Model runs
 
-test model-f3db {the model's one-pole case reads 100 kHz} -body {
-    near [model::model_f3db $work $osdi 1.8 [first_order]] 100e3 0.005
+test model-response {the model's one-pole case reads 100 kHz and a gain of 2.2} -body {
+    set values [model::model_response $work $osdi 1.8 [first_order]]
+    list [near [dict get $values f3db_hz] 100e3 0.005] [near [dict get $values dc_gain] 2.2 1e-4]
+} -result {1 1}
+
+test model-response-double {twice C1 reads half} -body {
+    near [dict get [model::model_response $work $osdi 1.8 [first_order c1 31.831e-12]] f3db_hz] 50e3 0.005
 } -result 1
 
-test model-f3db-double {twice C1 reads half} -body {
-    near [model::model_f3db $work $osdi 1.8 [first_order c1 31.831e-12]] 50e3 0.005
+# a0 100 into half its load reads 50, and the loop with beta 2.2 then 50/(1 + 50/2.2)
+test model-response-loaded {the op-amp's output resistance divides its DC gain} -body {
+    set values [model::model_response $work $osdi 1.8 [first_order a0 100 r_out 55e3 r_out_hf 1e3]]
+    near [dict get $values dc_gain] [expr {50/(1 + 50/2.2)}] 1e-4
+} -result 1
+
+# The op-amp's 1 Mohm at DC into RF + RG of 54 kohm leaves a loaded gain of 51.23 for beta 2.25.
+# The ideal tracker's 1 Mohm and 1 nF load FILT in the channel and not in the model.
+test model-agreement {the model of the ideal channel reads its loaded DC gain and its edge} -body {
+    set includes [list [header rout 1meg rshunt 25.641026k] $blocks]
+    set parameters [lindex [model::network $work $includes $blocks] 0]
+    set parameters [dict merge $parameters [model::opamp $work $includes]]
+    set closed [model::filter $work $includes]
+    dict set parameters c_inp [dict get $closed c_inp_f]
+    set response [model::model_response $work $osdi 1.8 $parameters]
+    set loaded [expr {1000*54e3/(54e3 + 1e6)}]
+    list [near [dict get $response dc_gain] [expr {2.25*$loaded/($loaded + 2.25)}] 1e-4] \
+        [expr {[model::error_pct [dict get $response dc_gain] [dict get $closed dc_gain]] < 0.1}] \
+        [expr {[model::error_pct [dict get $response f3db_hz] [dict get $closed f3db_hz]] < 1}]
+} -result {1 1 1}
+
+# The same model with the coupling from PLUS to OUT taken to ground reads 6% low, against 0.5% with it
+test model-agreement-coupling {a coupling taken to ground moves the edge} -body {
+    set includes [list [header rout 1meg rshunt 25.641026k] $blocks]
+    set parameters [lindex [model::network $work $includes $blocks] 0]
+    set parameters [dict merge $parameters [model::opamp $work $includes]]
+    set closed [model::filter $work $includes]
+    dict set parameters c_inp [dict get $closed c_inp_f]
+    dict set parameters c3 [expr {[dict get $parameters c3] + [dict get $parameters c_plus_filt]}]
+    dict set parameters c_plus_filt 0
+    set response [model::model_response $work $osdi 1.8 $parameters]
+    expr {[model::error_pct [dict get $response f3db_hz] [dict get $closed f3db_hz]] > 4}
 } -result 1
 
 test model-error-pct {model against transistors, in both orders} -body {

@@ -1,8 +1,10 @@
 * Ideal blocks with known answers, for the model bench tests
 * network: R1' 80k, R2 and R3 1k, RF 30k, RG 40k to VDD and 60k to VSS (24k in parallel),
 * C1 15.9155p (100 kHz with the 20k source), C2 a 0.2 pF MIM and 0.05 pF of wiring to OUT,
-* 0.03 pF of wiring from N2 to ground, C3 0.1 pF; only R1' makes noise
-* op-amp: gain a0 with one pole, output resistance rout, 2 pF at INP
+* 0.03 pF of wiring from N2 to ground, C3 0.1 pF, couplings of 0.01 pF from N1 to PLUS, 0.005 pF
+* from N2 to PLUS and 0.5 pF from PLUS to OUT; only R1' makes noise
+* op-amp: gain a0 with one pole, 2 pF at INP, output resistance rout beside rshunt and a
+* capacitor that share the gain's pole, so the output resistance falls to rout*rshunt/(rout + rshunt)
 * tracker: 1 Mohm and 1 nF; slicer: tanh of gain slicer_gain about slicer_offset
 .subckt sky130_fd_pr__cap_mim_m3_1 c0 c1 w=1 l=1
 c0 c0 c1 {w*l*2e-15}
@@ -16,6 +18,9 @@ cw_out N2 OUT 0.05p
 cw_ground N2 VSS 0.03p
 r3 N2 PLUS 1k noisy=0
 c3 PLUS VSS 0.1p
+cc_n1_plus N1 PLUS 0.01p
+cc_n2_plus N2 PLUS 0.005p
+cc_plus_out PLUS OUT 0.5p
 rf OUT MINUS 30k noisy=0
 rg_top VDD MINUS 40k noisy=0
 rg_bottom MINUS VSS 60k noisy=0
@@ -27,6 +32,8 @@ r1 g1 n1 1k noisy=0
 c1 n1 VSS {1/(2*3.14159265358979*pole*1k)}
 bbuf g2 VSS v = 0.5*v(VDD) + v(n1)
 rout g2 OUT {rout} noisy=0
+rshunt OUT shunt {rshunt} noisy=0
+cshunt shunt g2 {1/(2*3.14159265358979*pole*(rout + rshunt))}
 rib IB VSS 1meg noisy=0
 .ends
 .subckt bias VDD VSS IB_OPAMP IB_TRACKER IB_SLICER
