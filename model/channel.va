@@ -81,13 +81,13 @@ module channel(vdd, vss, src, filt, thr, wake);
         I(pole, vss) <+ V(pole, vss) - a0*V(plus, minus);
         I(pole, vss) <+ tau*ddt(V(pole, vss));
 
-        // Output impedance r_out, falling to r_out_hf above the same pole as the Miller capacitor
-        // closes the output stage's loop: r_out beside r_shunt and c_shunt in series
+        // Output impedance: r_out beside r_shunt and c_shunt in series, so that it falls to
+        // r_out_hf above the gain's own pole, where the Miller capacitor closes the output loop
         r_shunt = r_out*r_out_hf/(r_out - r_out_hf);
         c_shunt = tau/(r_out + r_shunt);
         I(filt, vss) <+ (V(filt, vss) - vmid - V(pole, vss))/r_out;
         I(filt, shunt) <+ V(filt, shunt)/r_shunt;
-        I(shunt, vss) <+ c_shunt*ddt(V(shunt, vss) - vmid - V(pole, vss));
+        I(shunt, vss) <+ c_shunt*(ddt(V(shunt, pole)) - 0.5*ddt(V(vdd, vss)));
 
         // Tracker: first-order lag of FILT on a unit conductance
         I(thr, vss) <+ V(thr, filt);

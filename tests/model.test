@@ -141,12 +141,13 @@ test model-opamp-double {twice the pole reads twice the GBW} -body {
 
 # R2 and R3 are small, so the ideal filter is one pole of 100 kohm and every capacitor on
 # N1, N2 and PLUS, C2 and the coupling from PLUS to OUT taken 1 - beta times
-test model-filter {-3 dB and INP capacitance of the ideal filter} -body {
+test model-filter {-3 dB, DC gain and INP capacitance of the ideal filter} -body {
     set values [model::filter $work [list [header a0 1e6] $blocks]]
     set capacitance [expr {15.9155e-12 + 0.03e-12 + 0.1e-12 + 2e-12 + (1 - 2.25)*(0.25e-12 + 0.5e-12)}]
     set expected [expr {1/(2*3.14159265358979*100e3*$capacitance)}]
-    list [near [dict get $values f3db_hz] $expected 0.005] [near [dict get $values c_inp_f] 2e-12 1e-3]
-} -result {1 1}
+    list [near [dict get $values f3db_hz] $expected 0.005] [near [dict get $values dc_gain] 2.25 1e-4] \
+        [near [dict get $values c_inp_f] 2e-12 1e-3]
+} -result {1 1 1}
 
 # Threshold and slicer
 
