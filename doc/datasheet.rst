@@ -351,9 +351,10 @@ Model
 A Verilog-A model (``model/channel.va``, compiled by OpenVAF) holds the filter's state equations,
 the follower's first-order tracker and a slicer with offset, hysteresis and finite gain. The
 ``model`` command bench measures every parameter from block runs at the corner that sign-off sets,
-with the core extracted, and compares the model's -3 dB frequency with the transistor filter's in
-the same run. *Channel model* (``doc/model.rst``) gives its equations and its parameters at the
-three corners.
+with the core extracted, and compares the model's -3 dB frequency and DC gain with the transistor
+filter's in the same run. The figures below are from
+``signoff sim signoff/channel.toml model --corner X``. *Channel model* (``doc/model.rst``) gives
+its equations and its parameters at the three corners.
 
 .. list-table::
    :header-rows: 1
@@ -371,14 +372,29 @@ three corners.
      - 53.20
    * - Model -3 dB (kHz)
      - 34 to 60
-     - 44.14
-     - 36.62
-     - 54.04
-   * - Model against transistors (%)
+     - 44.38
+     - 36.85
+     - 52.98
+   * - Model against transistors, -3 dB (%)
      - at most 3
-     - 0.89
-     - 0.96
-     - 1.60
+     - 0.365
+     - 0.349
+     - 0.406
+   * - Transistor filter DC gain, extracted
+     - printed
+     - 2.0875
+     - 2.0905
+     - 2.0625
+   * - Model DC gain
+     - printed
+     - 2.0867
+     - 2.0899
+     - 2.0615
+   * - Model against transistors, DC gain (%)
+     - at most 1
+     - 0.037
+     - 0.031
+     - 0.045
    * - Bit errors of the model over 10,000 random bits
      - printed
      - 0
@@ -516,9 +532,10 @@ row must fail on it. The results are from the CI run of this revision.
      - C1 one unit short and C3 one unit over
 
 The C2 fault has a second entry, ``c2_to_ground_model``, caught by ``model_f3db``. The model keeps
-C2 on the op-amp output as its equations say, while the transistor filter carries the slip. In the
-CI run the transistor filter read 7.94, 6.50 and 9.96 kHz and the model 43.49, 36.18 and
-53.07 kHz at tt, slow_cold and fast_hot, an error of 448, 456 and 433%.
+C2 on the op-amp output as its equations say, while the transistor filter carries the slip. In
+``signoff sim signoff/channel.toml model`` on a copy with the fault's patch applied, the transistor
+filter read 7.94, 6.50 and 9.96 kHz and the model 43.72, 36.40 and 51.90 kHz at tt, slow_cold and
+fast_hot, an error of 451, 460 and 421%.
 
 Schematics
 ----------

@@ -466,12 +466,26 @@ Model that followed the C2 fault
    again without N2's MIM devices: C2 is the MIM array plus the wiring to OUT, the rest of the
    wiring goes to ground, and the fault reads 448% at tt while the model stays at 43.5 kHz.
 
-Output impedance with a capacitive part (not kept)
-   The op-amp's Thevenin impedance is 17.8 - j23.8 kohm at 40 kHz at tt and 0.8 Mohm at DC.
-   Modelled as a resistance in series with a DC resistance shunted by a capacitor, fitted at
-   1 Hz and 40 kHz, the agreement became -2.25% at tt and -2.91% at fast_hot against -0.89% and
-   +1.61% with the real part alone (model deck copies, not kept). The model keeps one
-   resistance.
+Model DC gain 1.7% high
+   The model's op-amp took A0 from its gain at 1 Hz but its output resistance from the real
+   part of its impedance at 40 kHz (17.8, 12.6 and 31.1 kohm at tt, slow_cold and fast_hot),
+   while the impedance is 0.80, 0.56 and 1.07 Mohm at DC. Loaded by RF and RG, the model's DC
+   loop gain A0 (RF + RG) / (RF + RG + R_out) / beta was 57.7 dB at fast_hot against 34.58 dB
+   from ``loop`` at 100 Hz, and the model's DC gain read 2.0976 against the transistors'
+   2.0625 (the bench of the previous revision at fast_hot). Gain and impedance are now both
+   taken at 1 Hz, and the impedance falls to R_out,hf above the gain's pole, as the Miller
+   capacitor makes it do. The loop gain is now 34.58 dB, and the DC gain agrees within 0.045%
+   (``signoff sim signoff/channel.toml model`` at the three corners, extracted core).
+
+Edge low once the loop gain was right
+   With the op-amp corrected alone, the model's -3 dB frequency read 2.25%, 1.90% and 2.91%
+   below the transistors' at tt, slow_cold and fast_hot (``signoff sim signoff/channel.toml
+   model`` on that working copy, not kept), against 0.89 to 1.60% before. The same
+   impedance had been tried once and dropped for that reason. The excess loop gain had hidden an
+   error of the network: the bench took each node's whole capacitance to ground, while about
+   0.4 pF of it couples to the other nodes (115 fF from N1 to PLUS, 41 fF from PLUS to FILT).
+   The bench now reads the couplings from the currents into the other nodes and the model
+   carries them, and the error is 0.37, 0.35 and 0.41% (same runs).
 
 Negative delay in the pattern run
    With ``.options interp`` a ``meas ... when`` on WAKE returned -23.7 ms for a crossing near

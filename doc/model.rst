@@ -2,8 +2,9 @@ Channel model
 =============
 
 The Verilog-A model ``model/channel.va`` describes the channel by its state equations. It has
-the filter's three capacitor nodes and the op-amp's pole, the follower's first-order tracker, and
-a slicer with offset, hysteresis and finite gain. OpenVAF compiles it into
+the filter's three capacitor nodes with their couplings, the op-amp's pole and its output
+impedance, the follower's first-order tracker, and a slicer with offset, hysteresis and finite
+gain. OpenVAF compiles it into
 ``build/model/channel.osdi`` (``make model``), so it uses ``ddt`` alone and runs in ngspice as an
 OSDI device. Every parameter comes from block runs at the corner that sign-off sets, with the
 op-amp and the filter network extracted from their layouts and the other blocks from their
@@ -23,13 +24,22 @@ taken from VSS, the ladder reads:
 
    (C_3 + C_{inp}) \dot v_+ = \frac{v_2 - v_+}{R_3}
 
-The gain network sets MINUS from FILT through RF and from each rail through 2·RG. The op-amp is
-a Thevenin source with one pole behind its output resistance:
+C1 and C3 are the nodes' capacitances to ground. Eight pairs of the nodes N1, N2, PLUS, MINUS
+and FILT also carry a coupling capacitance C_xy from the extracted wiring (listed below), which
+adds C_xy d(v_x - v_y)/dt to the current that leaves node x and takes it from node y. The gain
+network sets MINUS from FILT through RF and from each rail through 2·RG.
+
+The op-amp is a Thevenin source at V_DD/2 + v_p with one pole, behind an output impedance that
+shares that pole. The impedance is R_out at DC and falls to R_out,hf above the pole, because the
+Miller capacitor closes a loop around the output stage there:
 
 .. math::
 
-   \frac{A_0}{2\pi\,GBW} \dot v_p + v_p = A_0 (v_+ - v_-), \qquad
-   i_{out} = \frac{V_{DD}/2 + v_p - v_{filt}}{R_{out}}
+   \tau \dot v_p + v_p = A_0 (v_+ - v_-), \qquad \tau = \frac{A_0}{2\pi\,GBW}, \qquad
+   Z_{out}(s) = R_{out}\,\frac{1 + s\tau R_{out,hf}/R_{out}}{1 + s\tau}
+
+The model builds Z_out from R_out in parallel with R_s and C_s in series, where
+R_s = R_out R_out,hf / (R_out - R_out,hf) and C_s = τ / (R_out + R_s).
 
 The threshold follows FILT with the tracker's time constant, and WAKE is a tanh to the rails
 whose trip point moves by half the hysteresis with WAKE's own state s (-1 low, +1 high):
@@ -55,18 +65,22 @@ The ``model`` bench (``benches/model.tcl``) measures each parameter with these b
    * - R1', R2, R3, RF, RG
      - DC currents into ``filter_network`` with a source on every node, N1 and N2 by their
        hierarchical names, at the corner's temperature
-   * - C1, C3
-     - AC current at 1 kHz into N1 and PLUS, every other node at AC ground
+   * - C1, C3, couplings
+     - AC current at 1 kHz into N1 and PLUS, every other node at AC ground. The currents into
+       the other nodes give the couplings, and each node's capacitance less its couplings goes
+       to ground.
    * - C2, N2 wiring
      - The same at N2, and again on a copy of the network without N2's MIM devices. C2 is the
-       MIM array plus the wiring to OUT, and the rest of the wiring goes to ground. The model
-       returns C2 to the op-amp output wherever the layout returns it.
-   * - A0, GBW, output resistance
+       MIM array plus the wiring to OUT, and the rest of the wiring, less its couplings, goes to
+       ground. The model returns C2 to the op-amp output wherever the layout returns it.
+   * - A0, GBW, R_out, R_out,hf
      - ``opamp`` biased by ``bias`` and loaded by the network, the tracker and the slicer,
        open at AC through large inductors and driven through large capacitors. A differential
-       drive and a current into the output give the Thevenin gain and impedance. A0 is the gain
-       at 1 Hz, the pole is fitted through the gain at 40 kHz, and the output resistance is the
-       real part of the impedance at 40 kHz.
+       drive and a current into the output give the Thevenin gain and impedance at 1 Hz and
+       40 kHz. A0 and R_out are the gain and the real part of the impedance at 1 Hz, so the
+       loaded DC gain is the transistors'. The pole is fitted through the gain at 40 kHz, and
+       R_out,hf follows from the impedance Z at 40 kHz with the same pole:
+       Z (1 + jf/f_p) = R_out + j (f/f_p) R_out,hf.
    * - C_inp
      - INP's capacitance in the closed-loop filter at 10 kHz, through a 0 V meter
    * - tau_T
@@ -107,22 +121,22 @@ corners, with the op-amp and the filter network extracted:
      - 25.00
      - 27.45
      - 22.19
-   * - C1 (pF)
-     - 59.45
-     - 66.76
-     - 52.55
+   * - C1 to ground (pF)
+     - 59.22
+     - 66.54
+     - 52.32
    * - C2 (pF)
      - 24.22
      - 27.20
      - 21.41
    * - N2 wiring to ground (pF)
-     - 0.53
-     - 0.55
-     - 0.52
-   * - C3 (pF)
-     - 15.03
-     - 16.84
-     - 13.31
+     - 0.45
+     - 0.47
+     - 0.43
+   * - C3 to ground (pF)
+     - 14.80
+     - 16.61
+     - 13.08
    * - C_inp (pF)
      - 1.484
      - 1.488
@@ -135,10 +149,14 @@ corners, with the op-amp and the filter network extracted:
      - 6.50
      - 4.87
      - 7.97
-   * - Output resistance (kohm)
-     - 17.8
-     - 12.6
-     - 31.1
+   * - R_out, at DC (kohm)
+     - 798.3
+     - 562.0
+     - 1065.9
+   * - R_out,hf, above the pole (kohm)
+     - 17.07
+     - 12.20
+     - 25.41
    * - tau_T (ms)
      - 1.991
      - 2.176
@@ -160,12 +178,59 @@ corners, with the op-amp and the filter network extracted:
      - 39.40
      - 29.57
 
+The couplings from the same runs, in fF:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Coupling
+     - tt
+     - slow_cold
+     - fast_hot
+   * - N1 to N2
+     - 19.6
+     - 16.2
+     - 23.0
+   * - N1 to PLUS
+     - 115.2
+     - 115.2
+     - 115.2
+   * - N1 to FILT
+     - 49.3
+     - 49.3
+     - 49.3
+   * - N1 to MINUS
+     - 42.7
+     - 42.7
+     - 42.7
+   * - N2 to PLUS
+     - 36.0
+     - 32.5
+     - 39.4
+   * - N2 to MINUS
+     - 24.7
+     - 24.7
+     - 24.7
+   * - PLUS to FILT
+     - 40.9
+     - 40.9
+     - 40.9
+   * - PLUS to MINUS
+     - 38.8
+     - 38.8
+     - 38.8
+
 Agreement
 ---------
 
 The bench runs the model's AC response from the source to FILT and compares its -3 dB
-frequency with the transistor filter's, taken in the same bench from ``channel`` exactly as
-``filter_ac`` does. The specification allows 3%.
+frequency and its DC gain (FILT over the source at 100 Hz) with the transistor filter's, taken
+in the same bench from ``channel`` with the 20 kohm source, exactly as ``filter_ac`` takes
+``f3db_khz`` and ``dc_gain``. The specification allows 3% on the -3 dB frequency, and the
+project row ``model_gain`` allows 1% on the DC gain. The figures are from
+``signoff sim signoff/channel.toml model --corner X``, with the op-amp and the filter network
+extracted:
 
 .. list-table::
    :header-rows: 1
@@ -175,23 +240,43 @@ frequency with the transistor filter's, taken in the same bench from ``channel``
      - tt
      - slow_cold
      - fast_hot
-   * - Transistors, extracted core (kHz)
+   * - Transistors, -3 dB (kHz)
      - 44.54
      - 36.98
      - 53.20
-   * - Model (kHz)
-     - 44.14
-     - 36.62
-     - 54.04
-   * - Error (%)
-     - 0.89
-     - 0.96
-     - 1.60
+   * - Model, -3 dB (kHz)
+     - 44.38
+     - 36.85
+     - 52.98
+   * - Error, -3 dB (%)
+     - 0.365
+     - 0.349
+     - 0.406
+   * - Transistors, DC gain
+     - 2.0875
+     - 2.0905
+     - 2.0625
+   * - Model, DC gain
+     - 2.0867
+     - 2.0899
+     - 2.0615
+   * - Error, DC gain (%)
+     - 0.037
+     - 0.031
+     - 0.045
+
+The DC gain depends on the op-amp's loop gain under its load, A0 (RF + RG) / (RF + RG + R_out)
+over beta. From the parameters above it is 34.58 dB at fast_hot, and ``loop`` reads 34.58 dB at
+100 Hz (``signoff sim signoff/channel.toml loop --corner fast_hot``, extracted core).
 
 The project row ``model_f3db_window`` holds the model's own -3 dB frequency to 34 to 60 kHz.
+
 With the planted C2 fault (C2 returned to VSS in the schematic writer and the layout), the
-transistor filter falls to 7.94 kHz at tt while the model stays at 43.49 kHz, and the error
-reads 448% (one run of the bench at tt on a patched copy).
+transistor filter falls to 7.94, 6.50 and 9.96 kHz at tt, slow_cold and fast_hot while the
+model stays at 43.72, 36.40 and 51.90 kHz, and the -3 dB error reads 451, 460 and 421%. The runs
+are the same ``signoff sim`` on a copy with the fault's patch applied and
+``make netlists layout model`` rebuilt. The fault moves the DC gain by at most 0.011%, so
+``model_gain`` stays met under it.
 
 Error rate
 ----------
@@ -216,7 +301,7 @@ with the nominal offset and with the offset limit of 10 mV at IN, 10,000 bits a 
 outside CI and writes ``doc/waterfall_table.rst`` and ``doc/waterfall.png``. As in ``ook``, a
 WAKE that does not rise after the preamble counts every bit as an error, so a slicer held off
 by the offset reads a rate of 1. With the nominal offset the model reads no error down to 2 mV.
-At the offset limit it needs more than 16 mV, errs on 41% of the bits at 18 mV and 0.22% at
+At the offset limit it needs more than 16 mV, errs on 41% of the bits at 18 mV and 0.23% at
 28 mV, and on none from 32 mV.
 
 .. include:: waterfall_table.rst
@@ -226,9 +311,11 @@ At the offset limit it needs more than 16 mV, errs on 41% of the bits at 18 mV a
 Limits of the model
 -------------------
 
-- The op-amp's output impedance is a resistance, taken at 40 kHz. Its real impedance falls
-  from about 0.8 Mohm at DC and is partly capacitive in the band.
-- The resistors are lumped, so their distributed wiring capacitance enters each node whole.
+- The op-amp has one pole, and its impedance is fitted at 1 Hz and 40 kHz. The output stage's
+  own pole and the right-half-plane zero are left out.
+- The resistors are lumped, so their distributed capacitance enters the node capacitances and
+  couplings as they read at 1 kHz. IN is not a node of the model, so its own couplings go to
+  ground.
 - The slicer gain is bounded below by the ramp's time step. The model's delay (7.5 us at tt)
   is shorter than the channel's, because the slicer's own delay is not modelled.
 - The tracker is first order, and its MOS capacitor is taken at the operating point.

@@ -59,8 +59,9 @@ from `signoff sim signoff/channel.toml model --corner C`, with the same cells ex
 | Input pair's least VDS over the same range (mV) | at least 100 | 591 | 335 | 834 | extracted, `inrange` |
 | Bias settling after a 1 ms ramp (us) | at most 100 | 0 | 0 | 0 | extracted, `startup` |
 | Power at rest, 10 samples (uW) | at most 80 | 74.0 to 77.7 | | | extracted, `rest` |
-| Model against transistors, -3 dB (%) | at most 3 | 0.89 | 0.96 | 1.60 | model and extracted, `model` |
-| Model -3 dB frequency (kHz) | 34 to 60 | 44.14 | 36.62 | 54.04 | model, `model` |
+| Model against transistors, -3 dB (%) | at most 3 | 0.37 | 0.35 | 0.41 | model and extracted, `model` |
+| Model against transistors, DC gain (%) | at most 1 | 0.04 | 0.03 | 0.05 | model and extracted, `model` |
+| Model -3 dB frequency (kHz) | 34 to 60 | 44.38 | 36.85 | 52.98 | model, `model` |
 | Model bit errors, 10,000 random bits | printed | 0 | 0 | 0 | model, `model` |
 
 The rows at fast_hot and -40 C and at slow_cold and 1.98 V are the project's own, for two corner
