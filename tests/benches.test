@@ -121,16 +121,33 @@ test startup-never {a bias that never starts reads the whole window} -body {
     expr {int([dict get [run_bench startup [fixture ideal_blocks.spice] {never 1}] settle_us])}
 } -result 500
 
-test rest-power {36 uW from 20 uA at 1.8 V at rest} -body {
-    format %.2f [dict get [run_bench rest [fixture ideal_channel.spice] {supply_load 90k}] rest_power_uw]
-} -result 36.00
+test rest-both-states {a latch inside its hysteresis holds either state, and the worse power is taken} -body {
+    set f [run_bench rest [fixture latch_channel.spice] {high_load 90k low_load 60k}]
+    list [expr {int([dict get $f wake_from_high])}] [expr {int([dict get $f wake_from_low])}] \
+        [format %.2f [dict get $f power_from_high_uw]] [format %.2f [dict get $f power_from_low_uw]] \
+        [format %.2f [dict get $f rest_power_uw]]
+} -result {1 0 36.00 54.00 54.00}
 
-test rest-level {WAKE rests at the sign of the offset, both ways, and does not toggle} -body {
-    set high [run_bench rest [fixture ideal_channel.spice] {slicer_offset -0.001}]
-    set low [run_bench rest [fixture ideal_channel.spice] {slicer_offset 0.001}]
-    list [expr {int([dict get $high wake_high])}] [expr {int([dict get $low wake_high])}] \
-        [expr {int([dict get $high wake_toggles])}]
-} -result {1 0 0}
+test rest-worse-high {the high state drawing more sets the figure the other way round} -body {
+    set f [run_bench rest [fixture latch_channel.spice] {high_load 60k low_load 90k}]
+    list [format %.2f [dict get $f power_from_high_uw]] [format %.2f [dict get $f rest_power_uw]]
+} -result {54.00 54.00}
+
+test rest-offset-sign {a drive beyond the hysteresis rests at its sign from either start} -body {
+    set high [run_bench rest [fixture latch_channel.spice] {thr_offset -2m high_load 60k low_load 90k}]
+    set low [run_bench rest [fixture latch_channel.spice] {thr_offset 2m high_load 60k low_load 90k}]
+    list [expr {int([dict get $high wake_from_high])}] [expr {int([dict get $high wake_from_low])}] \
+        [expr {int([dict get $low wake_from_high])}] [expr {int([dict get $low wake_from_low])}] \
+        [format %.2f [dict get $low rest_power_uw]]
+} -result {1 1 0 0 36.00}
+
+test rest-stuck {a WAKE that does not follow the second stage gives no figure} -body {
+    dict exists [run_bench rest [fixture latch_channel.spice] {stuck 1}] rest_power_uw
+} -result 0
+
+test rest-no-latch {a channel without the second-stage nodes gives no figure} -body {
+    expr {[catch {run_bench rest [fixture ideal_channel.spice]} f] || ![dict exists $f rest_power_uw]}
+} -result 1
 
 test follower-butterworth {a Q of 0.707 at 3 MHz reads no peaking and 3 MHz} -body {
     set f [run_bench follower [fixture follower_channel.spice] {fq 0.7071}]
