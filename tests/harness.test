@@ -4,9 +4,15 @@ package require tcltest 2
 namespace import ::tcltest::*
 set root [file dirname [file dirname [file normalize [info script]]]]
 
+# Refuse to run inside a scratch harness: one that ignored its folder would source this file again
+# and recurse without end.
+if {[info exists env(CHANNEL_SCRATCH_HARNESS)]} {
+    error "harness.test sourced by a scratch harness run"
+}
+
 # Run the harness on a scratch folder of the given case files; returns the exit code and the output
 proc run_harness {name files} {
-    global root
+    global root env
     set dir [file join $root build tests $name]
     file delete -force $dir
     file mkdir $dir
@@ -14,7 +20,10 @@ proc run_harness {name files} {
         file copy [file join $root tests cases harness $file] $dir
     }
     set code 0
-    if {[catch {exec [info nameofexecutable] [file join $root tests all.tcl] $dir 2>@1} output options]} {
+    set env(CHANNEL_SCRATCH_HARNESS) 1
+    set failed [catch {exec [info nameofexecutable] [file join $root tests all.tcl] $dir 2>@1} output options]
+    unset env(CHANNEL_SCRATCH_HARNESS)
+    if {$failed} {
         set status [lindex [dict get $options -errorcode] 0]
         if {$status ne "CHILDSTATUS"} { error "harness did not run: $output" }
         set code [lindex [dict get $options -errorcode] 2]
