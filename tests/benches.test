@@ -149,6 +149,27 @@ test rest-no-latch {a channel without the second-stage nodes gives no figure} -b
     expr {[catch {run_bench rest [fixture ideal_channel.spice]} f] || ![dict exists $f rest_power_uw]}
 } -result 1
 
+# signal_gain over supply_gain, less the signal's own pole at 10 kHz
+proc rejection {ratio f} { expr {20*log10($ratio) - 10*log10(1 + ($f/10e3)**2)} }
+
+test psrr-known {a supply coupling of 0.5 against a gain of 2 reads 12.04 dB less the pole} -body {
+    set f [run_bench psrr [fixture psrr_channel.spice]]
+    list [near [dict get $f psrr_100_db] [rejection 4 100] 0.01] [near [dict get $f psrr_1k_db] [rejection 4 1e3] 0.01] \
+        [near [dict get $f psrr_10k_db] [rejection 4 10e3] 0.01] [near [dict get $f psrr_30k_db] [rejection 4 30e3] 0.02]
+} -result {1 1 1 1}
+
+test psrr-half {half the supply coupling reads 6.02 dB more} -body {
+    format %.2f [dict get [run_bench psrr [fixture psrr_channel.spice] {supply_gain 0.25}] psrr_1k_db]
+} -result [format %.2f [rejection 8 1e3]]
+
+test psrr-negative {a supply coupling above the signal gain reads below 0 dB} -body {
+    format %.2f [dict get [run_bench psrr [fixture psrr_channel.spice] {supply_gain 4}] psrr_100_db]
+} -result [format %.2f [rejection 0.5 100]]
+
+test psrr-missing {a channel without the preamp's outputs fails} -body {
+    run_bench psrr [fixture ideal_channel.spice]
+} -returnCodes error -match glob -result {ngspice failed on psrr*}
+
 test follower-butterworth {a Q of 0.707 at 3 MHz reads no peaking and 3 MHz} -body {
     set f [run_bench follower [fixture follower_channel.spice] {fq 0.7071}]
     list [expr {[dict get $f follower_peaking_db] < 0.01}] [near [dict get $f follower_bw_mhz] 3.0 0.03]
