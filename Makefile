@@ -10,7 +10,7 @@ NETLISTS := $(patsubst %,build/netlist/%.spice,$(CELLS))
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlists sizing layout picture schematic-pictures model generated test check signoff tt crossings plots waterfall clean
+.PHONY: all netlists sizing layout picture schematic-pictures model generated test check signoff tt crossings ripple plots waterfall clean
 
 all: netlists
 
@@ -99,13 +99,17 @@ check: test signoff
 
 # Channel figures at the typical corner
 tt: netlists layout
-	@for bench in filter_ac noise loop follower inrange startup offset ook sizing; do \
+	@for bench in filter_ac noise loop follower inrange startup offset ook psrr sizing; do \
 	  signoff sim signoff/channel.toml $$bench --corner tt || exit 1; \
 	done
 
 # Corner crossings, run once outside CI; writes doc/crossings_table.rst
 crossings: netlists layout
 	tclsh crossings/run.tcl
+
+# OOK with supply ripple, run once outside CI; writes doc/ripple_table.rst
+ripple: netlists layout
+	tclsh ripple/run.tcl
 
 # Datasheet plots, run outside CI; writes doc/*.png and doc/plots_figures.rst
 plots: netlists layout

@@ -8,6 +8,12 @@ proc run_bench {bench fixture {params {}} {vdd 1.8}} {
     set file [open [file join $root benches $bench.sp]]
     set text [read $file]
     close $file
+    run_deck $bench $text $fixture $params $vdd
+}
+
+# Run the text of a deck the same way
+proc run_deck {bench text fixture {params {}} {vdd 1.8}} {
+    global root
     set replacement ".include $fixture"
     foreach {name value} $params { append replacement "\n.param $name=$value" }
     if {![regsub -line {^\.include build/netlist/channel\.spice$} $text $replacement text]} {
