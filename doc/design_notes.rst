@@ -75,6 +75,23 @@ CI time with the core drawn
    ``ook`` sets the time. The CI before the model took 20 min 8 s with one crossing run
    sharing the machine.
 
+Harness passed with a test file that failed to source
+   ``tests/all.tcl`` dropped the result of ``runAllTests``. A test file that fails while it is
+   sourced prints "Test file error", runs none of its tests and counts no failure, so the harness
+   exited 0 whenever another file passed. It now exits non-zero on that result as well, and
+   ``tests/harness.test`` runs it on scratch folders under ``build/tests`` (one passing file, then
+   the same with a file that fails to source). Run against the old harness, which ignores a folder
+   argument, the test ran the whole suite, which sourced the harness test again and recursed
+   without end. The harness test now refuses to run inside a scratch harness.
+
+Resting power read one slicer state
+   ``rest`` measured the state that the operating point happened to leave the slicer in. The
+   bench now solves the operating point twice, with the second stage's diode nodes held high and
+   then low (``.ic`` on ``load_a`` and ``load_b``), releases them, and averages the supply current
+   over the second millisecond of each run. It prints both powers, the WAKE level each run ends
+   in, and the worse power as ``rest_power_uw``. A run whose WAKE does not start in the state it
+   was set to leaves the figure unprinted, because ngspice ignores an ``.ic`` on a missing node.
+
 Channel
 -------
 
@@ -120,6 +137,37 @@ Noise over the limit with high passives away from -40 C
    edge sits at 35.7 kHz at 27 C, close to the 38 kHz band edge, and the resistors are 14% higher.
    No change outside the ladder closes a gap of this size, so the cases stay listed in
    ``signoff/pending`` until a trim centres R·C.
+
+Supply rejection of the gain network
+   FILT rests at VDD/2 + beta*(0.9 V - VDD/2) through the gain network's divider, so it moves by
+   about 0.53 of any supply ripple, and THR follows only below about 80 Hz. Above 10 kHz the
+   Miller op-amp's own rejection falls as well. ``psrr`` reads the signal gain over the supply
+   gain at the slicer preamp's output (``signoff sim signoff/channel.toml psrr --corner C``, core
+   extracted):
+
+   =========  ===========  ===========  ============  ============
+   Corner     100 Hz (dB)  1 kHz (dB)   10 kHz (dB)   30 kHz (dB)
+   =========  ===========  ===========  ============  ============
+   tt         11.69        11.62        7.54          -1.75
+   slow_cold  11.68        11.59        6.30          -4.18
+   fast_hot   11.78        11.74        8.80          0.83
+   =========  ===========  ===========  ============  ============
+
+   The stretch row of 30 dB at 1 kHz stays unmet and is listed in ``signoff/pending``. It is a
+   property of the topology, and nothing in this revision was changed for it. A later revision
+   may reference the gain network to a supply-independent level.
+
+Bit errors with 30 kHz supply ripple
+   With 20 mV peak-to-peak on VDD (``make ripple``, core extracted, nominal die) the channel makes
+   no errors at 1 kHz at the three corners, but 3, 24 and 9 errors at 30 kHz at tt, slow_cold and
+   fast_hot. At tt the largest error-free step is 60 mV at 1 kHz and 10 mV at 30 kHz. Every error
+   at tt with 15 mV is a zero of the sparse record, where THR sits closest to the zero level.
+   There FILT - THR swings by about 38 mV peak-to-peak at 30 kHz, reaches 1 to 3 mV above THR
+   about 5 us before the sample, and the slicer, which answers so small an overdrive slowly, still
+   reads high at the sample (a copy of the run that prints FILT - THR before each wrong bit, not
+   kept). The count is not monotonic in the amplitude (10 errors at 15 mV, 3 at 20 mV), because
+   30 kHz is three times the bit rate, so every bit meets the ripple at the same phase, and the
+   delay that sets the sample points is itself measured with the ripple on.
 
 Op-amp
 ------
@@ -376,6 +424,18 @@ Slicer trips further apart on a ramp
    because the diode nodes of the second stage now slew across 0.5 V on 0.125 uA when the pair
    switches. The bench takes the mean of both trips, so its offset does not move. The channel's
    delay in ``ook`` grows from 9.6 to 10.4 us at tt and from 10.5 to 12.4 us at slow_cold.
+
+WAKE at rest set by history
+   With no transmission the slicer's drive at rest is the sum of the offsets, and on seven of the
+   ten samples of ``rest`` at tt it lies inside the hysteresis, so WAKE keeps whichever level it
+   had. The old bench read samples 6 and 8 low and the other eight high, and samples 6 and 8 were
+   the two whose operating point needed true gmin stepping. Run from both states (``signoff sim
+   signoff/channel.toml rest --corner tt``, core extracted), samples 5 (high), 6 and 8 (low) rest
+   in the same state from either start, and the other seven hold the state they start in. The low
+   state draws 0.22 to 0.25 uW more (about 0.13 uA), because only in that state does the mirror
+   branch M8 and M9 that pulls stage_out low conduct. The row reads 73.96 to 77.89 uW, the highest
+   on sample 2 in the low state, against 77.65 uW that the old bench read on that sample in the
+   high state.
 
 Filter network layout
 ---------------------
