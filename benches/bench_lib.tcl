@@ -70,6 +70,19 @@ proc bench::rst_table {header rows} {
     join $lines \n
 }
 
+# Subsection heading of a generated RST table
+proc bench::rst_heading {title} {
+    return "$title\n[string repeat ~ [string length $title]]\n"
+}
+
+# List the failed runs of a script and exit non-zero, or return when there are none
+proc bench::exit_on_failures {tag failures} {
+    if {![llength $failures]} { return }
+    puts "$tag: [llength $failures] runs failed or lack a figure"
+    foreach failure $failures { puts "  $failure" }
+    exit 1
+}
+
 # Figures that signoff sim prints for one bench, as a dict of "CORNER[ at]" to name and value
 proc bench::sim_figures {text bench} {
     set result [dict create]

@@ -19,6 +19,9 @@ let rel_db = gain_db - dc_db
 meas ac f3db when rel_db=-3 fall=1
 meas ac rel300 find rel_db at=300e3
 meas ac wide_db max rel_db from=300e3 to=10e6
+if rel300 gt wide_db
+  let wide_db = rel300
+end
 let f3db_khz = f3db/1e3
 let atten_300k_db = -rel300
 let atten_wide_db = -wide_db

@@ -40,4 +40,24 @@ test bench-figure-trailing {a figure with text after its number fails} -body {
     bench::figure "f3db_hz = 4.45e+04 Hz\n" f3db_hz
 } -returnCodes error -match glob -result {no figure f3db_hz*}
 
+test bench-rst-heading {a title underlined to its own length} -body {
+    bench::rst_heading "Misses"
+} -result "Misses\n~~~~~~\n"
+
+test bench-failures-none {no failures returns} -body {
+    bench::exit_on_failures crossings {}
+} -result {}
+
+test bench-failures-exit {failures are listed and the script exits 1} -body {
+    set script [file join $root build tests failures.tcl]
+    file mkdir [file dirname $script]
+    set file [open $script w]
+    puts $file "source [list [file join $root benches bench_lib.tcl]]"
+    puts $file "bench::exit_on_failures ripple {{no figures for tt_30k} {no delay_us for fast_hot_1k}}"
+    puts $file "puts reached"
+    close $file
+    set code [catch {exec [info nameofexecutable] $script} output options]
+    list $code [lindex [dict get $options -errorcode] end] [lrange [split $output \n] 0 end-1]
+} -result {1 1 {{ripple: 2 runs failed or lack a figure} {  no figures for tt_30k} {  no delay_us for fast_hot_1k}}}
+
 cleanupTests
