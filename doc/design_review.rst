@@ -2,8 +2,10 @@ Design review
 =============
 
 The channel plan was reviewed before design work by reading and hand calculation, and fixed as
-below. A second reading of the plan and the specification added the cases SR1 to SR3, and a
-review of the revised plan the cases RR1 to RR5. Results come from one
+below. A second reading of the plan and the specification added the cases SR1 to SR3, a
+review of the revised plan the cases RR1 to RR5, a review of the landed channel the cases LR1 to
+LR5, and a review of the trim and macro plan the cases PR1 to PR5, of which PR5 is built in this
+revision. Results come from one
 ``signoff run signoff/channel.toml`` of this revision, with ``opamp`` and ``filter_network``
 extracted from their layouts and the other cells simulated from their schematics, unless a cell
 says otherwise. Figures are in the order tt, slow_cold and fast_hot.
@@ -172,3 +174,60 @@ says otherwise. Figures are in the order tt, slow_cold and fast_hot.
      - 23 min 4 s for the whole CI on a clean clone with the model, of which 19 min 32 s is the
        channel's ``spec`` check and 2 min 56 s its planted faults. The 123 ``ook`` runs take
        7955 s of run time (87 s the longest). Before the model: 20 min 8 s
+   * - LR1
+     - high
+     - The extracted filter met 45 dB at 300 kHz only through a transmission zero made by
+       coupling between resistor strings that shared metal channels (R1' to R2 25 fF, R1' to R3
+       23 fF, IN to N2 20 fF). Above the zero the response climbed back to 40.7 dB down at
+       4.57 MHz at tt.
+     - Strings grouped by node: R1' and R2 as rows of their own, a dummy row on VSS, then R3
+       and the interleaved gain network, each row with its own channels. ``filter_ac`` prints the
+       worst attenuation from 300 kHz to 10 MHz.
+     - Project row ``atten_wide`` at every corner, extracted; DRC and LVS in
+       ``signoff run signoff/filter.toml``
+     - @LR1@
+   * - LR2
+     - high
+     - ``tests/all.tcl`` dropped the result of ``runAllTests``, so a test file that failed while
+       it was sourced ran none of its tests and the harness exited 0.
+     - The harness exits non-zero on that result too, and takes a test folder as its argument.
+     - ``tests/harness.test`` runs the harness on scratch folders
+     - A folder with one passing file exits 0; the same folder with a file that fails to source
+       exits 1 and still prints "1 passed, 0 failed"; an empty folder exits 1. The old harness,
+       run by hand on the second folder, exits 0
+   * - LR3
+     - medium
+     - The model's op-amp took its gain at 1 Hz and its output resistance as the real part at
+       40 kHz, so its loaded DC loop gain read about 58 dB at fast_hot against 34.6 dB from
+       ``loop``, and the model's DC gain 2.097 against the transistors' 2.0625.
+     - Gain and output resistance both at 1 Hz, with the output resistance falling to its
+       in-band value above the gain's pole. The network's node-to-node couplings enter the model
+       too, because the corrected loop exposed their share of the -3 dB error (2.9% at fast_hot).
+     - Project row ``model_gain`` at every corner; ``model_f3db``
+     - @LR3@
+   * - LR4
+     - medium
+     - WAKE at rest is set by history. On seven of ten tt samples the slicer's drive at rest lies
+       inside its hysteresis, and ``rest_power`` read whichever state the solver left.
+     - ``rest`` solves the operating point twice, with the slicer's second stage held high and
+       then low, releases it, and takes the worse power. A run that does not start in the state
+       it was set to leaves the figure unprinted.
+     - ``rest_power`` over 10 samples at tt, both states
+     - @LR4@
+   * - LR5
+     - medium
+     - FILT moves by about 0.55 of the supply through the gain network's divider, and the
+       op-amp's own rejection falls above its dominant pole, so supply ripple reaches the slicer
+       at about -11.6 dB of the input at 1 kHz and near 0 dB at 30 kHz.
+     - A property of the topology. It is measured and stated in the datasheet with the supply
+       ripple that the channel tolerates. Nothing in the circuit is weakened for it.
+     - ``psrr`` at every corner with the stretch row ``psrr_1k`` (at least 30 dB at 1 kHz);
+       ``make ripple`` outside CI
+     - @LR5@
+   * - PR5
+     - medium
+     - The planned additions were estimated to take CI past the 30 minute aim on 8 cores, and
+       every ``ook`` run gets slower as more cells are extracted.
+     - Each bench's time and the whole CI's recorded with every change, without easing a bench.
+     - ``.ci/run`` on a clean clone; times in ``doc/design_notes.rst``
+     - @PR5@

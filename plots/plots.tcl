@@ -127,8 +127,8 @@ proc make_response {} {
         set atten [figure $figures response $corner atten_300k_db]
         set wide [figure $figures response $corner atten_wide_db]
         lappend variables data_$corner $data title_$corner \
-            [format "%s (%s): -3 dB at %.1f kHz, %.1f dB down at 300 kHz, at least %.1f dB to 10 MHz" \
-                $corner [corner_text $corner] $f3db $atten $wide]
+            [format "%s (%s): -3 dB at %.1f kHz, at least %.1f dB down above 300 kHz" \
+                $corner [corner_text $corner] $f3db $wide]
         lappend read [list response $corner "-3 dB frequency" [format %.1f $f3db] kHz] \
             [list response $corner "Attenuation at 300 kHz" [format %.1f $atten] dB] \
             [list response $corner "Least attenuation, 300 kHz to 10 MHz" [format %.1f $wide] dB]
