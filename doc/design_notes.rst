@@ -159,15 +159,16 @@ Supply rejection of the gain network
 
 Bit errors with 30 kHz supply ripple
    With 20 mV peak-to-peak on VDD (``make ripple``, core extracted, nominal die) the channel makes
-   no errors at 1 kHz at the three corners, but 3, 24 and 9 errors at 30 kHz at tt, slow_cold and
-   fast_hot. At tt the largest error-free step is 60 mV at 1 kHz and 10 mV at 30 kHz. Every error
-   at tt with 15 mV is a zero of the sparse record, where THR sits closest to the zero level.
-   There FILT - THR swings by about 38 mV peak-to-peak at 30 kHz, reaches 1 to 3 mV above THR
-   about 5 us before the sample, and the slicer, which answers so small an overdrive slowly, still
-   reads high at the sample (a copy of the run that prints FILT - THR before each wrong bit, not
-   kept). The count is not monotonic in the amplitude (10 errors at 15 mV, 3 at 20 mV), because
-   30 kHz is three times the bit rate, so every bit meets the ripple at the same phase, and the
-   delay that sets the sample points is itself measured with the ripple on.
+   no errors at 1 kHz at the three corners, but 2, 26 and 10 errors at 30 kHz at tt, slow_cold and
+   fast_hot. The largest error-free step is 60 mV at 1 kHz at every corner, and 10, 10 and 15 mV at
+   30 kHz. Every error at tt with 15 mV is a zero of the sparse record, where THR sits closest to
+   the zero level. There FILT - THR swings by about 38 mV peak-to-peak at 30 kHz, reaches 1 to
+   3 mV above THR about 5 us before the sample, and the slicer, which answers so small an
+   overdrive slowly, still reads high at the sample (a copy of the run that prints FILT - THR
+   before each wrong bit, not kept). The count is not monotonic in the amplitude (8 errors at
+   15 mV, 2 at 20 mV at tt), because 30 kHz is three times the bit rate, so every bit meets the
+   ripple at the same phase, and the delay that sets the sample points is itself measured with the
+   ripple on.
 
 Op-amp
 ------
