@@ -84,10 +84,14 @@ from 0.80 V at 1.98 V to 1.00 V at 1.62 V.
 WAKE is a data stream and follows the received bits after a settling preamble. The testbenches send
 64 bits of 1010 first, which brings THR to the middle of the swing. After that WAKE is high for a
 1 and low for a 0, delayed by the filter, with runs of up to four equal bits. Longer runs pull THR
-towards the held level and eat the decision margin. With no transmission the slicer sees only its
-offset, so WAKE rests high or low depending on the die, and does not toggle (``rest`` testbench,
-10 mismatch samples at tt: high in 8, low in 2). The receiving logic must qualify WAKE, for example
-by a wake pattern, before it wakes the chip.
+towards the held level and eat the decision margin. With no transmission WAKE keeps the last level
+that the slicer decided, and after power-up the level that start-up left. On most dice the
+slicer's drive at rest, the sum of the follower's and the slicer's offsets, lies inside its
+hysteresis, so the resting level is set by history. Only a die whose offset exceeds the
+hysteresis rests at the offset's sign. The ``rest`` testbench runs each of 10 mismatch samples at
+tt from both slicer states: seven hold whichever state they start in, and three rest in one state
+from either start (one high, two low). WAKE's resting level therefore carries no information, and
+the receiving logic must qualify WAKE, for example by a wake pattern, before it wakes the chip.
 
 The slicer has a small hysteresis from a cross-coupled PMOS pair in its second stage, 1.9 mV at
 its input at tt (``model`` bench), about 0.9 mV at IN. On the ``offset`` ramp at tt the rising
@@ -438,12 +442,53 @@ Power
    * - 1.8 V, 27 C, receiving the ``ook`` pattern
      - 76.4
      - extracted, ``ook`` at tt
-   * - 1.8 V, 27 C, input at rest, 10 mismatch samples
-     - 74.0 to 77.7
+   * - 1.8 V, 27 C, input at rest, 10 mismatch samples, each from both slicer states
+     - @REST@
      - extracted, ``rest`` at tt
 
-The limit is 80 uW at 1.8 V and 27 C. The resting power depends on the rail at which the slicer's
-second stage rests on each die.
+The limit is 80 uW at 1.8 V and 27 C. The resting power depends on the state in which the
+slicer's second stage rests. The low state draws about 0.2 uW more than the high one, and the
+``rest`` row takes the worse of the two on every sample.
+
+Supply rejection
+----------------
+
+FILT rests at VDD/2 + beta(0.9 V - VDD/2) through the gain network's divider, so it moves by
+about 0.55 of any supply ripple, and THR follows it only below about 80 Hz. Above 10 kHz the
+op-amp's own rejection falls as well. The ``psrr`` testbench runs two AC analyses, one from the
+source and one from VDD, and reads both at the slicer preamp's differential output. Their ratio
+is the supply rejection referred to IN: a ripple on VDD acts like an input signal smaller by that
+ratio.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - Supply rejection referred to IN (dB)
+     - Stretch goal
+     - tt
+     - slow_cold
+     - fast_hot
+@PSRR@
+
+The figures are extracted, from ``signoff run signoff/channel.toml`` in the CI run of this
+revision. The stretch goal of 30 dB at 1 kHz is missed at every corner and is listed in
+``signoff/pending``. It is a property of this topology, and a later revision may reference the gain
+network to a supply-independent level.
+
+``make ripple`` runs the ``ook`` testbench outside CI with a sine on VDD, 20 mV peak-to-peak at
+1 kHz and at 30 kHz at each corner, and then steps the amplitude at each corner and frequency.
+The runs are of the nominal die with the core extracted:
+
+.. include:: ripple_table.rst
+
+The channel makes no bit error with up to 60 mV peak-to-peak of ripple at 1 kHz at any corner,
+but 20 mV at 30 kHz gives errors at every corner, because there the ripple reaches the slicer with
+little rejection and moves FILT against THR within a bit. Supply VDD with at most 10 mV
+peak-to-peak of ripple near 30 kHz and at most 60 mV at 1 kHz, for example from a regulator of its
+own or a filtered rail. These figures are for the nominal die and leave no margin for the offset
+of a mismatched die. Only 1 kHz and 30 kHz were run. At 30 kHz, three times the bit rate, the
+ripple meets every bit at the same phase.
 
 Corner crossings
 ----------------
@@ -464,12 +509,12 @@ slicer and follower work at every crossing. The misses are listed below and in
      - Figure (limit)
      - Reason
    * - ff, 1.98 V, 85 C, high passives
-     - -3 dB 33.1 kHz (34 to 60)
+     - -3 dB 33.3 kHz (34 to 60)
      - The R·C spread over the crossings (1.81) is wider than the window (1.76). The edge is set
-       so that the cold low-passive end stays inside (59.3 kHz at ss, 1.62 V, -40 C). Meeting both
+       so that the cold low-passive end stays inside (59.7 kHz at ss, 1.62 V, -40 C). Meeting both
        ends would take a trim that centres R·C.
    * - tt 1.8 V 27 C; ss 1.62 V, tt 1.8 V and ff 1.98 V, 85 C; all with high passives
-     - noise 47.4 uV at 27 C; 54.0, 54.6 and 55.5 uV at 85 C (at most 40)
+     - noise 47.0 uV at 27 C; 53.6, 54.2 and 55.1 uV at 85 C (at most 40)
      - The edge moves down towards the 38 kHz band edge and the resistors are higher. The
        prescribed ladder alone gives 45.8 uV at 85 C. With high passives only the cold end
        (-40 C) meets 40 uV.
@@ -494,16 +539,24 @@ cells at three corners.
      - input pair as a common-centroid quad, PMOS mirror interdigitated, Miller capacitor as MIM
        units, nulling resistor as res_high_po units
    * - ``filter_network``
-     - 219,160
-     - 5 kohm res_high_po units of the ladder and the gain resistors in common-centroid rows with
-       dummies. 71, 29 and 17 MIM units of 20 um for C1, C2 and C3 (and one smaller part device of
-       C3) in one common-centroid array inside a ring of dummies, C2's bottom plates on the op-amp
-       output
+     - 248,950
+     - 5 kohm res_high_po units grouped by node. R1' and R2 each in a row of its own, a dummy
+       row on VSS, then R3, then RF and RG interleaved in common-centroid rows with dummies, each
+       row with its own wiring channels. 71, 29 and 17 MIM units of 20 um for C1, C2 and C3 (and
+       one smaller part device of C3) in one common-centroid array inside a ring of dummies, C2's
+       bottom plates on the op-amp output
+
+The resistor strings are grouped by node, so that no string couples into a later node of the
+ladder. In the extracted network R1' couples 0.62 fF into R2 and nothing into R3, N2, PLUS or
+MINUS (``signoff extract signoff/filter.toml filter_network``). An earlier drawing interleaved
+every string in one pair of rows. There 20 to 25 fF between strings made a transmission zero above
+300 kHz, and the response climbed back to 40.7 dB down at 4.57 MHz at tt. Clear areas are kept
+beside the N1 ends of R1' and R2 and the N2 end of R3 for trim switches.
 
 .. figure:: core_layout.png
    :width: 80%
 
-   The filter core as drawn: the filter network (346 x 633 um) and the op-amp (244 x 244 um),
+   The filter core as drawn: the filter network (342 x 727 um) and the op-amp (244 x 244 um),
    from ``make plots``.
 
 

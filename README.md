@@ -35,33 +35,36 @@ simulated from their schematics ("extracted" below). Schematic figures are from
 `signoff sim signoff/channel.toml BENCH --corner C --schematic`, with every cell from its
 schematic. Offset is the mean minus and plus 3 sigma of 40 mismatch samples; its design target
 of 5 mV comes from the decision margin that a dense legal pattern leaves. The model rows come
-from `signoff sim signoff/channel.toml model --corner C`, with the same cells extracted, and
-`doc/model.rst` describes the model and its parameters.
+from the `model` bench of the same run, with the same cells extracted, and `doc/model.rst`
+describes the model and its parameters. The supply-rejection stretch row is missed at every
+corner and listed in `signoff/pending`.
 
 | Row | Limit | tt | slow_cold | fast_hot | Source |
 |---|---|---|---|---|---|
-| -3 dB frequency (kHz) | 34 to 60 | 44.5 | 37.0 | 53.2 | extracted, `filter_ac` |
+| -3 dB frequency (kHz) | 34 to 60 | 44.8 | 37.2 | 53.6 | extracted, `filter_ac` |
 | -3 dB frequency (kHz) | 34 to 60 | 47.3 | | | schematic, `filter_ac` |
-| Attenuation at 300 kHz (dB) | at least 45 | 65.3 | 81.1 | 55.6 | extracted, `filter_ac` |
-| Input noise, 100 Hz to 38 kHz (uV) | at most 40 | 34.36 | 39.40 | 29.57 | extracted, `noise` (.noise estimate) |
-| Input noise at 1.98 V (uV) | at most 40 | | 39.54 | | extracted, `noise` |
-| Input noise, 100 Hz to 38 kHz (uV) | at most 40 | | 37.97 | | schematic, `noise` |
-| Sizing noise prediction against .noise (%) | at most 15 | 0.04 | | | extracted, `sizing` |
-| Offset, 3 sigma about the mean (mV) | -10 to 10 | -0.92 / 0.94 | -0.98 / 0.91 | -0.86 / 0.99 | extracted, `offset` |
-| Offset design target, same runs (mV) | -5 to 5 | -0.92 / 0.94 | -0.98 / 0.91 | -0.86 / 0.99 | extracted, `offset` |
+| Attenuation at 300 kHz (dB) | at least 45 | 58.7 | 65.0 | 52.5 | extracted, `filter_ac` |
+| Least attenuation, 300 kHz to 10 MHz (dB) | at least 45 | 58.7 | 65.0 | 52.5 | extracted, `filter_ac` |
+| Input noise, 100 Hz to 38 kHz (uV) | at most 40 | 34.19 | 39.14 | 29.46 | extracted, `noise` (.noise estimate) |
+| Input noise at 1.98 V (uV) | at most 40 | | 39.28 | | extracted, `noise` |
+| Input noise, 100 Hz to 38 kHz (uV) | at most 40 | | 37.96 | | schematic, `noise` |
+| Sizing noise prediction against .noise (%) | at most 15 | 0.44 | | | extracted, `sizing` |
+| Offset, 3 sigma about the mean (mV) | -10 to 10 | -0.91 / 0.93 | -1.00 / 0.92 | -0.83 / 0.97 | extracted, `offset` |
+| Offset design target, same runs (mV) | -5 to 5 | -0.91 / 0.93 | -1.00 / 0.92 | -0.83 / 0.97 | extracted, `offset` |
 | Bit errors, 300 data bits | 0 | 0 | 0 | 0 | extracted, `ook` |
 | Bit errors, each of 40 mismatch samples | 0 | 0 | 0 | 0 | extracted, `ook` |
 | Supply power at 1.8 V, 27 C (uW) | at most 80 | 76.4 | | | extracted, `ook` |
-| Op-amp phase margin (deg) | at least 55 | 63.8 | 62.1 | 67.4 | extracted, `loop` |
-| Op-amp phase margin at -40 C (deg) | at least 55 | | | 62.0 | extracted, `loop` |
+| Op-amp phase margin (deg) | at least 55 | 64.7 | 62.8 | 68.3 | extracted, `loop` |
+| Op-amp phase margin at -40 C (deg) | at least 55 | | | 62.7 | extracted, `loop` |
 | Follower closed-loop peaking (dB) | at most 1 | 0.00 | 0.00 | 0.06 | extracted, `follower` |
 | Op-amp tail current lost over INP 0.88 to 0.96 V (%) | at most 2 | 0.48 | 0.68 | 0.37 | extracted, `inrange` |
 | Input pair's least VDS over the same range (mV) | at least 100 | 591 | 335 | 834 | extracted, `inrange` |
 | Bias settling after a 1 ms ramp (us) | at most 100 | 0 | 0 | 0 | extracted, `startup` |
-| Power at rest, 10 samples (uW) | at most 80 | 74.0 to 77.7 | | | extracted, `rest` |
-| Model against transistors, -3 dB (%) | at most 3 | 0.37 | 0.35 | 0.41 | model and extracted, `model` |
+| Power at rest, 10 samples, worse of both slicer states (uW) | at most 80 | 74.2 to 77.5 | | | extracted, `rest` |
+| Supply rejection at 1 kHz, referred to IN (dB) | at least 30 (stretch) | 11.6 | 11.6 | 11.7 | extracted, `psrr` |
+| Model against transistors, -3 dB (%) | at most 3 | 0.53 | 0.49 | 0.61 | model and extracted, `model` |
 | Model against transistors, DC gain (%) | at most 1 | 0.04 | 0.03 | 0.05 | model and extracted, `model` |
-| Model -3 dB frequency (kHz) | 34 to 60 | 44.38 | 36.85 | 52.98 | model, `model` |
+| Model -3 dB frequency (kHz) | 34 to 60 | 44.60 | 37.01 | 53.28 | model, `model` |
 | Model bit errors, 10,000 random bits | printed | 0 | 0 | 0 | model, `model` |
 
 The rows at fast_hot and -40 C and at slow_cold and 1.98 V are the project's own, for two corner
@@ -123,7 +126,7 @@ schematic into `doc/schematic_CELL.png` with xschem on a virtual display. It nee
 `xvfb`) and ImageMagick's `convert`, and is not part of CI. `make crossings` runs each block's
 shortest bench at the corner crossings (outside CI, `crossings/crossings.toml`) and writes
 `doc/crossings_table.rst`. `make ripple` runs a copy of the `ook` deck with a sine on VDD at 1 and
-30 kHz at the three sign-off corners, steps the amplitude at tt (outside CI, `ripple/ripple.toml`)
+30 kHz at the three sign-off corners, steps the amplitude at each of them (outside CI, `ripple/ripple.toml`)
 and writes `doc/ripple_table.rst`. `make plots` runs the datasheet's simulations (outside CI,
 `plots/plots.toml`) and draws its plots with gnuplot.
 
