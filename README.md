@@ -126,8 +126,8 @@ schematic into `doc/schematic_CELL.png` with xschem on a virtual display. It nee
 `xvfb`) and ImageMagick's `convert`, and is not part of CI. `make crossings` runs each block's
 shortest bench at the corner crossings (outside CI, `crossings/crossings.toml`) and writes
 `doc/crossings_table.rst`. `make ripple` runs a copy of the `ook` deck with a sine on VDD at 1 and
-30 kHz at the three sign-off corners, steps the amplitude at each of them (outside CI, `ripple/ripple.toml`)
-and writes `doc/ripple_table.rst`. `make plots` runs the datasheet's simulations (outside CI,
+30 kHz at the three sign-off corners, steps the amplitude at each of them (outside CI,
+`ripple/ripple.toml`) and writes `doc/ripple_table.rst`. `make plots` runs the datasheet's simulations (outside CI,
 `plots/plots.toml`) and draws its plots with gnuplot.
 
 ## Documents
