@@ -90,7 +90,7 @@ slicer's drive at rest, the sum of the follower's and the slicer's offsets, lies
 hysteresis, so the resting level is set by history. Only a die whose offset exceeds the
 hysteresis rests at the offset's sign. The ``rest`` testbench runs each of 10 mismatch samples at
 tt from both slicer states: seven hold whichever state they start in, and three rest in one state
-from either start (one high, two low). WAKE's resting level therefore carries no information, and
+from either start (two high, one low). WAKE's resting level therefore carries no information, and
 the receiving logic must qualify WAKE, for example by a wake pattern, before it wakes the chip.
 
 The slicer has a small hysteresis from a cross-coupled PMOS pair in its second stage, 1.9 mV at
@@ -148,21 +148,21 @@ Schematic figures are from ``signoff sim signoff/channel.toml BENCH --corner tt,
      - Source
    * - -3 dB frequency (kHz)
      - 34 to 60
-     - 44.5
-     - 37.0
-     - 53.2
+     - 44.8
+     - 37.2
+     - 53.6
      - extracted
    * - -3 dB frequency (kHz)
      - 34 to 60
      - 47.3
-     - 38.9
-     - 57.2
+     - 39.0
+     - 57.3
      - schematic
    * - Attenuation at 300 kHz (dB)
      - at least 45
-     - 65.3
-     - 81.1
-     - 55.6
+     - 58.7
+     - 65.0
+     - 52.5
      - extracted
    * - Attenuation at 300 kHz (dB)
      - at least 45
@@ -170,23 +170,35 @@ Schematic figures are from ``signoff sim signoff/channel.toml BENCH --corner tt,
      - 61.6
      - 50.2
      - schematic
+   * - Least attenuation, 300 kHz to 10 MHz (dB)
+     - at least 45
+     - 58.7
+     - 65.0
+     - 52.5
+     - extracted
+   * - Least attenuation, 300 kHz to 10 MHz (dB)
+     - at least 45
+     - 56.0
+     - 61.6
+     - 50.2
+     - schematic
    * - Input noise, 100 Hz to 38 kHz (uVrms)
      - at most 40
-     - 34.36
-     - 39.40
-     - 29.57
+     - 34.19
+     - 39.14
+     - 29.46
      - extracted
    * - Input noise, 100 Hz to 38 kHz (uVrms)
      - at most 40
      - 33.34
-     - 37.97
+     - 37.96
      - 28.89
      - schematic
    * - Op-amp phase margin in the loop (deg)
      - at least 55
-     - 63.8
-     - 62.1
-     - 67.4
+     - 64.7
+     - 62.8
+     - 68.3
      - extracted
    * - Op-amp phase margin in the loop (deg)
      - at least 55
@@ -233,8 +245,8 @@ Schematic figures are from ``signoff sim signoff/channel.toml BENCH --corner tt,
 
 Noise is the .noise estimate referred to IN with the detector's 20 kohm noiseless. The 25 uV
 stretch goal is missed at every corner. The prescribed ladder alone gives at least 26.6 uV, so it
-is out of reach with this filter. At slow_cold and 1.98 V the extracted noise is 39.54 uV (schematic
-38.08), and at fast_hot and -40 C the phase margin is 62.0 deg (schematic 71.8). Both are project
+is out of reach with this filter. At slow_cold and 1.98 V the extracted noise is 39.28 uV (schematic
+38.07), and at fast_hot and -40 C the phase margin is 62.7 deg (schematic 71.8). Both are project
 rows for crossings next to the corners.
 
 The tracker's follower is the channel's second feedback amplifier. The ``follower`` testbench
@@ -242,10 +254,15 @@ takes its response from FILT to its output under its real load (R_T, C_T and the
 allows 1 dB of peaking, which a second-order loop reaches at about 55 degrees of phase margin.
 The follower is not drawn, so its schematic and extracted figures are the same.
 
-The extracted phase margin is 10 to 15 degrees lower than the schematic's, and the extracted
--3 dB frequency 6% lower, because the schematics of the two drawn cells carry no wire loads and
-extraction brings the real ones. C3 is sized for the
-extracted input capacitance of the op-amp (1.50 pF).
+The extracted phase margin is 11 to 13 degrees lower than the schematic's, and the extracted
+-3 dB frequency 5 to 7% lower, because the schematics of the two drawn cells carry no wire loads
+and extraction brings the real ones. C3 is sized for the extracted input capacitance of the
+op-amp (1.50 pF).
+
+The stopband falls with no notch. Above about 500 kHz the response levels off, 72.5, 76.5 and
+66.5 dB down at tt, slow_cold and fast_hot, where, as in any Sallen-Key low-pass, the signal that C2
+feeds forward reaches the output through the op-amp's output impedance, and falls again above 5 MHz. The least attenuation from
+300 kHz to 10 MHz is therefore the figure at 300 kHz itself at every corner.
 
 The plots below are made by ``make plots`` (see *Datasheet plots*, ``doc/plots.rst``) from
 simulations of the nominal die with the core extracted. Each names its run under its title.
@@ -253,8 +270,8 @@ simulations of the nominal die with the core extracted. Each names its run under
 .. figure:: filter_response.png
    :width: 80%
 
-   Filter response at three corners, extracted. -3 dB at 44.5, 37.0 and 53.2 kHz, 65.3, 81.1 and
-   55.6 dB down at 300 kHz.
+   Filter response from 1 kHz to 10 MHz at three corners, extracted. -3 dB at 44.8, 37.2 and
+   53.6 kHz, 58.7, 65.0 and 52.5 dB down at 300 kHz, and no less from there to 10 MHz.
 
 .. figure:: noise_density.png
    :width: 80%
@@ -269,19 +286,19 @@ simulations of the nominal die with the core extracted. Each names its run under
    resistors and capacitors, extracted.
 
 The temperature sweep shows where the noise row depends on the passives. With nominal passives
-the noise stays within 40 uV over the whole range (29.2 to 39.2 uV). With high resistors and
-capacitors it exceeds 40 uV from -20 C upwards (42.0 uV at -20 C, 47.4 uV at 27 C and 54.6 uV at
+the noise stays within 40 uV over the whole range (29.0 to 39.0 uV). With high resistors and
+capacitors it exceeds 40 uV from -20 C upwards (41.7 uV at -20 C, 47.0 uV at 27 C and 54.2 uV at
 85 C), mostly because the filter edge moves down towards the 38 kHz band edge, and the resistors
-are higher too. The sign-off corner slow_cold pairs high passives with -40 C only, where they read 39.4 uV. These
-cases are listed with the crossings below. The -3 dB frequency stays within 34.7 to 58.5 kHz over
-the sweep.
+are higher too. The sign-off corner slow_cold pairs high passives with -40 C only, where the
+channel reads 39.14 uV. These cases are listed with the crossings below. The -3 dB frequency
+stays within 34.9 to 58.9 kHz over the sweep.
 
 .. figure:: sizing_curve.png
    :width: 80%
 
    R_TOT against the design frequency w0 of the minimum-resistance sizing (C_TOT = 100 pF), with
    the chosen point: w0/2pi = 17.28 kHz, R_TOT = 465.3 kohm, beta = 2.107. Analytic, from
-   ``sizing/sizing.tcl``. The resistor noise it predicts agrees with ngspice .noise within 0.04%
+   ``sizing/sizing.tcl``. The resistor noise it predicts agrees with ngspice .noise within 0.44%
    at tt (``sizing`` bench, row limit 15%).
 
 
@@ -306,18 +323,18 @@ bit's centre after the channel's delay.
    * - Offset mean (mV)
      -
      - 0.01
-     - -0.03
-     - 0.06
+     - -0.04
+     - 0.07
    * - Offset sigma (mV)
      -
      - 0.31
      - 0.32
-     - 0.31
+     - 0.30
    * - Offset, mean minus and plus 3 sigma (mV)
      - -10 to 10 (design target -5 to 5)
-     - -0.92 / 0.94
-     - -0.98 / 0.91
-     - -0.86 / 0.99
+     - -0.91 / 0.93
+     - -1.00 / 0.92
+     - -0.83 / 0.97
    * - Bit errors, nominal die
      - 0
      - 0
@@ -335,9 +352,9 @@ bit's centre after the channel's delay.
      - 15.1
    * - Least overdrive over the 40 samples (mV)
      -
-     - 14.5
-     - 14.7
      - 14.1
+     - 14.2
+     - 13.8
 
 The offset target of 5 mV comes from the decision margin. The densest legal pattern (11110
 repeated) holds THR at 0.64 of the half swing above the middle, which leaves 7.2 mV at IN. The
@@ -356,8 +373,8 @@ A Verilog-A model (``model/channel.va``, compiled by OpenVAF) holds the filter's
 the follower's first-order tracker and a slicer with offset, hysteresis and finite gain. The
 ``model`` command bench measures every parameter from block runs at the corner that sign-off sets,
 with the core extracted, and compares the model's -3 dB frequency and DC gain with the transistor
-filter's in the same run. The figures below are from
-``signoff sim signoff/channel.toml model --corner X``. *Channel model* (``doc/model.rst``) gives
+filter's in the same run. The figures below are from the ``model`` bench of
+``signoff run signoff/channel.toml`` in the CI run of this revision. *Channel model* (``doc/model.rst``) gives
 its equations and its parameters at the three corners.
 
 .. list-table::
@@ -371,19 +388,19 @@ its equations and its parameters at the three corners.
      - fast_hot
    * - Transistor filter -3 dB, extracted (kHz)
      - 34 to 60
-     - 44.54
-     - 36.98
-     - 53.20
+     - 44.84
+     - 37.20
+     - 53.60
    * - Model -3 dB (kHz)
      - 34 to 60
-     - 44.38
-     - 36.85
-     - 52.98
+     - 44.60
+     - 37.01
+     - 53.28
    * - Model against transistors, -3 dB (%)
      - at most 3
-     - 0.365
-     - 0.349
-     - 0.406
+     - 0.53
+     - 0.49
+     - 0.61
    * - Transistor filter DC gain, extracted
      - printed
      - 2.0875
@@ -396,9 +413,9 @@ its equations and its parameters at the three corners.
      - 2.0615
    * - Model against transistors, DC gain (%)
      - at most 1
-     - 0.037
-     - 0.031
-     - 0.045
+     - 0.04
+     - 0.03
+     - 0.05
    * - Bit errors of the model over 10,000 random bits
      - printed
      - 0
@@ -443,7 +460,7 @@ Power
      - 76.4
      - extracted, ``ook`` at tt
    * - 1.8 V, 27 C, input at rest, 10 mismatch samples, each from both slicer states
-     - @REST@
+     - 74.2 to 77.5
      - extracted, ``rest`` at tt
 
 The limit is 80 uW at 1.8 V and 27 C. The resting power depends on the state in which the
@@ -469,7 +486,26 @@ ratio.
      - tt
      - slow_cold
      - fast_hot
-@PSRR@
+   * - 100 Hz
+     -
+     - 11.7
+     - 11.7
+     - 11.8
+   * - 1 kHz
+     - at least 30
+     - 11.6
+     - 11.6
+     - 11.7
+   * - 10 kHz
+     -
+     - 7.6
+     - 6.3
+     - 8.8
+   * - 30 kHz
+     -
+     - -1.7
+     - -4.1
+     - 0.9
 
 The figures are extracted, from ``signoff run signoff/channel.toml`` in the CI run of this
 revision. The stretch goal of 30 dB at 1 kHz is missed at every corner and is listed in
@@ -579,16 +615,15 @@ row must fail on it. The results are from the CI run of this revision.
    * - C2 returned to VSS instead of the op-amp output, in the schematic writer and the layout
        script alike
      - ``f3db`` in ``signoff/channel.toml``
-     - 7.94, 6.50 and 9.96 kHz at tt, slow_cold and fast_hot
+     - 7.94, 6.51 and 9.97 kHz at tt, slow_cold and fast_hot
    * - One C1 unit wired to C3's node in the layout
      - LVS in ``signoff/filter.toml``
      - C1 one unit short and C3 one unit over
 
 The C2 fault has a second entry, ``c2_to_ground_model``, caught by ``model_f3db``. The model keeps
 C2 on the op-amp output as its equations say, while the transistor filter carries the slip. In
-``signoff sim signoff/channel.toml model`` on a copy with the fault's patch applied, the transistor
-filter read 7.94, 6.50 and 9.96 kHz and the model 43.72, 36.40 and 51.90 kHz at tt, slow_cold and
-fast_hot, an error of 451, 460 and 421%.
+the CI run the transistor filter read 7.94, 6.51 and 9.97 kHz and the model 43.95, 36.57 and
+52.19 kHz at tt, slow_cold and fast_hot, an error of 453, 462 and 424%.
 
 Schematics
 ----------
@@ -659,9 +694,11 @@ KLayout's Python module and the ``signoff`` command. Only ``SIGNOFF PASS`` on th
    * - ``make sizing``
      - solves the filter again and rewrites the generated sizing files and ``filter_network.sch``
    * - ``make crossings``
-     - runs the corner crossings and writes their table (about 21 minutes)
+     - runs the corner crossings and writes their table (13 minutes)
    * - ``make model``
      - compiles the Verilog-A model into ``build/model/channel.osdi``
+   * - ``make ripple``
+     - runs ``ook`` with supply ripple at three corners and writes its table (about 12 minutes)
    * - ``make waterfall``
      - runs the model's error rate against the input step and writes its table and plot
    * - ``make plots``
@@ -674,5 +711,6 @@ To run one testbench at one corner while you work::
     signoff sim signoff/channel.toml BENCH --corner tt
 
 ``.ci/run`` builds everything from source, runs ``make check`` and prints ``signoff/pending``. On a
-clean clone with an empty HOME it took 23 minutes on 8 cores, with the core extracted and the
-model included, and ended in ``SIGNOFF PASS`` for both configurations.
+clean clone with an empty HOME it took 14 minutes on 8 cores for this revision and ended in
+``SIGNOFF PASS`` for both configurations. *Design notes* (``doc/design_notes.rst``) give each
+bench's time.

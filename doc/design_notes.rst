@@ -75,6 +75,37 @@ CI time with the core drawn
    ``ook`` sets the time. The CI before the model took 20 min 8 s with one crossing run
    sharing the machine.
 
+CI time with the grouped filter network
+   The plan expected the new benches to bring CI near its 30 minute aim. On a clean clone with an
+   empty HOME and the machine otherwise idle, ``.ci/run`` took 14 min 1 s on 8 cores, with the
+   grouped filter network, the ``psrr`` bench, ``rest`` from both slicer states and the model's
+   gain row. The channel's ``spec`` check took 11 min 14 s and its three planted faults 2 min 15 s,
+   and the checks of ``signoff/filter.toml`` add up to 27 s. Run times of the channel's benches, from the run folders of
+   that CI:
+
+   =========  ====  ==============  ===========
+   Bench      Runs  Run time (s)    Longest (s)
+   =========  ====  ==============  ===========
+   ook        123   4319            46
+   offset     120   635             8
+   model      3     213             73
+   rest       10    20              2
+   startup    3     10              4
+   inrange    3     8               3
+   loop       4     5               2
+   noise      4     5               1
+   psrr       3     4               2
+   filter_ac  3     3               1
+   follower   3     3               1
+   sizing     1     2               2
+   =========  ====  ==============  ===========
+
+   ``ook`` still sets the time. Each ``ook`` run took about half as long as in the CI with the
+   model (35 s against 65 s on average). The channel's netlist did not shrink, so the difference
+   is not the design's, and its cause was not looked into. Nothing was eased for it. The new
+   benches add under 30 s of run time. On 2 cores, four times this CI would be about 56 minutes,
+   inside the 120 minute limit of a CI run (an estimate, not a run).
+
 Harness passed with a test file that failed to source
    ``tests/all.tcl`` dropped the result of ``runAllTests``. A test file that fails while it is
    sourced prints "Test file error", runs none of its tests and counts no failure, so the harness
@@ -142,15 +173,15 @@ Supply rejection of the gain network
    FILT rests at VDD/2 + beta*(0.9 V - VDD/2) through the gain network's divider, so it moves by
    about 0.53 of any supply ripple, and THR follows only below about 80 Hz. Above 10 kHz the
    Miller op-amp's own rejection falls as well. ``psrr`` reads the signal gain over the supply
-   gain at the slicer preamp's output (``signoff sim signoff/channel.toml psrr --corner C``, core
-   extracted):
+   gain at the slicer preamp's output (``psrr`` in the CI run with the grouped filter network,
+   core extracted):
 
    =========  ===========  ===========  ============  ============
    Corner     100 Hz (dB)  1 kHz (dB)   10 kHz (dB)   30 kHz (dB)
    =========  ===========  ===========  ============  ============
-   tt         11.69        11.62        7.54          -1.75
-   slow_cold  11.68        11.59        6.30          -4.18
-   fast_hot   11.78        11.74        8.80          0.83
+   tt         11.68        11.62        7.55          -1.70
+   slow_cold  11.68        11.59        6.32          -4.12
+   fast_hot   11.78        11.74        8.81          0.87
    =========  ===========  ===========  ============  ============
 
    The stretch row of 30 dB at 1 kHz stays unmet and is listed in ``signoff/pending``. It is a
@@ -429,14 +460,13 @@ Slicer trips further apart on a ramp
 WAKE at rest set by history
    With no transmission the slicer's drive at rest is the sum of the offsets, and on seven of the
    ten samples of ``rest`` at tt it lies inside the hysteresis, so WAKE keeps whichever level it
-   had. The old bench read samples 6 and 8 low and the other eight high, and samples 6 and 8 were
-   the two whose operating point needed true gmin stepping. Run from both states (``signoff sim
-   signoff/channel.toml rest --corner tt``, core extracted), samples 5 (high), 6 and 8 (low) rest
-   in the same state from either start, and the other seven hold the state they start in. The low
-   state draws 0.22 to 0.25 uW more (about 0.13 uA), because only in that state does the mirror
-   branch M8 and M9 that pulls stage_out low conduct. The row reads 73.96 to 77.89 uW, the highest
-   on sample 2 in the low state, against 77.65 uW that the old bench read on that sample in the
-   high state.
+   had. The old bench read two samples low and the other eight high, and the two low ones were
+   those whose operating point needed true gmin stepping. Run from both states (``rest`` in the
+   CI run with the grouped filter network, core extracted), samples 1 and 8 rest high and sample 5
+   low from either start, and the other seven hold the state they start in. The low state draws
+   0.19 to 0.25 uW more (about 0.13 uA), because only in that state does the mirror branch M8 and
+   M9 that pulls stage_out low conduct. The row reads 74.21 to 77.46 uW, the highest on sample 2
+   in the low state.
 
 Filter network layout
 ---------------------

@@ -28,7 +28,7 @@ says otherwise. Figures are in the order tt, slow_cold and fast_hot.
        14 nV/rtHz at tt; MIM units of 20 um. The 25 uV stretch is out of reach by topology
        (ladder alone at least 26.6 uV).
      - ``noise`` at all corners; ``sizing`` prediction; ``ook`` power
-     - 34.36, 39.40 and 29.57 uV, and 39.54 uV at slow_cold and 1.98 V. Sizing within 0.04%.
+     - 34.19, 39.14 and 29.46 uV, and 39.28 uV at slow_cold and 1.98 V. Sizing within 0.44%.
        76.4 uW
    * - DR2
      - high
@@ -37,7 +37,7 @@ says otherwise. Figures are in the order tt, slow_cold and fast_hot.
      - Op-amp input devices of at least 1000 um2, slicer input devices of at least 200 um2; noise
        probed at the slicer preamp's differential output with per-device contributions.
      - ``noise`` with its post script listing blocks and devices
-     - At slow_cold the filter network gives 35.8 uV, the op-amp 16.0, the slicer 3.1, the
+     - At slow_cold the filter network gives 35.6 uV, the op-amp 15.9, the slicer 3.1, the
        tracker 2.0 and the bias 0.7
    * - DR3
      - high
@@ -48,8 +48,8 @@ says otherwise. Figures are in the order tt, slow_cold and fast_hot.
      - ``ook`` at every corner, nominal and on the 40 mismatch seeds of ``offset``, the worst
        one included
      - No errors at any corner, nominal or in any of 40 mismatch samples. Smallest overdrive at the
-       slicer 15.6, 15.9 and 15.1 mV nominal, 14.5, 14.7 and 14.1 mV over the samples. Offset
-       abs(mean) + 3 sigma 0.94, 0.98 and 0.99 mV against the 5 mV target
+       slicer 15.6, 15.9 and 15.1 mV nominal, 14.1, 14.2 and 13.8 mV over the samples. Offset
+       abs(mean) + 3 sigma 0.93, 1.00 and 0.97 mV against the 5 mV target
    * - DR4
      - high
      - A bias that never starts passes a start-up test whose target is its own final value.
@@ -71,15 +71,15 @@ says otherwise. Figures are in the order tt, slow_cold and fast_hot.
      - A design on a 9.9 mV offset budget reads over 10 mV on about half of 40-seed sets.
      - Covered by the 5 mV target of DR3.
      - ``offset`` prints mean and sigma
-     - Mean and sigma 0.01 and 0.31 mV at tt, -0.03 and 0.32 at slow_cold, 0.06 and 0.31 at
+     - Mean and sigma 0.01 and 0.31 mV at tt, -0.04 and 0.32 at slow_cold, 0.07 and 0.30 at
        fast_hot
    * - DR7
      - medium
      - The R*C spread over the crossings (1.79) is wider than the 34 to 60 kHz window (1.76).
      - Run both crossings outside CI, record them, list misses with their figures.
      - ``filter_ac`` and ``noise`` at ff/85 C/high passives and ss/-40 C/low passives
-     - ``make crossings`` (``doc/crossings.rst``): 59.3 kHz and 22.0 uV at ss, 1.62 V, -40 C, low
-       passives. 33.1 kHz and 55.5 uV at ff, 1.98 V, 85 C, high passives, both missed and listed
+     - ``make crossings`` (``doc/crossings.rst``): 59.7 kHz and 21.9 uV at ss, 1.62 V, -40 C, low
+       passives. 33.3 kHz and 55.1 uV at ff, 1.98 V, 85 C, high passives, both missed and listed
        in ``signoff/pending``
    * - DR8
      - medium
@@ -88,8 +88,8 @@ says otherwise. Figures are in the order tt, slow_cold and fast_hot.
      - ``filter_ac`` at slow_cold; ``model`` at every corner
      - INP reads 1.33 pF on the op-amp's schematic and 1.50 pF extracted, in the closed loop at
        tt and 11 kHz (a copy of the ``loop`` deck's channel with a 0 V meter in series with INP,
-       not kept). C3 is corrected for 1.50 pF. 44.5, 37.0 and 53.2 kHz. The ``model`` bench reads
-       1.484, 1.488 and 1.536 pF, and the model agrees within 0.89, 0.96 and 1.60%
+       not kept). C3 is corrected for 1.50 pF. 44.8, 37.2 and 53.6 kHz. The ``model`` bench reads
+       1.484, 1.488 and 1.536 pF, and the model agrees within 0.53, 0.49 and 0.61%
    * - DR9
      - medium
      - A C1 unit wired to C3's node moves -3 dB by only 4%, so no row catches it, and kind models
@@ -103,7 +103,7 @@ says otherwise. Figures are in the order tt, slow_cold and fast_hot.
      - An inductive closed-loop output impedance of 30 kohm at 300 kHz leaves 43.7 dB at fast_hot.
      - abs(Zout) at most 15 kohm at 300 kHz at fast_hot, printed by ``loop``.
      - ``loop`` and ``filter_ac`` at fast_hot
-     - 2.96 kohm at 300 kHz at fast_hot (2.05 and 1.75 at tt and slow_cold); 55.6 dB there
+     - 2.96 kohm at 300 kHz at fast_hot (2.05 and 1.75 at tt and slow_cold); 52.5 dB there
    * - SR1
      - high
      - Six repeats of 11110 (1.2 time constants) never reach the worst legal threshold at
@@ -126,8 +126,10 @@ says otherwise. Figures are in the order tt, slow_cold and fast_hot.
        toggles on noise.
      - WAKE is a data stream, valid after the preamble; the receiving logic must qualify it. A
        resting-input run records WAKE and power over mismatch samples.
-     - ``rest`` at tt with 10 samples
-     - WAKE rests high in 8 samples and low in 2, with no toggles; 74.0 to 77.7 uW
+     - ``rest`` at tt with 10 samples, each from both slicer states (see LR4)
+     - Seven samples hold whichever state they start in, two rest high and one low from either
+       start, so the resting level is set by history, as the datasheet states. 74.2 to 77.5 uW,
+       the worse state on every sample
    * - RR1
      - high
      - With ``filter_network`` drawn, a C2 fault in the schematic writer alone leaves the extracted
@@ -135,9 +137,9 @@ says otherwise. Figures are in the order tt, slow_cold and fast_hot.
      - The patch plants the same slip in the schematic writer and in
        ``layout/filter_network.tcl``; its build is ``make netlists layout``.
      - ``signoff run signoff/channel.toml``, faults ``c2_to_ground`` and ``c2_to_ground_model``
-     - Caught by ``f3db``: 7.94, 6.50 and 9.96 kHz. The faulted extracted netlist holds the 29 C2
+     - Caught by ``f3db``: 7.94, 6.51 and 9.97 kHz. The faulted extracted netlist holds the 29 C2
        units between n2 and VSS, where the clean one holds them between n2 and OUT. Caught by
-       ``model_f3db`` too: 448, 456 and 433%, the model staying at 43.5, 36.2 and 53.1 kHz
+       ``model_f3db`` too: 453, 462 and 424%, the model staying at 43.9, 36.6 and 52.2 kHz
    * - RR2
      - high
      - An open-loop run reads INP's capacitance with the first stage's Miller term, several pF
@@ -154,15 +156,15 @@ says otherwise. Figures are in the order tt, slow_cold and fast_hot.
      - ``loop``, ``filter_ac`` at fast_hot and ``noise`` at slow_cold for each lever, in
        ``doc/design_notes.rst`` (noise attempts 1 to 8, phase margin attempts 1 to 6)
      - Kept: bias-line filter, wide degenerated mirror with a 12/1 um output device, 21 tail
-       units, 12 sink units. Phase margin 63.8, 62.1 and 67.4 deg, and 62.0 deg at fast_hot and
-       -40 C; noise 39.40 uV at slow_cold
+       units, 12 sink units. Phase margin 64.7, 62.8 and 68.3 deg, and 62.7 deg at fast_hot and
+       -40 C; noise 39.14 uV at slow_cold
    * - RR4
      - medium
      - Raising the edge moves the ss, -40 C, low-passive crossing over 60 kHz.
-     - The edge is trimmed so that the realised network is 0.5 dB down at 39 kHz, 44.5 kHz at tt
+     - The edge is trimmed so that the realised network is 0.5 dB down at 39 kHz, 44.8 kHz at tt
        extracted; the miss stays at the hot high-passive end.
      - ``filter_ac`` at both crossings, schematic and extracted (``doc/crossings.rst``)
-     - Extracted 59.3 kHz at ss, 1.62 V, -40 C, low passives (met) and 33.1 kHz at ff, 1.98 V,
+     - Extracted 59.7 kHz at ss, 1.62 V, -40 C, low passives (met) and 33.3 kHz at ff, 1.98 V,
        85 C, high passives (missed, listed). On the schematic 63.5 and 35.0 kHz, because the drawn
        cells' schematics carry no wire loads
    * - RR5
@@ -171,9 +173,10 @@ says otherwise. Figures are in the order tt, slow_cold and fast_hot.
        extracted.
      - Each bench's time and the whole CI's recorded with the core drawn.
      - ``.ci/run`` on a clean clone; times in ``doc/design_notes.rst``
-     - 23 min 4 s for the whole CI on a clean clone with the model, of which 19 min 32 s is the
-       channel's ``spec`` check and 2 min 56 s its planted faults. The 123 ``ook`` runs take
-       7955 s of run time (87 s the longest). Before the model: 20 min 8 s
+     - With the model in: 23 min 4 s for the whole CI on a clean clone, of which 19 min 32 s is
+       the channel's ``spec`` check and 2 min 56 s its planted faults. The 123 ``ook`` runs took
+       7955 s of run time (87 s the longest). Before the model: 20 min 8 s. This revision's
+       times are under PR5
    * - LR1
      - high
      - The extracted filter met 45 dB at 300 kHz only through a transmission zero made by
@@ -185,7 +188,10 @@ says otherwise. Figures are in the order tt, slow_cold and fast_hot.
        worst attenuation from 300 kHz to 10 MHz.
      - Project row ``atten_wide`` at every corner, extracted; DRC and LVS in
        ``signoff run signoff/filter.toml``
-     - @LR1@
+     - 58.7, 65.0 and 52.5 dB, the worst point at 300 kHz itself at every corner. The
+       extraction gives 0.62 fF from R1' to R2 and nothing from R1' or IN to R3, N2, PLUS or
+       MINUS. DRC clean and LVS matched (135 devices). 40.7 dB at 4.57 MHz at tt on the old
+       layout
    * - LR2
      - high
      - ``tests/all.tcl`` dropped the result of ``runAllTests``, so a test file that failed while
@@ -204,7 +210,10 @@ says otherwise. Figures are in the order tt, slow_cold and fast_hot.
        in-band value above the gain's pole. The network's node-to-node couplings enter the model
        too, because the corrected loop exposed their share of the -3 dB error (2.9% at fast_hot).
      - Project row ``model_gain`` at every corner; ``model_f3db``
-     - @LR3@
+     - Model against transistors on the DC gain 0.04, 0.03 and 0.05%, on the -3 dB frequency
+       0.53, 0.49 and 0.61%. The model's loaded loop gain at fast_hot, from its parameters,
+       34.6 dB, as ``loop`` reads at 100 Hz (``signoff sim signoff/channel.toml loop --corner
+       fast_hot``)
    * - LR4
      - medium
      - WAKE at rest is set by history. On seven of ten tt samples the slicer's drive at rest lies
@@ -213,7 +222,8 @@ says otherwise. Figures are in the order tt, slow_cold and fast_hot.
        then low, releases it, and takes the worse power. A run that does not start in the state
        it was set to leaves the figure unprinted.
      - ``rest_power`` over 10 samples at tt, both states
-     - @LR4@
+     - 74.2 to 77.5 uW. Seven samples hold either state, samples 1 and 8 rest high and sample
+       5 low from either start. The low state draws 0.19 to 0.25 uW more
    * - LR5
      - medium
      - FILT moves by about 0.55 of the supply through the gain network's divider, and the
@@ -223,11 +233,16 @@ says otherwise. Figures are in the order tt, slow_cold and fast_hot.
        ripple that the channel tolerates. Nothing in the circuit is weakened for it.
      - ``psrr`` at every corner with the stretch row ``psrr_1k`` (at least 30 dB at 1 kHz);
        ``make ripple`` outside CI
-     - @LR5@
+     - 11.6, 11.6 and 11.7 dB at 1 kHz and -1.7, -4.1 and +0.9 dB at 30 kHz, the stretch row
+       listed as unmet. With 20 mV peak-to-peak of ripple (``make ripple``, nominal die): no
+       error at 1 kHz, but 2, 26 and 10 bit errors at 30 kHz. Largest error-free ripple 60 mV at
+       1 kHz at every corner and 10, 10 and 15 mV at 30 kHz
    * - PR5
      - medium
      - The planned additions were estimated to take CI past the 30 minute aim on 8 cores, and
        every ``ook`` run gets slower as more cells are extracted.
      - Each bench's time and the whole CI's recorded with every change, without easing a bench.
      - ``.ci/run`` on a clean clone; times in ``doc/design_notes.rst``
-     - @PR5@
+     - 14 min 1 s for the whole CI on a clean clone on 8 cores, of which 11 min 14 s is the
+       channel's ``spec`` check and 2 min 15 s its planted faults. The 123 ``ook`` runs take
+       4319 s of run time (46 s the longest)

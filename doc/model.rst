@@ -94,8 +94,8 @@ The ``model`` bench (``benches/model.tcl``) measures each parameter with these b
      - ``.noise`` of ``channel`` referred to the source, 100 Hz to 38 kHz, the 20 kohm
        noiseless, default solver
 
-These are the figures of ``signoff sim signoff/channel.toml model --corner X`` for the three
-corners, with the op-amp and the filter network extracted:
+These are the figures of the ``model`` bench in ``signoff run signoff/channel.toml`` (the CI run of
+this revision) for the three corners, with the op-amp and the filter network extracted:
 
 .. list-table::
    :header-rows: 1
@@ -130,9 +130,9 @@ corners, with the op-amp and the filter network extracted:
      - 27.20
      - 21.41
    * - N2 wiring to ground (pF)
-     - 0.45
-     - 0.47
-     - 0.43
+     - 0.37
+     - 0.39
+     - 0.35
    * - C3 to ground (pF)
      - 14.80
      - 16.61
@@ -174,9 +174,9 @@ corners, with the op-amp and the filter network extracted:
      - 3.7e5
      - 4.9e5
    * - Input noise, 100 Hz to 38 kHz (uV)
-     - 34.36
-     - 39.40
-     - 29.57
+     - 34.19
+     - 39.14
+     - 29.46
 
 The couplings from the same runs, in fF:
 
@@ -189,37 +189,37 @@ The couplings from the same runs, in fF:
      - slow_cold
      - fast_hot
    * - N1 to N2
-     - 19.6
-     - 16.2
-     - 23.0
+     - 25.3
+     - 21.8
+     - 28.7
    * - N1 to PLUS
-     - 115.2
-     - 115.2
-     - 115.2
+     - 81.9
+     - 81.9
+     - 81.9
    * - N1 to FILT
-     - 49.3
-     - 49.3
-     - 49.3
+     - 17.3
+     - 17.3
+     - 17.3
    * - N1 to MINUS
-     - 42.7
-     - 42.7
-     - 42.7
+     - 0.3
+     - 0.3
+     - 0.3
    * - N2 to PLUS
-     - 36.0
-     - 32.5
-     - 39.4
+     - 53.2
+     - 49.8
+     - 56.6
    * - N2 to MINUS
-     - 24.7
-     - 24.7
-     - 24.7
+     - 0.3
+     - 0.3
+     - 0.3
    * - PLUS to FILT
-     - 40.9
-     - 40.9
-     - 40.9
+     - 34.7
+     - 34.7
+     - 34.7
    * - PLUS to MINUS
-     - 38.8
-     - 38.8
-     - 38.8
+     - 5.6
+     - 5.6
+     - 5.6
 
 Agreement
 ---------
@@ -228,9 +228,8 @@ The bench runs the model's AC response from the source to FILT and compares its 
 frequency and its DC gain (FILT over the source at 100 Hz) with the transistor filter's, taken
 in the same bench from ``channel`` with the 20 kohm source, exactly as ``filter_ac`` takes
 ``f3db_khz`` and ``dc_gain``. The specification allows 3% on the -3 dB frequency, and the
-project row ``model_gain`` allows 1% on the DC gain. The figures are from
-``signoff sim signoff/channel.toml model --corner X``, with the op-amp and the filter network
-extracted:
+project row ``model_gain`` allows 1% on the DC gain. The figures are from the same CI run, with
+the op-amp and the filter network extracted:
 
 .. list-table::
    :header-rows: 1
@@ -241,17 +240,17 @@ extracted:
      - slow_cold
      - fast_hot
    * - Transistors, -3 dB (kHz)
-     - 44.54
-     - 36.98
-     - 53.20
+     - 44.84
+     - 37.20
+     - 53.60
    * - Model, -3 dB (kHz)
-     - 44.38
-     - 36.85
-     - 52.98
+     - 44.60
+     - 37.01
+     - 53.28
    * - Error, -3 dB (%)
-     - 0.365
-     - 0.349
-     - 0.406
+     - 0.532
+     - 0.492
+     - 0.610
    * - Transistors, DC gain
      - 2.0875
      - 2.0905
@@ -267,16 +266,16 @@ extracted:
 
 The DC gain depends on the op-amp's loop gain under its load, A0 (RF + RG) / (RF + RG + R_out)
 over beta. From the parameters above it is 34.58 dB at fast_hot, and ``loop`` reads 34.58 dB at
-100 Hz (``signoff sim signoff/channel.toml loop --corner fast_hot``, extracted core).
+100 Hz (``loop`` in the same CI run, extracted core).
 
 The project row ``model_f3db_window`` holds the model's own -3 dB frequency to 34 to 60 kHz.
 
 With the planted C2 fault (C2 returned to VSS in the schematic writer and the layout), the
-transistor filter falls to 7.94, 6.50 and 9.96 kHz at tt, slow_cold and fast_hot while the
-model stays at 43.72, 36.40 and 51.90 kHz, and the -3 dB error reads 451, 460 and 421%. The runs
-are the same ``signoff sim`` on a copy with the fault's patch applied and
-``make netlists layout model`` rebuilt. The fault moves the DC gain by at most 0.011%, so
-``model_gain`` stays met under it.
+transistor filter falls to 7.94, 6.51 and 9.97 kHz at tt, slow_cold and fast_hot while the
+model stays at 43.95, 36.57 and 52.19 kHz, and the -3 dB error reads 453, 462 and 424% (the
+fault entry ``c2_to_ground_model`` in the CI run). The fault moves the DC gain by at most 0.011%
+(``signoff sim signoff/channel.toml model`` on a copy of the previous layout with the patch
+applied), so ``model_gain`` stays met under it.
 
 Error rate
 ----------
