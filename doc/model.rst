@@ -122,19 +122,19 @@ this revision) for the three corners, with the op-amp and the filter network ext
      - 27.45
      - 22.19
    * - C1 to ground (pF)
-     - 59.22
-     - 66.54
-     - 52.32
+     - 59.21
+     - 66.52
+     - 52.31
    * - C2 (pF)
-     - 24.22
-     - 27.20
-     - 21.41
+     - 24.21
+     - 27.19
+     - 21.40
    * - N2 wiring to ground (pF)
      - 0.37
      - 0.39
      - 0.35
    * - C3 to ground (pF)
-     - 14.80
+     - 14.79
      - 16.61
      - 13.08
    * - C_inp (pF)
