@@ -510,9 +510,10 @@ Stopband brought back by coupling between strings
    where beta depends on it. R1 and R2 run the same way, so IN lies beside the N1 end of R2 and the
    N1 end of R1 beside N2, and the IN port is labelled at R1's own end, so that no IN wire reaches
    the spines. The same extraction of the new layout gives 0.62 fF from R1 to R2 and none from R1
-   or IN to R3, N2, PLUS or MINUS. The response falls monotonically, and its worst point from 300
-   kHz to 10 MHz is 300 kHz itself: 58.7, 65.0 and 52.5 dB down at tt, slow_cold and fast_hot
-   (``filter_ac`` at each corner, network extracted). Without the zero the tt figure at 300 kHz is
+   or IN to R3, N2, PLUS or MINUS. The response has no notch and levels off 65 to 77 dB down
+   above 500 kHz (``make plots``), and its worst point from 300 kHz to 10 MHz is 300 kHz itself:
+   58.7, 65.0 and 52.5 dB down at tt, slow_cold and fast_hot (``filter_ac`` at each corner,
+   network extracted). Without the zero the tt figure at 300 kHz is
    6.6 dB lower than the 65.3 dB it was.
 
    PLUS gained 21 fF to VSS in the new drawing, so the sizing's wiring defaults were measured again
