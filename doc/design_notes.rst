@@ -506,8 +506,11 @@ Stopband brought back by coupling between strings
    4.57 MHz at tt (``signoff sim signoff/channel.toml filter_ac --corner tt`` on that layout,
    network extracted). The strings are now grouped by node. R1 and R2 are meanders of neighbouring
    units in rows of their own, a row of dummies on VSS lies below them, and R3 and the gain network
-   follow, each row with its own channels. The interleave is kept only within the gain network,
-   where beta depends on it. R1 and R2 run the same way, so IN lies beside the N1 end of R2 and the
+   follow, each row with its own channels. The interleave is kept within the gain network, where
+   beta depends on it. Each ladder resistor is one row of neighbouring units centred on a common
+   vertical axis, so its units lie symmetric about its own centroid and the three centroids lie
+   on one line (R2 and R3 half a pitch off it). Its units are not interleaved with another
+   string's, because that is what put 25 fF from R1 across the first pole. R1 and R2 run the same way, so IN lies beside the N1 end of R2 and the
    N1 end of R1 beside N2, and the IN port is labelled at R1's own end, so that no IN wire reaches
    the spines. The same extraction of the new layout gives 0.62 fF from R1 to R2 and none from R1
    or IN to R3, N2, PLUS or MINUS. The response has no notch and levels off 65 to 77 dB down
