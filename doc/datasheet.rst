@@ -441,7 +441,7 @@ the 10 mV offset limit at IN, 10,000 bits a point (outside CI):
 
 With the nominal offset the model makes no error down to 2 mV peak-to-peak, because the input
 noise is only 34 uVrms. At the offset limit WAKE does not follow the preamble up to 16 mV. The
-rate then falls from 0.41 at 18 mV to 2.2e-3 at 28 mV, and no error is seen from 32 mV. The noise
+rate then falls from 0.41 at 18 mV to 2.4e-3 at 28 mV, and no error is seen from 32 mV. The noise
 is far too small to spread the fall over 18 to 32 mV, so the errors there come from the patterns
 whose threshold shift the offset leaves no margin for.
 
