@@ -125,9 +125,15 @@ proc model::passive_runs {} {
     }
 }
 
-# Couplings between the network's nodes; C2 itself is N2 to OUT
+# Couplings between the network's nodes, as the runs read them; C2 itself is N2 to OUT
 proc model::couplings {} {
-    return {c_n1_n2 c_n1_plus c_n1_filt c_n1_minus c_n2_plus c_n2_minus c_plus_filt c_plus_minus}
+    set names {}
+    foreach {source own others} [passive_runs] {
+        foreach {other name} $others {
+            if {$name ne "c2_out"} { lappend names $name }
+        }
+    }
+    return $names
 }
 
 # Each node's capacitance less its couplings goes to ground; N2's keeps C2 to OUT
