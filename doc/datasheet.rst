@@ -260,7 +260,7 @@ and extraction brings the real ones. C3 is sized for the extracted input capacit
 op-amp (1.50 pF).
 
 The stopband falls with no notch. Above about 500 kHz the response levels off, 72.5, 76.5 and
-66.5 dB down at tt, slow_cold and fast_hot, where, as in any Sallen-Key low-pass, the signal that C2
+66.5 dB down at tt, slow_cold and fast_hot (``make plots``, extracted), where, as in any Sallen-Key low-pass, the signal that C2
 feeds forward reaches the output through the op-amp's output impedance, and falls again above 5 MHz. The least attenuation from
 300 kHz to 10 MHz is therefore the figure at 300 kHz itself at every corner.
 
@@ -586,7 +586,8 @@ The resistor strings are grouped by node, so that no string couples into a later
 ladder. In the extracted network R1' couples 0.62 fF into R2 and nothing into R3, N2, PLUS or
 MINUS (``signoff extract signoff/filter.toml filter_network``). An earlier drawing interleaved
 every string in one pair of rows. There 20 to 25 fF between strings made a transmission zero above
-300 kHz, and the response climbed back to 40.7 dB down at 4.57 MHz at tt. Clear areas are kept
+300 kHz, and the response climbed back to 40.7 dB down at 4.57 MHz at tt (``filter_ac`` on that
+drawing, extracted). Clear areas are kept
 beside the N1 ends of R1' and R2 and the N2 end of R3 for trim switches.
 
 .. figure:: core_layout.png

@@ -106,6 +106,12 @@ CI time with the grouped filter network
    benches add under 30 s of run time. On 2 cores, four times this CI would be about 56 minutes,
    inside the 120 minute limit of a CI run (an estimate, not a run).
 
+Plotted stopband read above its own 300 kHz point
+   The response plot's first least-attenuation figure read 59.0 dB at tt, 0.3 dB more than the
+   58.7 dB at 300 kHz on the same curve, because ``meas max`` from 300 kHz takes only the sweep's
+   grid points and 300 kHz is not one of them. The plot's deck now takes the 300 kHz point as
+   well, as ``filter_ac`` does, and reads 58.7 dB.
+
 Harness passed with a test file that failed to source
    ``tests/all.tcl`` dropped the result of ``runAllTests``. A test file that fails while it is
    sourced prints "Test file error", runs none of its tests and counts no failure, so the harness

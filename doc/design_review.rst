@@ -191,7 +191,7 @@ says otherwise. Figures are in the order tt, slow_cold and fast_hot.
      - 58.7, 65.0 and 52.5 dB, the worst point at 300 kHz itself at every corner. The
        extraction gives 0.62 fF from R1' to R2 and nothing from R1' or IN to R3, N2, PLUS or
        MINUS. DRC clean and LVS matched (135 devices). 40.7 dB at 4.57 MHz at tt on the old
-       layout
+       layout (``filter_ac`` on a copy of it)
    * - LR2
      - high
      - ``tests/all.tcl`` dropped the result of ``runAllTests``, so a test file that failed while
