@@ -129,6 +129,13 @@ Resting power read one slicer state
    in, and the worse power as ``rest_power_uw``. A run whose WAKE does not start in the state it
    was set to leaves the figure unprinted, because ngspice ignores an ``.ic`` on a missing node.
 
+Trim codes that the channel never saw
+   The first ``trim`` sweep on the ideal test channel read code 2 as code 0. ngspice's
+   ``alterparam`` takes one parameter per command and drops the rest of the line without a
+   warning, so ``alterparam bit0=0 bit1=1 bit2=0 bit3=0`` set only ``bit0``. The sweep now sets
+   each bit with its own ``alterparam``, and at every code it solves the operating point and reads
+   the code back from the four TRIM ports. A code that does not read back fails the bench.
+
 Channel
 -------
 

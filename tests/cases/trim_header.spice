@@ -1,0 +1,3 @@
+* corner header for the trim bench tests
+.temp -40
+.param vdd=1.62
