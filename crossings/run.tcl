@@ -10,8 +10,11 @@ set output doc/crossings_table.rst
 # Table columns
 set filter_columns {
     {filter_ac f3db_khz "-3 dB (kHz)" %.1f}
+    {trim f3db_trimmed_khz "Trimmed -3 dB (kHz)" %.1f}
     {filter_ac atten_300k_db "300 kHz (dB)" %.1f}
     {noise vn_in_uv "Noise (uV)" %.1f}
+    {trim noise_trimmed_uv "Trimmed noise (uV)" %.1f}
+    {trim trim_code "Trim code" %.0f}
     {loop pm_deg "Phase margin (deg)" %.1f}
     {loop zout_300k_kohm "Zout 300 kHz (kohm)" %.2f}
 }
@@ -107,7 +110,7 @@ proc cell {results bench corner figure fmt} {
 lassign [read_config $config] corners rows
 set runs {}
 dict for {corner -} $corners {
-    foreach bench {filter_ac noise loop offset startup} {
+    foreach bench {filter_ac noise trim loop offset startup} {
         dict for {row spec} $rows {
             if {[dict get $spec bench] eq $bench && $corner in [dict get $spec corners]
                 && [list $bench $corner] ni $runs} {
@@ -225,7 +228,7 @@ puts $file ""
 puts $file "Figures from simulations with [join [lsort $sources] {, }] from their schematics and every other cell extracted\
     from its layout, one run a bench and crossing. Bold figures miss their row."
 puts $file ""
-puts $file [bench::rst_heading "Filter (``filter_ac``, ``noise``, ``loop``)"]
+puts $file [bench::rst_heading "Filter (``filter_ac``, ``noise``, ``trim``, ``loop``)"]
 puts $file [corner_table $filter_columns]
 puts $file ""
 puts $file [bench::rst_heading "Slicer and follower (``offset``, nominal die)"]
