@@ -10,8 +10,8 @@ xbias vdd 0 ib_opamp ib_tracker ib_slicer bias
 vsupply vdd amp_vdd 0
 xamp amp_vdd 0 plus minus amp_out ib_opamp opamp
 vout amp_out filt 0
-xnet in filt plus minus vdd 0 filter_network
-xtracker vdd 0 filt thr ib_tracker tracker
+xnet in filt plus minus vdd 0 0 0 0 0 filter_network
+xtracker vdd 0 filt thr ib_tracker 0 atest tracker
 xslicer vdd 0 filt thr wake ib_slicer slicer
 vlogic vlogic 0 {vdd}
 xload wake 0 0 vlogic vlogic wake_b sky130_fd_sc_hd__inv_1

@@ -10,8 +10,8 @@ xbias vdd 0 ib_opamp ib_tracker ib_slicer bias
 xamp vdd 0 plus minus amp_out ib_opamp opamp
 vprobe amp_out filt dc 0 ac {vac}
 iprobe 0 amp_out dc 0 ac {iac}
-xnet in filt plus minus vdd 0 filter_network
-xtracker vdd 0 filt thr ib_tracker tracker
+xnet in filt plus minus vdd 0 0 0 0 0 filter_network
+xtracker vdd 0 filt thr ib_tracker 0 atest tracker
 xslicer vdd 0 filt thr wake ib_slicer slicer
 vlogic vlogic 0 {vdd}
 xload wake 0 0 vlogic vlogic wake_b sky130_fd_sc_hd__inv_1

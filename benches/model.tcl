@@ -77,7 +77,7 @@ proc model::cabs {a} { expr {hypot([lindex $a 0], [lindex $a 1])} }
 proc model::passives_deck {includes} {
     set text [head "model: filter network passives" $includes]
     append text {
-xnet in out plus minus vdd 0 filter_network
+xnet in out plus minus vdd 0 0 0 0 0 filter_network
 vin in 0 dc 1.00 ac 0
 vn1 xnet.n1 0 dc 0.96 ac 0
 vn2 xnet.n2 0 dc 0.93 ac 0
@@ -207,7 +207,7 @@ vdd vdd 0 {vdd}
 vsrc src 0 dc 0.9
 rsrc src in 20k
 xbias vdd 0 ib_opamp ib_tracker ib_slicer bias
-xnet in filt plus minus vdd 0 filter_network
+xnet in filt plus minus vdd 0 0 0 0 0 filter_network
 lplus plus inp 1e12
 cplus inp drive_plus 1e3
 vdrive_plus drive_plus 0 dc 0 ac 0
@@ -217,7 +217,7 @@ vdrive_minus drive_minus 0 dc 0 ac 0
 xamp vdd 0 inp inn out ib_opamp opamp
 vmeter out filt dc 0
 iinject 0 filt dc 0 ac 0
-xtracker vdd 0 filt thr ib_tracker tracker
+xtracker vdd 0 filt thr ib_tracker 0 atest tracker
 xslicer vdd 0 filt thr wake ib_slicer slicer
 vlogic vlogic 0 {vdd}
 xload wake 0 0 vlogic vlogic wake_b sky130_fd_sc_hd__inv_1
@@ -303,16 +303,16 @@ proc model::filter_deck {includes frequency} {
 vdd vdd 0 {vdd}
 vsrc src 0 dc 0.9 ac 1
 rsrc src in 20k
-xdut vdd 0 in wake channel
+xdut vdd 0 in wake 0 0 0 0 0 atest channel
 vlogic vlogic 0 {vdd}
 xload wake 0 0 vlogic vlogic wake_b sky130_fd_sc_hd__inv_1
 
 rsrc_copy src in_copy 20k
 xbias vdd 0 ib_opamp ib_tracker ib_slicer bias
-xnet in_copy filt plus minus vdd 0 filter_network
+xnet in_copy filt plus minus vdd 0 0 0 0 0 filter_network
 vmeter plus inp dc 0
 xamp vdd 0 inp minus filt ib_opamp opamp
-xtracker vdd 0 filt thr ib_tracker tracker
+xtracker vdd 0 filt thr ib_tracker 0 atest tracker
 xslicer vdd 0 filt thr wake_copy ib_slicer slicer
 xload_copy wake_copy 0 0 vlogic vlogic wake_copy_b sky130_fd_sc_hd__inv_1
 
@@ -349,8 +349,8 @@ vdd vdd 0 {vdd}
 vsrc src 0 dc 0.9
 rsrc src in 20k
 xbias vdd 0 ib_opamp ib_tracker ib_slicer bias
-xfilter vdd 0 in filt ib_opamp filter
-xtracker vdd 0 filt thr ib_tracker tracker
+xfilter vdd 0 in filt ib_opamp 0 0 0 0 filter
+xtracker vdd 0 filt thr ib_tracker 0 atest tracker
 xslicer vdd 0 inp thr wake ib_slicer slicer
 vlogic vlogic 0 {vdd}
 xload wake 0 0 vlogic vlogic wake_b sky130_fd_sc_hd__inv_1
@@ -401,7 +401,7 @@ vsrc rest 0 dc 0.9
 }
     append text "vstep src rest dc 0 pwl(0 0 100u 0 101u $step)\n"
     append text {rsrc src in 20k
-xdut vdd 0 in wake channel
+xdut vdd 0 in wake 0 0 0 0 0 atest channel
 vlogic vlogic 0 {vdd}
 xload wake 0 0 vlogic vlogic wake_b sky130_fd_sc_hd__inv_1
 
@@ -442,7 +442,7 @@ proc model::noise_deck {includes listing} {
 vdd vdd 0 {vdd}
 vsrc src 0 dc 0.9 ac 1
 rsrc src in 20k noisy=0
-xdut vdd 0 in wake channel
+xdut vdd 0 in wake 0 0 0 0 0 atest channel
 vlogic vlogic 0 {vdd}
 xload wake 0 0 vlogic vlogic wake_b sky130_fd_sc_hd__inv_1
 

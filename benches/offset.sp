@@ -5,7 +5,7 @@ vdd vdd 0 {vdd}
 * rest, step 25 mV down, ramp up 50 mV, hold, ramp down 50 mV
 vsrc src 0 pwl(0 0.9 10u 0.9 11u 0.875 60u 0.875 310u 0.925 400u 0.925 650u 0.875 700u 0.875)
 rsrc src in 20k
-xdut vdd 0 in wake channel
+xdut vdd 0 in wake 0 0 0 0 0 atest channel
 vlogic vlogic 0 {vdd}
 xload wake 0 0 vlogic vlogic wake_b sky130_fd_sc_hd__inv_1
 

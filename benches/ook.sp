@@ -4,7 +4,7 @@
 
 vdd vdd 0 {vdd}
 rsrc src in 20k
-xdut vdd 0 in wake channel
+xdut vdd 0 in wake 0 0 0 0 0 atest channel
 vlogic vlogic 0 {vdd}
 xload wake 0 0 vlogic vlogic wake_b sky130_fd_sc_hd__inv_1
 

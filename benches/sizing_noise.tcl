@@ -70,10 +70,11 @@ proc bench::run {} {
     set deck [file join $dir measure.sp]
     set file [open $deck w]
     puts $file [format $head "sizing: units at the corner"]
-    puts $file "xladder in 0 plus 0 0 0 filter_network"
+    puts $file "vdd vdd 0 $env(SIGNOFF_VDD)"
+    puts $file "xladder in 0 plus 0 vdd 0 0 0 0 0 filter_network"
     puts $file "iladder 0 in dc 1u"
     puts $file "vplus plus 0 0"
-    puts $file "xgain 0 0 0 minus 0 0 filter_network"
+    puts $file "xgain 0 0 0 minus 0 0 0 0 0 0 filter_network"
     puts $file "igain 0 minus dc 1u"
     puts $file "xunit c 0 sky130_fd_pr__cap_mim_m3_1 W=$width L=$length MF=1"
     puts $file "vunit c 0 dc 0 ac 1"
@@ -99,7 +100,7 @@ proc bench::run {} {
     puts $file "vdd vdd 0 $env(SIGNOFF_VDD)\nvsrc src 0 dc 0.9 ac 1\nrsrc src in 20k noisy=0"
     puts $file "xbias vdd 0 ib_opamp ib_tracker ib_slicer bias"
     puts $file "xamp vdd 0 plus minus out ib_opamp opamp"
-    puts $file "xnet in out plus minus vdd 0 filter_network"
+    puts $file "xnet in out plus minus vdd 0 0 0 0 0 filter_network"
     puts $file ".control\nset num_threads=1\nnoise v(out) vsrc dec 40 100 38e3 1\nsetplot noise2\nprint inoise_total"
     puts $file "print all > [file join $dir noise_devices.txt]\n.endc\n.end"
     close $file

@@ -14,8 +14,8 @@ rsrc src in 20k
 xbias vdd 0 ib_meter ib_tracker ib_slicer bias
 vmeter ib_meter ib_opamp 0
 xamp vdd 0 plus minus filt ib_opamp opamp
-xnet in filt plus minus vdd 0 filter_network
-xtracker vdd 0 filt thr ib_tracker tracker
+xnet in filt plus minus vdd 0 0 0 0 0 filter_network
+xtracker vdd 0 filt thr ib_tracker 0 atest tracker
 xslicer vdd 0 filt thr wake ib_slicer slicer
 vlogic vlogic 0 {vdd}
 xload wake 0 0 vlogic vlogic wake_b sky130_fd_sc_hd__inv_1

@@ -13,7 +13,8 @@ if {![file readable $values_file]} {
     exit 1
 }
 source $values_file
-foreach key {units_r units_source units_rg units_rf strings_rf res_unit res_unit_length mim_side units_c1 units_c2 units_c3 beta} {
+foreach key {units_r units_source units_rg units_rf strings_rf res_unit res_unit_length mim_side units_c1 units_c2 units_c3 beta
+        trim_bits trim_lsb switch_wn switch_nfn switch_wp switch_nfp} {
     if {![info exists values($key)]} {
         puts stderr "filter_network: $values_file has no $key"
         exit 1
@@ -45,7 +46,7 @@ set trunk 0
 #
 # Units 2i and 2i+1 share their top pin wire and their body pin, which drops to the row's VSS bus below;
 # units 2i+1 and 2i+2 share their bottom pin wire. Returns the free end: x, y.
-proc chain {prefix count y {reverse 0}} {
+proc chain {prefix count y {reverse 0} {joints {}}} {
     global values x0 pitch
     set length [format %.2f $values(res_unit_length)]
     for {set k 0} {$k < $count} {incr k} {
@@ -53,10 +54,11 @@ proc chain {prefix count y {reverse 0}} {
         set flip [expr {$k % 2 == 0}]
         set number [expr {$reverse ? $count - $k : $k + 1}]
         put "C {sky130_fd_pr/res_high_po_1p41.sym} $x $y 0 $flip {name=R${prefix}_$number L=$length model=res_high_po_1p41 spiceprefix=X mult=1}"
-        if {$k % 2 == 1} {
-            wire [expr {$x - $pitch}] [expr {$y - 30}] $x [expr {$y - 30}]
-        } elseif {$k > 0} {
-            wire [expr {$x - $pitch}] [expr {$y + 30}] $x [expr {$y + 30}]
+        if {$k == 0} { continue }
+        set joint_y [expr {$k % 2 == 1 ? $y - 30 : $y + 30}]
+        wire [expr {$x - $pitch}] $joint_y $x $joint_y
+        if {[dict exists $joints [expr {$k - 1}]]} {
+            label [expr {$x - $pitch / 2}] $joint_y [dict get $joints [expr {$k - 1}]]
         }
     }
 
@@ -89,6 +91,144 @@ proc start {y net} {
     return [list [expr {$x0 - 60}] [expr {$y + 30}]]
 }
 
+# MOSFET with its junction areas; pins D G S B at (x+20,y-30) (x-20,y) (x+20,y+30) (x+20,y), the
+# PMOS with S on top
+proc mos {symbol name x y w l nf why} {
+    set model [file rootname $symbol]
+    put "C {sky130_fd_pr/$symbol.sym} $x $y 0 0 {name=$name
+W=$w
+L=$l
+nf=$nf
+mult=1
+ad=\"'int((nf+1)/2) * W/nf * 0.29'\" pd=\"'2*int((nf+1)/2) * (W/nf + 0.29)'\"
+as=\"'int((nf+2)/2) * W/nf * 0.29'\" ps=\"'2*int((nf+2)/2) * (W/nf + 0.29)'\"
+nrd=\"'0.29 / W'\" nrs=\"'0.29 / W'\"
+sa=0 sb=0 sd=0
+model=$model
+spiceprefix=X}"
+    if {$why ne ""} { note [expr {$x + 30}] [expr {$y - 60}] $why }
+}
+
+# Lead a pin out by a short stub to a label
+proc stub {x y dx dy net} {
+    wire $x $y [expr {$x + $dx}] [expr {$y + $dy}]
+    label [expr {$x + $dx}] [expr {$y + $dy}] $net [expr {$dx < 0}]
+}
+
+# Transmission gate across nodes a (top) and b (bottom), NMOS left and PMOS right
+proc gate_pair {name x y a b bit why} {
+    global values
+    mos nfet_01v8_lvt ${name}N $x $y $values(switch_wn) 0.15 $values(switch_nfn) $why
+    mos pfet_01v8_lvt ${name}P [expr {$x + 100}] $y $values(switch_wp) 0.35 $values(switch_nfp) ""
+    wire [expr {$x + 20}] [expr {$y - 30}] [expr {$x + 20}] [expr {$y - 60}]
+    wire [expr {$x + 20}] [expr {$y - 60}] [expr {$x + 120}] [expr {$y - 60}]
+    wire [expr {$x + 120}] [expr {$y - 60}] [expr {$x + 120}] [expr {$y - 30}]
+    wire [expr {$x + 20}] [expr {$y + 30}] [expr {$x + 20}] [expr {$y + 60}]
+    wire [expr {$x + 20}] [expr {$y + 60}] [expr {$x + 120}] [expr {$y + 60}]
+    wire [expr {$x + 120}] [expr {$y + 60}] [expr {$x + 120}] [expr {$y + 30}]
+    label [expr {$x + 70}] [expr {$y - 60}] $a
+    label [expr {$x + 70}] [expr {$y + 60}] $b
+    stub [expr {$x - 20}] $y -20 0 tr$bit
+    stub [expr {$x + 20}] $y 20 0 VSS
+    stub [expr {$x + 80}] $y -20 0 tr${bit}_b
+    stub [expr {$x + 120}] $y 20 0 VDD
+}
+
+# Dummy half on one node: drain and source both on it, gates on the complement of the switch's
+proc dummy_half {name x y node bit} {
+    global values
+    set wn [expr {$values(switch_wn) / 2.0}]
+    set wp [expr {$values(switch_wp) / 2.0}]
+    mos nfet_01v8_lvt ${name}N $x $y [format %g $wn] 0.15 [expr {$values(switch_nfn) / 2}] ""
+    mos pfet_01v8_lvt ${name}P [expr {$x + 100}] $y [format %g $wp] 0.35 [expr {$values(switch_nfp) / 2}] ""
+    wire [expr {$x + 20}] [expr {$y - 30}] [expr {$x + 20}] [expr {$y - 60}]
+    wire [expr {$x + 20}] [expr {$y - 60}] [expr {$x + 120}] [expr {$y - 60}]
+    wire [expr {$x + 120}] [expr {$y - 60}] [expr {$x + 120}] [expr {$y - 30}]
+    label [expr {$x + 70}] [expr {$y - 60}] $node
+    stub [expr {$x + 20}] [expr {$y + 30}] 0 20 $node
+    stub [expr {$x + 120}] [expr {$y + 30}] 0 20 $node
+    stub [expr {$x - 20}] $y -20 0 tr${bit}_b
+    stub [expr {$x + 20}] $y 20 0 VSS
+    stub [expr {$x + 80}] $y -20 0 tr$bit
+    stub [expr {$x + 120}] $y 20 0 VDD
+}
+
+# Joint index and net of each segment boundary, counted from the trimmed end
+proc trim_joints {resistor count at_end} {
+    global values
+    set joints {}
+    set units 0
+    for {set bit 0} {$bit < $values(trim_bits)} {incr bit} {
+        incr units [expr {$values(trim_lsb) << $bit}]
+        set joint [expr {$at_end ? $count - 1 - $units : $units - 1}]
+        dict set joints $joint r${resistor}_t$bit
+    }
+    return $joints
+}
+
+# Switches of one ladder resistor, a row above it, and the dummies a row above those
+proc trim_switches {resistor end y dummies} {
+    global values x0 pitch
+    set x [expr {$x0 + 40}]
+    set near $end
+    for {set bit 0} {$bit < $values(trim_bits)} {incr bit} {
+        set far r${resistor}_t$bit
+        set why [expr {$bit == 0 ? "SW${resistor}_0 to _[expr {$values(trim_bits) - 1}]: shorts [expr {$values(trim_lsb)}], 2, 4, 8 units; ss -40 C 1.62 V on-resistance under a tenth of a unit" : ""}]
+        gate_pair SW${resistor}_$bit $x [expr {$y - 230}] $near $far $bit $why
+        if {$dummies} {
+            dummy_half SD${resistor}_${bit}A $x [expr {$y - 420}] $near $bit
+            dummy_half SD${resistor}_${bit}B [expr {$x + 200}] [expr {$y - 420}] $far $bit
+        }
+        set near $far
+        incr x [expr {$dummies ? 400 : 200}]
+    }
+    if {$dummies} {
+        note $x0 [expr {$y - 520}] "SD${resistor}: complement-gated halves on both nodes, so the nodes see the same capacitance at every code"
+    }
+}
+
+# TRIM input: RC low-pass, then two inverters on the network's own supply
+proc trim_buffer {bit x y} {
+    global values
+    set rx [expr {$x - 200}]
+    pin ipin $rx [expr {$y - 40}] TRIM$bit
+    wire $rx [expr {$y - 40}] $rx [expr {$y - 10}] TRIM$bit
+    put "C {sky130_fd_pr/res_high_po_0p35.sym} $rx [expr {$y + 20}] 0 0 {name=RTR$bit L=90 model=res_high_po_0p35 spiceprefix=X mult=1}"
+    stub [expr {$rx - 20}] [expr {$y + 20}] -20 0 VSS
+    set cx [expr {$x - 100}]
+    wire $rx [expr {$y + 50}] [expr {$cx - 20}] [expr {$y + 50}]
+    wire [expr {$cx - 20}] [expr {$y + 50}] [expr {$x - 40}] [expr {$y + 50}]
+    wire [expr {$cx - 20}] [expr {$y + 50}] [expr {$cx - 20}] [expr {$y + 170}]
+    mos nfet_01v8 CTR${bit} $cx [expr {$y + 170}] 10 10 1 ""
+    stub [expr {$cx + 20}] [expr {$y + 140}] 0 -20 VSS
+    stub [expr {$cx + 20}] [expr {$y + 200}] 0 20 VSS
+    stub [expr {$cx + 20}] [expr {$y + 170}] 20 0 VSS
+    label [expr {$x - 70}] [expr {$y + 50}] tr${bit}_rc
+    if {$bit == 0} {
+        note [expr {$rx - 40}] [expr {$y - 120}] "RTR, CTR: 100 kohm and a 0.8 pF gate, 80 ns, keep the register's edges and glitches out of the ladder"
+        note [expr {$x + 20}] [expr {$y - 80}] "IA, IB: minimum inverters, static, they only hold the gates"
+    }
+    foreach stage {A B} input [list tr${bit}_rc tr${bit}_b] output [list tr${bit}_b tr$bit] {
+        mos pfet_01v8 I${stage}${bit}P $x $y 2 0.15 1 ""
+        mos nfet_01v8 I${stage}${bit}N $x [expr {$y + 100}] 1 0.15 1 ""
+        wire [expr {$x - 20}] $y [expr {$x - 40}] $y
+        wire [expr {$x - 40}] $y [expr {$x - 40}] [expr {$y + 100}]
+        wire [expr {$x - 40}] [expr {$y + 100}] [expr {$x - 20}] [expr {$y + 100}]
+        wire [expr {$x + 20}] [expr {$y + 30}] [expr {$x + 20}] [expr {$y + 70}]
+        stub [expr {$x + 20}] [expr {$y - 30}] 0 -20 VDD
+        stub [expr {$x + 20}] $y 20 0 VDD
+        stub [expr {$x + 20}] [expr {$y + 130}] 0 20 VSS
+        stub [expr {$x + 20}] [expr {$y + 100}] 20 0 VSS
+        if {$stage eq "A"} {
+            wire [expr {$x + 20}] [expr {$y + 50}] [expr {$x + 100}] [expr {$y + 50}]
+            label [expr {$x + 60}] [expr {$y + 50}] $output
+        } else {
+            stub [expr {$x + 20}] [expr {$y + 50}] 60 0 $output
+        }
+        incr x 140
+    }
+}
+
 put "v {xschem version=3.4.5 file_version=1.2}"
 put "G {}"
 put "K {}"
@@ -101,9 +241,9 @@ put "T {Generated by sizing/filter_network.tcl from sizing/filter_values.tcl; do
 set ladder_units [expr {$values(units_r) - $values(units_source)}]
 set widest [expr {max($ladder_units, $values(units_r), $values(units_rg), $values(units_rf))}]
 set cap_x [expr {$x0 + $pitch * $widest + 120}]
-set rows [list 100 300 500]
-set gain_rows [list 760 960 1160]
-for {set s 2} {$s <= $values(strings_rf)} {incr s} { lappend gain_rows [expr {1160 + 200 * ($s - 1)}] }
+set rows [list 400 900 1500]
+set gain_rows [list 1760 1960 2160]
+for {set s 2} {$s <= $values(strings_rf)} {incr s} { lappend gain_rows [expr {2160 + 200 * ($s - 1)}] }
 set bus_ys {}
 foreach y [concat $rows $gain_rows] { lappend bus_ys [expr {$y + 60}] }
 
@@ -130,7 +270,10 @@ foreach {name count from to cap cap_units cap_bottom y text why} [list \
     } else {
         label $sx $sy $from
     }
-    lassign [chain $name $count $y] ex ey
+    set at_end [expr {$name == 1}]
+    set end [expr {$at_end ? $to : $from}]
+    lassign [chain $name $count $y 0 [trim_joints $name $count $at_end]] ex ey
+    trim_switches $name $end $y [expr {$name == 3}]
     wire $ex $ey $cap_x $ey $to
     if {$to ne "PLUS"} { label [expr {($ex + $cap_x) / 2}] $ey $to }
     put "C {sky130_fd_pr/cap_mim_m3_1.sym} $cap_x [expr {$ey + 30}] 0 0 {name=$cap model=cap_mim_m3_1 W=$w L=$w MF=$cap_units spiceprefix=X}"
@@ -181,6 +324,13 @@ foreach {name count from y} $gain {
         wire $minus_x $previous $minus_x $ey MINUS
     }
     set previous $ey
+}
+
+# TRIM inputs
+set buffer_x [expr {$cap_x + 900}]
+note [expr {$buffer_x - 240}] -240 "TRIM0 to TRIM[expr {$values(trim_bits) - 1}]: static code from the trim register"
+for {set bit 0} {$bit < $values(trim_bits)} {incr bit} {
+    trim_buffer $bit $buffer_x [expr {100 + 360 * $bit}]
 }
 
 set file [open $output w]

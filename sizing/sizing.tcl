@@ -13,10 +13,18 @@ namespace eval sizing {
     # cap_mim_m3_1: 2 fF/um2 over the drawn size grown by 0.15 um
     variable mim_area 2e-15
     variable mim_grow 0.15
+    # R*C trim: bit b shorts trim_lsb*2^b units of R1', R2 and R3
+    variable trim_bits 4
+    variable trim_lsb 1
+    # trim switch, from the on-resistance sweep at ss, -40 C, 1.62 V, 0.90 to 1.00 V
+    variable switch_wn 20
+    variable switch_nfn 4
+    variable switch_wp 64
+    variable switch_nfp 8
 }
 
 proc sizing::usage {} {
-    return "usage: sizing.tcl solve ?-edge HZ? ?-ctot F? ?-cin F? ?-trim_edge HZ? ?-wire_n1 F? ?-wire_n2 F? ?-wire_plus F? ?-wire_n2_vss F? ?-wire_n1_n2 F? ?-wire_n1_plus F? ?-wire_n2_plus F? ?-rsource OHM? ?-unit_side UM? ?-rg_max OHM? ?-out DIR?
+    return "usage: sizing.tcl solve ?-edge HZ? ?-ctot F? ?-cin F? ?-trim_edge HZ? ?-wire_n1 F? ?-wire_n2 F? ?-wire_plus F? ?-wire_n2_vss F? ?-wire_n1_n2 F? ?-wire_n1_plus F? ?-wire_n2_plus F? ?-trim_n2 F? ?-rsource OHM? ?-unit_side UM? ?-rg_max OHM? ?-out DIR?
        sizing.tcl noise -r1 OHM -r2 OHM -r3 OHM -c1 F -c2 F -c3 F -beta X -rf OHM -rg OHM ?-rsource OHM? -temp C"
 }
 
@@ -150,9 +158,11 @@ proc sizing::solve {arguments} {
     # The realised network is trimmed to its ripple a kHz under the design edge, which keeps the
     # fast-passive cold crossing within 60 kHz.
     # cin: INP in the closed loop at tt with the op-amp extracted (1.50 pF; 1.33 on its schematic).
+    # trim_n2: R3's switches and their dummies at its N2 end, the same at every code, taken as N2
+    # to VSS so that C3's correction holds it.
     set o [options $arguments [dict create edge 40e3 trim_edge 39e3 ctot 100e-12 cin 1.50e-12 \
         wire_n1 0.924e-12 wire_n2 0.447e-12 wire_plus 0.324e-12 wire_n2_vss 0.241e-12 \
-        wire_n1_n2 0.047e-12 wire_n1_plus 0.082e-12 wire_n2_plus 0.075e-12 \
+        wire_n1_n2 0.047e-12 wire_n1_plus 0.082e-12 wire_n2_plus 0.075e-12 trim_n2 1.2e-12 \
         rsource 20e3 unit_side 20.0 rg_max 14e3 out sizing]]
     dict with o {}
 
@@ -179,9 +189,16 @@ proc sizing::solve {arguments} {
         $wire_n1 $wire_n2 $wire_plus $unit_side]
     dict with caps {}
     set r [expr {$nr*$runit}]
+
+    # check the trim's range and step against R
+    set range_units [expr {$::sizing::trim_lsb*((1 << $::sizing::trim_bits) - 1)}]
+    if {$range_units > $nr - $nsource} { error "trim range of $range_units units is longer than R1'" }
+    if {$range_units < 0.28*$nr || $::sizing::trim_lsb > 0.04*$nr} {
+        error "trim of $::sizing::trim_bits bits of $::sizing::trim_lsb unit(s) misses 28% range or 4% step of $nr units"
+    }
     set real [dict create r1 $r r2 $r r3 $r c1 [expr {$n1*$cunit + $wire_n1}] c2 [expr {$n2*$cunit + $wire_n2}] \
         c3 [dict get $best c3] beta [expr {1.0 + $rf/$rg}] rf $rf rg $rg rsource $rsource temp 27.0 \
-        c20 $wire_n2_vss c12 $wire_n1_n2 c13 $wire_n1_plus c23 $wire_n2_plus]
+        c20 [expr {$wire_n2_vss + $trim_n2}] c12 $wire_n1_n2 c13 $wire_n1_plus c23 $wire_n2_plus]
 
     # C3 takes up the rounding of the other parts
     set c3 [trim_c3 $real $trim_edge 0.5]
@@ -201,6 +218,9 @@ proc sizing::solve {arguments} {
         c1_ideal [dict get $best c1] c2_ideal [dict get $best c2] c3_ideal [dict get $best c3] \
         beta_ideal [dict get $best beta] cin $cin wire_n1 $wire_n1 wire_n2 $wire_n2 wire_plus $wire_plus \
         wire_n2_vss $wire_n2_vss wire_n1_n2 $wire_n1_n2 wire_n1_plus $wire_n1_plus wire_n2_plus $wire_n2_plus \
+        trim_n2 $trim_n2 trim_bits $::sizing::trim_bits trim_lsb $::sizing::trim_lsb \
+        switch_wn $::sizing::switch_wn switch_nfn $::sizing::switch_nfn \
+        switch_wp $::sizing::switch_wp switch_nfp $::sizing::switch_nfp \
         res_width $::sizing::res_width res_unit $runit res_unit_length [unit_length $runit] \
         units_r $nr units_source $nsource units_rg $ng units_rf $nf strings_rf $pf \
         mim_side $side units_c1 $n1 units_c2 $n2 units_c3 $n3 c3_part_side $part_side \
@@ -218,6 +238,8 @@ proc sizing::solve {arguments} {
         [expr {[dict get $best c2]*1e12}] [expr {[dict get $best c3]*1e12}]]
     puts [format "sizing: units of %.0f ohm: R %d (source %d), RG 2 x %d, RF %d in %d string(s); MIM units %d/%d/%d of %.2f um, C3 part %.2f um" \
         $runit $nr $nsource $ng $nf $pf $n1 $n2 $n3 $side $part_side]
+    puts [format "sizing: trim of %d bits, step %.2f%% of R, range %.1f%%" $::sizing::trim_bits \
+        [expr {100.0*$::sizing::trim_lsb/$nr}] [expr {100.0*$range_units/$nr}]]
     puts [format "sizing: realised f3db = %.2f kHz, gain at edge %.3f dB, at 38 kHz %.3f dB, 300 kHz %.2f dB down" \
         [expr {$f3/1e3}] $edge_db [expr {[filter::gain_db $real 38e3] - [filter::gain_db $real 1.0]}] $stop_db]
     puts [format "sizing: resistor noise at 27 C: ladder %.2f uV, gain network %.2f uV, total %.2f uV" \

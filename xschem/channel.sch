@@ -80,3 +80,34 @@ C {devices/lab_pin.sym} 1480 470 0 0 {name=l11 sig_type=std_logic lab=THR}
 C {devices/lab_pin.sym} 1700 470 0 0 {name=l12 sig_type=std_logic lab=IB_OPAMP}
 C {devices/lab_pin.sym} 1920 470 0 0 {name=l13 sig_type=std_logic lab=IB_TRACKER}
 C {devices/lab_pin.sym} 2140 470 0 0 {name=l14 sig_type=std_logic lab=IB_SLICER}
+N 350 70 350 100 {}
+C {devices/lab_pin.sym} 350 100 0 1 {name=l21 sig_type=std_logic lab=TRIM0}
+C {devices/ipin.sym} -80 40 0 0 {name=p5 lab=TRIM0}
+N -80 40 0 40 {}
+C {devices/lab_pin.sym} 0 40 0 1 {name=l22 sig_type=std_logic lab=TRIM0}
+N 360 70 360 120 {}
+C {devices/lab_pin.sym} 360 120 0 1 {name=l23 sig_type=std_logic lab=TRIM1}
+C {devices/ipin.sym} -80 70 0 0 {name=p6 lab=TRIM1}
+N -80 70 0 70 {}
+C {devices/lab_pin.sym} 0 70 0 1 {name=l24 sig_type=std_logic lab=TRIM1}
+N 370 70 370 140 {}
+C {devices/lab_pin.sym} 370 140 0 1 {name=l25 sig_type=std_logic lab=TRIM2}
+C {devices/ipin.sym} -80 100 0 0 {name=p7 lab=TRIM2}
+N -80 100 0 100 {}
+C {devices/lab_pin.sym} 0 100 0 1 {name=l26 sig_type=std_logic lab=TRIM2}
+N 380 70 380 160 {}
+C {devices/lab_pin.sym} 380 160 0 1 {name=l27 sig_type=std_logic lab=TRIM3}
+C {devices/ipin.sym} -80 130 0 0 {name=p8 lab=TRIM3}
+N -80 130 0 130 {}
+C {devices/lab_pin.sym} 0 130 0 1 {name=l28 sig_type=std_logic lab=TRIM3}
+C {devices/ipin.sym} -80 160 0 0 {name=p9 lab=TEST}
+N -80 160 0 160 {}
+C {devices/lab_pin.sym} 0 160 0 1 {name=l29 sig_type=std_logic lab=TEST}
+N 620 290 600 290 {}
+C {devices/lab_pin.sym} 600 290 0 0 {name=l30 sig_type=std_logic lab=TEST}
+N 780 290 800 290 {}
+C {devices/lab_pin.sym} 800 290 0 1 {name=l31 sig_type=std_logic lab=ATEST}
+C {devices/opin.sym} 1300 150 0 0 {name=p10 lab=ATEST}
+N 1220 150 1300 150 {}
+C {devices/lab_pin.sym} 1220 150 0 0 {name=l32 sig_type=std_logic lab=ATEST}
+T {Trim code and test enable, static} -120 -30 0 0 0.2 0.2 {}

@@ -19,6 +19,25 @@ B 5 -82.5 -2.5 -77.5 2.5 {name=IN dir=in}
 L 4 -80 0 -60 0 {}
 B 5 77.5 -2.5 82.5 2.5 {name=WAKE dir=out}
 L 4 60 0 80 0 {}
+B 5 -52.5 67.5 -47.5 72.5 {name=TRIM0 dir=in}
+L 4 -50 50 -50 70 {}
+T {0} -53 36 0 0 0.1 0.1 {}
+B 5 -42.5 67.5 -37.5 72.5 {name=TRIM1 dir=in}
+L 4 -40 50 -40 70 {}
+T {1} -43 36 0 0 0.1 0.1 {}
+B 5 -32.5 67.5 -27.5 72.5 {name=TRIM2 dir=in}
+L 4 -30 50 -30 70 {}
+T {2} -33 36 0 0 0.1 0.1 {}
+B 5 -22.5 67.5 -17.5 72.5 {name=TRIM3 dir=in}
+L 4 -20 50 -20 70 {}
+T {3} -23 36 0 0 0.1 0.1 {}
+T {TRIM} -58 24 0 0 0.12 0.12 {}
+B 5 -82.5 27.5 -77.5 32.5 {name=TEST dir=in}
+L 4 -80 30 -60 30 {}
+T {TEST} -55 23 0 0 0.15 0.15 {}
+B 5 77.5 27.5 82.5 32.5 {name=ATEST dir=out}
+L 4 80 30 60 30 {}
+T {ATEST} 55 23 0 1 0.15 0.15 {}
 T {IN} -55 -7 0 0 0.15 0.15 {}
 T {WAKE} 55 -7 0 1 0.15 0.15 {}
 T {@symname} -25 -25 0 0 0.2 0.2 {}

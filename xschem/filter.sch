@@ -39,3 +39,16 @@ C {devices/opin.sym} 1000 0 0 0 {name=p4 lab=OUT}
 C {devices/ipin.sym} 560 160 0 0 {name=p5 lab=IB}
 C {devices/lab_pin.sym} 500 -30 0 0 {name=l6 sig_type=std_logic lab=PLUS}
 C {devices/lab_pin.sym} 540 40 0 1 {name=l7 sig_type=std_logic lab=MINUS}
+N 250 70 250 110 {}
+N 100 110 250 110 {}
+C {devices/ipin.sym} 100 110 0 0 {name=p6 lab=TRIM0}
+N 260 70 260 130 {}
+N 100 130 260 130 {}
+C {devices/ipin.sym} 100 130 0 0 {name=p7 lab=TRIM1}
+N 270 70 270 150 {}
+N 100 150 270 150 {}
+C {devices/ipin.sym} 100 150 0 0 {name=p8 lab=TRIM2}
+N 280 70 280 170 {}
+N 100 170 280 170 {}
+C {devices/ipin.sym} 100 170 0 0 {name=p9 lab=TRIM3}
+T {TRIM from the trim register} 0 180 0 0 0.2 0.2 {}

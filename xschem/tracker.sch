@@ -666,3 +666,84 @@ C {devices/lab_pin.sym} 2040 670 0 0 {name=l28 sig_type=std_logic lab=x}
 C {devices/lab_pin.sym} 2120 670 0 0 {name=l29 sig_type=std_logic lab=p3}
 C {devices/lab_pin.sym} 2200 670 0 0 {name=l30 sig_type=std_logic lab=p4}
 C {devices/lab_pin.sym} 2280 670 0 0 {name=l31 sig_type=std_logic lab=out}
+T {Test gate: follower output on ATEST while TEST is high} 2440 -200 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2600 0 0 0 {name=MTGN
+W=4
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2700 0 0 0 {name=MTGP
+W=8
+L=0.35
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X}
+T {MTGN, MTGP: a few kohm at ss, -40 C, 1.62 V, far above the band with 10 pF} 2440 -160 0 0 0.2 0.2 {}
+N 2620 -30 2620 -60 {}
+N 2620 -60 2720 -60 {}
+N 2720 -60 2720 -30 {}
+N 2620 30 2620 60 {}
+N 2620 60 2720 60 {}
+N 2720 60 2720 30 {}
+N 2670 -60 2670 -100 {}
+C {devices/lab_pin.sym} 2670 -100 0 1 {name=lt1 sig_type=std_logic lab=out}
+N 2720 60 2840 60 {}
+C {devices/opin.sym} 2840 60 0 0 {name=p6 lab=ATEST}
+N 2620 0 2640 0 {}
+C {devices/lab_pin.sym} 2640 0 0 1 {name=lt2 sig_type=std_logic lab=VSS}
+N 2720 0 2740 0 {}
+C {devices/lab_pin.sym} 2740 0 0 1 {name=lt3 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 2400 200 0 0 {name=MTIP
+W=2
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2400 300 0 0 {name=MTIN
+W=1
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X}
+T {MTIP, MTIN: TEST's complement, static} 2240 380 0 0 0.2 0.2 {}
+N 2380 200 2360 200 {}
+N 2360 200 2360 300 {}
+N 2360 300 2380 300 {}
+N 2420 230 2420 270 {}
+N 2420 170 2420 150 {}
+C {devices/lab_pin.sym} 2420 150 0 1 {name=lt4 sig_type=std_logic lab=VDD}
+N 2420 200 2440 200 {}
+C {devices/lab_pin.sym} 2440 200 0 1 {name=lt5 sig_type=std_logic lab=VDD}
+N 2420 330 2420 350 {}
+C {devices/lab_pin.sym} 2420 350 0 1 {name=lt6 sig_type=std_logic lab=VSS}
+N 2420 300 2440 300 {}
+C {devices/lab_pin.sym} 2440 300 0 1 {name=lt7 sig_type=std_logic lab=VSS}
+N 2420 250 2660 250 {}
+N 2660 250 2660 0 {}
+N 2660 0 2680 0 {}
+C {devices/lab_pin.sym} 2660 220 0 0 {name=lt8 sig_type=std_logic lab=test_b}
+C {devices/ipin.sym} 2260 250 0 0 {name=p7 lab=TEST}
+N 2260 250 2360 250 {}
+N 2300 250 2300 0 {}
+N 2300 0 2580 0 {}

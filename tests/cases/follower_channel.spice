@@ -8,7 +8,7 @@ cout out 0 1p
 rthr out THR 1e12
 cthr THR 0 1p
 .ends
-.subckt channel VDD VSS IN WAKE
+.subckt channel VDD VSS IN WAKE TRIM0 TRIM1 TRIM2 TRIM3 TEST ATEST
 bfilt FILT VSS v = 0.9 + 2*(v(IN) - 0.9)
 xtracker FILT THR tracker
 rwake WAKE VSS 1meg

@@ -15,7 +15,7 @@ bout g3 VSS v = v(n2)
 rout g3 OUT {rout}
 rib IB VSS 1meg
 .ends
-.subckt filter_network IN OUT PLUS MINUS VDD VSS
+.subckt filter_network IN OUT PLUS MINUS VDD VSS TRIM0 TRIM1 TRIM2 TRIM3
 rin IN PLUS 1k
 rf OUT MINUS 10k
 rg MINUS VSS 10k
@@ -27,7 +27,7 @@ rvp vp VSS 1meg
 rvn vn VSS 1meg
 rs IB_SLICER VSS 1meg
 .ends
-.subckt tracker VDD VSS IN THR IB
+.subckt tracker VDD VSS IN THR IB TEST ATEST
 rt IN THR 1meg
 rib IB VSS 1meg
 .ends

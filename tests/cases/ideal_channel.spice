@@ -4,7 +4,7 @@
 * slicer: comparator with an offset and an optional inversion
 * supply: a resistor of known current, and supply_gain of VDD's move from 1.8 V added to the filter
 .param filt_gain=2 supply_gain=0 filt_pole=45e3 thr_offset=0 slicer_offset=0 invert=0 supply_load=1e12
-.subckt channel VDD VSS IN WAKE
+.subckt channel VDD VSS IN WAKE TRIM0 TRIM1 TRIM2 TRIM3 TEST ATEST
 bfilt fraw VSS v = 0.9 + filt_gain*(v(IN) - 0.9) + supply_gain*(v(VDD) - 1.8)
 rfilt fraw FILT 1k
 cfilt FILT VSS {1/(2*3.14159265*filt_pole*1k)}

@@ -4,7 +4,7 @@
 * stuck: WAKE held high whatever the latch
 * supply: high_load with WAKE high, low_load with WAKE low
 .param thr_offset=0 hysteresis=1m high_load=90k low_load=90k stuck=0
-.subckt channel VDD VSS IN WAKE
+.subckt channel VDD VSS IN WAKE TRIM0 TRIM1 TRIM2 TRIM3 TEST ATEST
 bfilt FILT VSS v = v(IN)
 bthr THR VSS v = v(FILT) + thr_offset
 xslicer VDD VSS FILT THR WAKE slicer

@@ -9,7 +9,7 @@
 .subckt sky130_fd_pr__cap_mim_m3_1 c0 c1 w=1 l=1
 c0 c0 c1 {w*l*2e-15}
 .ends
-.subckt filter_network IN OUT PLUS MINUS VDD VSS
+.subckt filter_network IN OUT PLUS MINUS VDD VSS TRIM0 TRIM1 TRIM2 TRIM3
 r1 IN N1 80k
 c1 N1 VSS 15.9155p
 r2 N1 N2 1k noisy=0
@@ -41,7 +41,7 @@ ro IB_OPAMP VSS 1meg noisy=0
 rt IB_TRACKER VSS 1meg noisy=0
 rs IB_SLICER VSS 1meg noisy=0
 .ends
-.subckt tracker VDD VSS IN THR IB
+.subckt tracker VDD VSS IN THR IB TEST ATEST
 rt IN THR 1meg noisy=0
 ct THR VSS 1n
 rib IB VSS 1meg noisy=0
@@ -52,14 +52,14 @@ vpre pre_n VSS 0
 bout OUT VSS v = 0.5*v(VDD)*(1 + tanh(slicer_gain*(v(INP) - v(INN) - slicer_offset)/(0.5*v(VDD))))
 rib IB VSS 1meg noisy=0
 .ends
-.subckt filter VDD VSS IN OUT IB
-xnet IN OUT PLUS MINUS VDD VSS filter_network
+.subckt filter VDD VSS IN OUT IB TRIM0 TRIM1 TRIM2 TRIM3
+xnet IN OUT PLUS MINUS VDD VSS TRIM0 TRIM1 TRIM2 TRIM3 filter_network
 xamp VDD VSS PLUS MINUS OUT IB opamp
 .ends
-.subckt channel VDD VSS IN WAKE
+.subckt channel VDD VSS IN WAKE TRIM0 TRIM1 TRIM2 TRIM3 TEST ATEST
 xbias VDD VSS IB_OPAMP IB_TRACKER IB_SLICER bias
-xfilter VDD VSS IN FILT IB_OPAMP filter
-xtracker VDD VSS FILT THR IB_TRACKER tracker
+xfilter VDD VSS IN FILT IB_OPAMP TRIM0 TRIM1 TRIM2 TRIM3 filter
+xtracker VDD VSS FILT THR IB_TRACKER TEST ATEST tracker
 xslicer VDD VSS FILT THR WAKE IB_SLICER slicer
 .ends
 .subckt sky130_fd_sc_hd__inv_1 A VGND VNB VPB VPWR Y

@@ -2,7 +2,7 @@
 * filter: signal_gain about 0.9 V behind one pole at filt_pole; supply_gain of VDD added at FILT
 * threshold: FILT behind a 2 ms RC; slicer preamp: a gain of 10 to pre_p and pre_n
 .param signal_gain=2 supply_gain=0.5 filt_pole=10e3
-.subckt channel VDD VSS IN WAKE
+.subckt channel VDD VSS IN WAKE TRIM0 TRIM1 TRIM2 TRIM3 TEST ATEST
 bsignal fraw VSS v = 0.9 + signal_gain*(v(IN) - 0.9)
 rfilt fraw fsig 1k
 cfilt fsig VSS {1/(2*3.14159265*filt_pole*1k)}

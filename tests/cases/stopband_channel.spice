@@ -3,7 +3,7 @@
 * leaks: two series RLC band-passes of Q 5, each exactly leak_db below DC at its centre
 .param filt_gain=2 main_pole=10e3 low_f=700e3 low_db=-56 high_f=5e6 high_db=-52
 .param rq=1k q=5
-.subckt channel VDD VSS IN WAKE
+.subckt channel VDD VSS IN WAKE TRIM0 TRIM1 TRIM2 TRIM3 TEST ATEST
 bdrive d0 VSS v = filt_gain*(v(IN) - 0.9)
 rp1 d0 p1 1k
 cp1 p1 VSS {1/(2*3.14159265*main_pole*1k)}
