@@ -10,7 +10,7 @@ NETLISTS := $(patsubst %,build/netlist/%.spice,$(CELLS))
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlists sizing layout picture schematic-pictures model generated test check signoff tt crossings ripple plots waterfall clean
+.PHONY: all netlists sizing layout picture schematic-pictures model generated test check signoff tt crossings ripple plots waterfall switch clean
 
 all: netlists
 
@@ -102,6 +102,10 @@ tt: netlists layout
 	@for bench in filter_ac noise loop follower inrange startup offset ook psrr sizing; do \
 	  signoff sim signoff/channel.toml $$bench --corner tt || exit 1; \
 	done
+
+# Trim switch on-resistance and leakage on the network's schematic, outside CI
+switch: netlists
+	signoff sim sizing/switch.toml switch --corner ss_1v62_m40,tt_1v80_27,ff_1v98_85
 
 # Corner crossings, run once outside CI; writes doc/crossings_table.rst
 crossings: netlists layout

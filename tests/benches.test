@@ -219,4 +219,39 @@ test follower-missing {a channel without the follower's output node fails} -body
     run_bench follower [fixture ideal_channel.spice]
 } -returnCodes error -match glob -result {ngspice failed on follower*}
 
+# Trim switch sweep on an ideal segment; the deck includes the network alone
+proc switch_bench {fixture params} {
+    set text [bench_text switch]
+    if {![regsub -line {^\.include build/netlist/filter_network\.spice$} $text {.include build/netlist/channel.spice} text]} {
+        error "switch does not include the filter network"
+    }
+    run_deck switch $text $fixture $params
+}
+
+proc bench_text {bench} {
+    set file [open [file join $::root benches $bench.sp]]
+    set text [read $file]
+    close $file
+    return $text
+}
+
+test switch-known {a 400 ohm switch across 5 kohm reads 400 ohm and the segment} -body {
+    set f [switch_bench [fixture switch_network.spice] {ron 400 slope 0 leak 3p}]
+    list [near [dict get $f ron_090_ohm] 400 1] [near [dict get $f segment_ohm] 5000 5] [near [dict get $f leak_n1_pa] 3.0 0.05]
+} -result {1 1 1}
+
+test switch-worst-rising {the worst on-resistance is taken at 1.00 V when it rises} -body {
+    set f [switch_bench [fixture switch_network.spice] {ron 400 slope 1000 leak 0}]
+    list [near [dict get $f ron_100_ohm] 500 1] [near [dict get $f ron_max_ohm] 500 1]
+} -result {1 1}
+
+test switch-worst-falling {the worst on-resistance is taken at 0.90 V when it falls} -body {
+    set f [switch_bench [fixture switch_network.spice] {ron 500 slope -1000 leak 0}]
+    list [near [dict get $f ron_090_ohm] 500 1] [near [dict get $f ron_max_ohm] 500 1]
+} -result {1 1}
+
+test switch-missing {a network without the segment's node fails} -body {
+    switch_bench [fixture ideal_blocks.spice] {ron 400 slope 0 leak 0}
+} -returnCodes error -match glob -result {ngspice failed on switch*}
+
 cleanupTests
