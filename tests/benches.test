@@ -215,6 +215,49 @@ test follower-critical {two equal poles at 3 MHz read 1.93 MHz} -body {
     near [dict get [run_bench follower [fixture follower_channel.spice] {fq 0.5}] follower_bw_mhz] 1.931 0.02
 } -result 1
 
+# Peaking of the fixture's follower on the deck's own grid, 50 points a decade from 1 kHz, with or
+# without the test bus (1 Mohm and 10 pF behind the gate's 100 ohm) on its output
+proc grid_peaking {fq f0 bus} {
+    set c 1e-12
+    set l [expr {1.0/((2*$::pi*$f0)**2*$c)}]
+    set r [expr {sqrt($l/$c)/$fq}]
+    set low {}
+    set peak -1e9
+    for {set k 0} {$k <= 250} {incr k} {
+        set w [expr {2*$::pi*1e3*10**($k/50.0)}]
+        set yr 0.0
+        set yi [expr {$w*$c}]
+        if {$bus} {
+            set d [expr {1.0 + ($w*1e6*10e-12)**2}]
+            set zr [expr {100.0 + 1e6/$d}]
+            set zi [expr {-$w*1e6*1e6*10e-12/$d}]
+            set m [expr {$zr*$zr + $zi*$zi}]
+            set yr [expr {$zr/$m}]
+            set yi [expr {$yi - $zi/$m}]
+        }
+        # gain 1/(1 + (R + jwL)*Y)
+        set gr [expr {1.0 + $r*$yr - $w*$l*$yi}]
+        set gi [expr {$r*$yi + $w*$l*$yr}]
+        set db [expr {-20*log10(hypot($gr, $gi))}]
+        if {$low eq ""} { set low $db }
+        set peak [expr {max($peak, $db)}]
+    }
+    expr {$peak - $low}
+}
+
+test follower-test-bus {TEST high loads a Q of 4 with the bus, and the peaking falls as the grid says} -body {
+    set f [run_bench follower [fixture follower_channel.spice] {fq 4}]
+    list [near [dict get $f follower_peaking_db] [grid_peaking 4 3e6 0] 0.05] \
+        [near [dict get $f follower_peaking_test_db] [grid_peaking 4 3e6 1] 0.05] \
+        [expr {[dict get $f follower_peaking_test_db] < 4}] [expr {[dict get $f follower_bw_test_mhz] < 2}]
+} -result {1 1 1 1}
+
+test follower-test-bus-order {a Butterworth follower reads no peaking with TEST low and none with the bus} -body {
+    set f [run_bench follower [fixture follower_channel.spice] {fq 0.7071}]
+    list [expr {[dict get $f follower_peaking_db] < 0.01}] [expr {[dict get $f follower_peaking_test_db] < 0.01}] \
+        [expr {[dict get $f follower_bw_test_mhz] < [dict get $f follower_bw_mhz]/2}]
+} -result {1 1 1}
+
 test follower-missing {a channel without the follower's output node fails} -body {
     run_bench follower [fixture ideal_channel.spice]
 } -returnCodes error -match glob -result {ngspice failed on follower*}
