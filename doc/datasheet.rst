@@ -42,6 +42,15 @@ Ports
    * - WAKE
      - output
      - CMOS wake bit, drives one standard-cell input (sky130_fd_sc_hd__inv_1 in every testbench)
+   * - TRIM0 to TRIM3
+     - input
+     - static R*C trim code, TRIM3 the most significant bit, held by the chip's trim register (see Trim)
+   * - TEST
+     - input
+     - static test enable, high to read the filter output at ATEST
+   * - ATEST
+     - output
+     - buffered filter output while TEST is high, open while TEST is low
 
 The blocks and their ports:
 
@@ -59,19 +68,19 @@ The blocks and their ports:
      - VDD VSS INP INN OUT IB
      - two-stage Miller op-amp, NMOS input pair, nulling resistor (drawn)
    * - ``filter_network``
-     - IN OUT PLUS MINUS VDD VSS
-     - R1', R2, R3 and the gain resistors of res_high_po, C1, C2, C3 of cap_mim_m3_1 (drawn)
+     - IN OUT PLUS MINUS VDD VSS TRIM0 TRIM1 TRIM2 TRIM3
+     - R1', R2, R3 with their trim segments and switches, the gain resistors of res_high_po, C1, C2, C3 of cap_mim_m3_1 (drawn)
    * - ``tracker``
-     - VDD VSS IN THR IB
-     - unity-gain follower driving R_T (20 Mohm) and C_T (99 pF)
+     - VDD VSS IN THR IB TEST ATEST
+     - unity-gain follower driving R_T (20 Mohm) and C_T (99 pF), and the test gate to ATEST
    * - ``slicer``
      - VDD VSS INP INN OUT IB
      - differential preamp, second stage with a cross-coupled load, two inverters
    * - ``filter``
-     - VDD VSS IN OUT IB
+     - VDD VSS IN OUT IB TRIM0 TRIM1 TRIM2 TRIM3
      - ``filter_network`` around ``opamp``
    * - ``channel``
-     - VDD VSS IN WAKE
+     - VDD VSS IN WAKE TRIM0 TRIM1 TRIM2 TRIM3 TEST ATEST
      - all of the above
 
 Operation

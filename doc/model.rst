@@ -51,6 +51,11 @@ whose trip point moves by half the hysteresis with WAKE's own state s (-1 low, +
 
 A time constant of 0.1 us on WAKE keeps the hysteresis loop continuous.
 
+The trim enters as the trimmed resistances. A code k shorts k units of 5 kohm in each of R1', R2
+and R3, so a trimmed die is modelled with each of them k units lower plus the on-resistance of
+the switches that are on (about 100 ohm each at 27 C). The model has no TRIM, TEST or ATEST
+ports, and the ``model`` bench measures the network at code 0.
+
 Parameters
 ----------
 
@@ -64,7 +69,7 @@ The ``model`` bench (``benches/model.tcl``) measures each parameter with these b
      - Block run
    * - R1', R2, R3, RF, RG
      - DC currents into ``filter_network`` with a source on every node, N1 and N2 by their
-       hierarchical names, at the corner's temperature
+       hierarchical names, at the corner's temperature, with TRIM at code 0
    * - C1, C3, couplings
      - AC current at 1 kHz into N1 and PLUS, every other node at AC ground. The currents into
        the other nodes give the couplings, and each node's capacitance less its couplings goes

@@ -81,6 +81,9 @@ figure not met and every part not built yet.
 | VSS | ground | substrate and ground |
 | IN | input | detector output through its own 20 kohm, resting at 0.9 V |
 | WAKE | output | CMOS wake bit, drives one standard-cell input |
+| TRIM0 to TRIM3 | input | static R*C trim code from the chip's trim register, TRIM3 the MSB; code 0 is untrimmed |
+| TEST | input | static test enable; high puts the buffered filter output on ATEST |
+| ATEST | output | buffered filter output while TEST is high, open while it is low |
 
 ## Blocks
 
@@ -88,11 +91,11 @@ figure not met and every part not built yet.
 |---|---|---|
 | `bias` | VDD VSS IB_OPAMP IB_TRACKER IB_SLICER | `xschem/bias.sch` |
 | `opamp` | VDD VSS INP INN OUT IB | `xschem/opamp.sch`; layout `layout/opamp.tcl` |
-| `filter_network` | IN OUT PLUS MINUS VDD VSS | `xschem/filter_network.sch`, written by `sizing/filter_network.tcl`; layout `layout/filter_network.tcl` |
-| `tracker` | VDD VSS IN THR IB | `xschem/tracker.sch` |
+| `filter_network` | IN OUT PLUS MINUS VDD VSS TRIM0 TRIM1 TRIM2 TRIM3 | `xschem/filter_network.sch`, written by `sizing/filter_network.tcl`; layout `layout/filter_network.tcl` |
+| `tracker` | VDD VSS IN THR IB TEST ATEST | `xschem/tracker.sch` |
 | `slicer` | VDD VSS INP INN OUT IB | `xschem/slicer.sch` |
-| `filter` | VDD VSS IN OUT IB | `xschem/filter.sch` |
-| `channel` | VDD VSS IN WAKE | `xschem/channel.sch` |
+| `filter` | VDD VSS IN OUT IB TRIM0 TRIM1 TRIM2 TRIM3 | `xschem/filter.sch` |
+| `channel` | VDD VSS IN WAKE TRIM0 TRIM1 TRIM2 TRIM3 TEST ATEST | `xschem/channel.sch` |
 
 ## Use
 
