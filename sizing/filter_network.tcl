@@ -167,13 +167,14 @@ proc trim_joints {resistor count at_end} {
 }
 
 # Switches of one ladder resistor, a row above it, and the dummies a row above those
-proc trim_switches {resistor end y dummies} {
+proc trim_switches {resistor end y dummies {x ""}} {
     global values x0 pitch
-    set x [expr {$x0 + 40}]
+    if {$x eq ""} { set x [expr {$x0 + 40}] }
     set near $end
     for {set bit 0} {$bit < $values(trim_bits)} {incr bit} {
         set far r${resistor}_t$bit
-        set why [expr {$bit == 0 ? "SW${resistor}_0 to _[expr {$values(trim_bits) - 1}]: shorts [expr {$values(trim_lsb)}], 2, 4, 8 units; ss -40 C 1.62 V on-resistance under a tenth of a unit" : ""}]
+        set last [expr {$values(trim_bits) - 1}]
+        set why [expr {$bit == 0 ? "SW${resistor}_0 to SW${resistor}_$last: bit b shorts $values(trim_lsb) x 2^b units; on-resistance at ss, -40 C, 1.62 V under a tenth of a unit" : ""}]
         gate_pair SW${resistor}_$bit $x [expr {$y - 230}] $near $far $bit $why
         if {$dummies} {
             dummy_half SD${resistor}_${bit}A $x [expr {$y - 420}] $near $bit
@@ -273,7 +274,8 @@ foreach {name count from to cap cap_units cap_bottom y text why} [list \
     set at_end [expr {$name == 1}]
     set end [expr {$at_end ? $to : $from}]
     lassign [chain $name $count $y 0 [trim_joints $name $count $at_end]] ex ey
-    trim_switches $name $end $y [expr {$name == 3}]
+    set trimmed [expr {$values(trim_lsb)*((1 << $values(trim_bits)) - 1)}]
+    trim_switches $name $end $y [expr {$name == 3}] [expr {$x0 + 40 + ($at_end ? $pitch*($count - $trimmed) : 0)}]
     wire $ex $ey $cap_x $ey $to
     if {$to ne "PLUS"} { label [expr {($ex + $cap_x) / 2}] $ey $to }
     put "C {sky130_fd_pr/cap_mim_m3_1.sym} $cap_x [expr {$ey + 30}] 0 0 {name=$cap model=cap_mim_m3_1 W=$w L=$w MF=$cap_units spiceprefix=X}"
