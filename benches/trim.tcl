@@ -6,10 +6,11 @@ source [file join $root benches bench_lib.tcl]
 source [file join $root benches noise_lib.tcl]
 source [file join $root benches model.tcl]
 
-# The code is chosen at 27 C and 1.8 V, as on the tester. f_lo sits just under the nominal die's
-# edge at code 1 (tt), so that die moves one step above its untrimmed edge and no further.
+# The code is chosen at 27 C and 1.8 V, as on the tester. ATEST reads the edge about 2 % under
+# FILT, because the test bus slows the follower. At f_lo = 44.5 kHz the dice with high passives
+# still meet 40 uV at 85 C, and the nominal die moves by one step at most.
 namespace eval trim {
-    variable f_lo 46e3
+    variable f_lo 44.5e3
     variable codes 16
     variable test_temp 27
     variable test_vdd 1.8

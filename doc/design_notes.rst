@@ -214,6 +214,21 @@ Bit errors with 30 kHz supply ripple
    ripple at the same phase, and the delay that sets the sample points is itself measured with the
    ripple on.
 
+Edge read at ATEST under the filter's own
+   The plan set the trim's f_lo at about 46 kHz, taken from the edge at FILT. The code is read at
+   ATEST, where the edge reads 2.0 to 2.2% lower at 27 C and 1.8 V. At code 0 on the schematic,
+   ATEST reads 37.25 kHz against 38.01 kHz at FILT at ss with high passives, 45.98 against
+   46.94 kHz at tt, and 58.46 against 59.76 kHz at ff with low passives (``trim``, and
+   ``filter_ac`` with ``--at temp=27 --at vdd=1.8``). With TEST high the follower also drives the
+   test bus (10 pF and 1 Mohm) through its gate, so its bandwidth falls from 0.459 to 0.134 MHz
+   and its gain by 0.64 dB at tt (``follower``). An extracted network's edge sits about 6% under
+   the schematic's, so by that estimate its nominal die would take code 2 at 46 kHz, two steps
+   above its own edge. f_lo is set to 44.5 kHz at ATEST instead. On the schematic the dice with
+   high passives then meet 40 uV at 85 C, with the least margin at ff and 1.98 V (39.21 uV at
+   code 6), and the nominal die keeps code 0. Once the switches are drawn, the trim must be run
+   again on the extracted network, because f_lo must stay at or under the nominal die's code 1
+   there (about 44.6 kHz by the same estimate).
+
 Op-amp
 ------
 
