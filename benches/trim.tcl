@@ -14,10 +14,9 @@ namespace eval trim {
     variable codes 16
     variable test_temp 27
     variable test_vdd 1.8
-    variable reference 100.0
 }
 
-# Corner header at the test temperature and supply; each line must be there exactly once
+# Corner header at the test temperature and supply, each line replaced exactly once
 proc trim::header {text temp vdd} {
     set temps [regsub -all -line {^\.temp\s+\S+\s*$} $text ".temp $temp" text]
     set supplies [regsub -all -line -nocase {^\.param\s+vdd\s*=\s*\S+\s*$} $text ".param vdd=$vdd" text]
@@ -42,8 +41,8 @@ proc trim::read_sweep {path} {
     set last -1.0
     foreach line [lrange $lines 1 end] {
         set words [regexp -all -inline {\S+} $line]
-        if {[llength $words] != 2 || ![string is double -strict [lindex $words 0]]
-            || ![string is double -strict [lindex $words 1]]} {
+        set number {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$}
+        if {[llength $words] != 2 || ![regexp $number [lindex $words 0]] || ![regexp $number [lindex $words 1]]} {
             error "unparsed sweep line in $path: $line"
         }
         lassign $words frequency gain

@@ -63,6 +63,10 @@ test trim-sweep-garbled {a line of three columns fails} -body {
     trim::read_sweep [file join $cases trim_sweep_garbled.txt]
 } -returnCodes error -match glob -result {unparsed sweep line in *: *1.00000000e+03  6.0 0.0}
 
+test trim-sweep-nan {a point that ngspice could not solve fails} -body {
+    trim::read_sweep [file join $cases trim_sweep_nan.txt]
+} -returnCodes error -match glob -result {unparsed sweep line in *: *4.00000000e+04 nan}
+
 test trim-sweep-missing {a missing listing fails} -body {
     trim::read_sweep [file join $cases no_such_sweep.txt]
 } -returnCodes error -match glob -result {no file *no_such_sweep.txt}
