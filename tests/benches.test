@@ -252,7 +252,7 @@ test follower-test-bus {TEST high loads a Q of 4 with the bus, and the peaking f
         [expr {[dict get $f follower_peaking_test_db] < 4}] [expr {[dict get $f follower_bw_test_mhz] < 2}]
 } -result {1 1 1 1}
 
-test follower-test-bus-order {a Butterworth follower reads no peaking with TEST low and none with the bus} -body {
+test follower-test-bus-flat {a Butterworth follower reads no peaking with TEST low and none with the bus} -body {
     set f [run_bench follower [fixture follower_channel.spice] {fq 0.7071}]
     list [expr {[dict get $f follower_peaking_db] < 0.01}] [expr {[dict get $f follower_peaking_test_db] < 0.01}] \
         [expr {[dict get $f follower_bw_test_mhz] < [dict get $f follower_bw_mhz]/2}]
