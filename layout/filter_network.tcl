@@ -112,6 +112,423 @@ proc centroid {columns rows distances groups} {
     return $result
 }
 
+# Trim segment nets at the unit joints: R1 counts its segments from its far end, R2 and R3 from their first unit
+proc segment_joint {name k count} {
+    if {$name ni {R1 R2 R3}} { return "" }
+    set from_end [expr {$name eq "R1" ? $count - $k : $k}]
+    for {set bit 0} {$bit < $::trim_bits} {incr bit} {
+        if {$from_end == (2 << $bit) - 1} { return "[string tolower $name]_t$bit" }
+    }
+    return ""
+}
+
+# Place the node columns of each switch bank and list the channel tracks that run on to them
+proc node_columns {edges_name strap_right} {
+    upvar $edges_name edges
+    global node_x trim_bits
+    set segments {}
+    for {set bit 0} {$bit < $trim_bits} {incr bit} { lappend segments $bit }
+
+    # R1: N1 and the segment nets from the left, each track stopping at its own column
+    set x [expr {[lindex $edges(R1) 1] + 4.0}]
+    set node_x(R1,N1) $x
+    foreach bit $segments { set node_x(R1,r1_t$bit) [expr {$x + 1.0 + $bit}] }
+
+    # R2: columns right of its bank, N1 the farthest from the string
+    set x [expr {[lindex $edges(R2) 0] - 8.0}]
+    set node_x(R2,N1) $x
+    foreach bit $segments { set node_x(R2,r2_t$bit) [expr {$x + $trim_bits - $bit}] }
+
+    # R3: N2 first, then the segment nets, the highest track on the left
+    set x [expr {$strap_right + 2.2}]
+    set node_x(R3,N2) $x
+    foreach bit $segments { set node_x(R3,r3_t$bit) [expr {$x + $trim_bits - $bit}] }
+
+    set result [list 3 N1 $node_x(R2,N1) 1 N2 $node_x(R3,N2)]
+    foreach bit $segments {
+        lappend result 4 r1_t$bit $node_x(R1,r1_t$bit) 2 r2_t$bit $node_x(R2,r2_t$bit) 0 r3_t$bit $node_x(R3,r3_t$bit)
+    }
+    return $result
+}
+
+# Contact cut of exact size, both metals within the box
+proc cut {layer x y width height} {
+    rect $layer [expr {$x - $width / 2.0}] [expr {$y - $height / 2.0}] [expr {$x + $width / 2.0}] [expr {$y + $height / 2.0}]
+}
+
+# Metal2 strap and metal3 column, 0.32 and 0.36 um wide
+proc strap {y x1 x2} {
+    rect metal2 [expr {min($x1, $x2) - 0.16}] [expr {$y - 0.16}] [expr {max($x1, $x2) + 0.16}] [expr {$y + 0.16}]
+}
+proc column {x y1 y2} {
+    rect metal3 [expr {$x - 0.18}] [expr {min($y1, $y2) - 0.24}] [expr {$x + 0.18}] [expr {max($y1, $y2) + 0.24}]
+}
+proc line4 {y x1 x2} {
+    rect metal4 [expr {min($x1, $x2) - 0.24}] [expr {$y - 0.18}] [expr {max($x1, $x2) + 0.24}] [expr {$y + 0.18}]
+}
+
+# Kit transistor of one size, generated once and placed by its centre
+#
+# Returns its geometry: stripe x, finger x with the gate pads each finger has, ring half sizes, gate strap heights.
+# Fingers shorter than 0.3 um get alternate gate contacts from the generator, even fingers at the bottom.
+proc transistor {device w l nf x y} {
+    global transistors
+    set key "$device $w $l $nf"
+    if {![info exists transistors($key)]} {
+        set transistors($key) [master $device w $w l $l nf $nf guard 1]
+    }
+    place $transistors($key) $x $y
+    set alternate [expr {$nf > 1 && $l < 0.3}]
+    set pitch [expr {$l + ($alternate ? 0.33 : 0.29)}]
+    set stripes {}
+    for {set k 0} {$k <= $nf} {incr k} { lappend stripes [expr {$x + ($k - $nf / 2.0) * $pitch}] }
+    set fingers {}
+    for {set k 0} {$k < $nf} {incr k} {
+        set pads [expr {$alternate ? ($k % 2 ? "top" : "bottom") : "top bottom"}]
+        lappend fingers [list [expr {$x + ($k + 0.5 - $nf / 2.0) * $pitch}] $pads]
+    }
+    set pmos [string match *pfet* $device]
+    set half [expr {$w / 2.0}]
+    set pad [expr {$half + ($pmos ? 0.32 : 0.295)}]
+    dict create x $x y $y w $w half $half stripes $stripes fingers $fingers \
+        ring_x [expr {$nf * $pitch / 2.0 + 0.57}] ring_y [expr {$half + ($pmos ? 0.83 : 0.785)}] \
+        top [expr {$y + $pad}] bottom [expr {$y - $pad}]
+}
+
+# Via1 on a stripe at y, narrow across the stripe
+proc stripe_via {x y} { cut via1 $x $y 0.26 0.32 }
+
+# Ring tie on the ring's left or right side at y: li to metal1 to metal2
+proc ring_tie {device side y} {
+    set x [expr {[dict get $device x] + ($side eq "left" ? -1 : 1) * [dict get $device ring_x]}]
+    via mcon locali metal1 $x $y 0.23
+    via via1 metal1 metal2 $x $y 0.26
+    return $x
+}
+
+# Gate straps over the pads, top and bottom, joined by a metal3 column at x
+proc gate_column {device x} {
+    foreach side {top bottom} {
+        set y [dict get $device $side]
+        set xs [list $x]
+        foreach finger [dict get $device fingers] {
+            lassign $finger fx pads
+            if {$side ni $pads} continue
+            cut via1 $fx $y 0.32 0.26
+            lappend xs $fx
+        }
+        rect metal2 [expr {[tcl::mathfunc::min {*}$xs] - 0.16}] [expr {$y - 0.13}] [expr {[tcl::mathfunc::max {*}$xs] + 0.16}] [expr {$y + 0.13}]
+        via via2 metal2 metal3 $x $y 0.28
+    }
+    column $x [dict get $device bottom] [dict get $device top]
+}
+
+# Switch bank of one string: a continuous PMOS row over a continuous NMOS row
+#
+# Each bit is a transmission gate between its near and far node; with dummies, the PMOS and NMOS halves of the
+# dummy sit on either side of it. Every node net has one strap level in each row and meets its column, placed by
+# node_columns, at the bank's side. Gate columns run to the bus lines at bus_y, up or down; the rings are tied
+# at the far end from the columns to the supply columns at supply_x.
+proc switch_bank {name nodes dummies x0 y_pmos y_nmos bus_y_name supply_name tie_side} {
+    upvar $bus_y_name bus_y $supply_name supply_x
+    global node_x trim_bits gate_columns
+    set gate_columns {}
+    set bits {}
+    for {set bit 0} {$bit < $trim_bits} {incr bit} { lappend bits $bit }
+
+    # Devices of each row, left to right: kind, bit, stripe nets, gate net
+    foreach row {pmos nmos} {
+        set units($row) {}
+        foreach bit $bits {
+            set near [lindex $nodes $bit]
+            set far [lindex $nodes [expr {$bit + 1}]]
+            set on [expr {$row eq "pmos" ? "tr${bit}_b" : "tr$bit"}]
+            set off [expr {$row eq "pmos" ? "tr$bit" : "tr${bit}_b"}]
+            if {$dummies} { lappend units($row) [list half $near $near $off] }
+            lappend units($row) [list switch $near $far $on]
+            if {$dummies} { lappend units($row) [list half $far $far $off] }
+        }
+    }
+
+    # Sizes: switch NMOS 4 x 5 um at 0.15 um, PMOS 8 x 8 um at 0.35 um; dummy halves with half the fingers
+    set kit(pmos) sky130_fd_pr__pfet_01v8_lvt
+    set kit(nmos) sky130_fd_pr__nfet_01v8_lvt
+    set finger(pmos) {8 0.35 8}
+    set finger(nmos) {5 0.15 4}
+    set pitch(pmos) 0.64
+    set pitch(nmos) 0.48
+    set row_y(pmos) $y_pmos
+    set row_y(nmos) $y_nmos
+
+    # Row widths from ring to ring, then the NMOS row centred under the PMOS row
+    foreach row {pmos nmos} {
+        lassign $finger($row) w l nf
+        set width($row) 0.0
+        foreach unit $units($row) {
+            set fingers [expr {[lindex $unit 0] eq "half" ? $nf / 2 : $nf}]
+            set width($row) [expr {$width($row) + $fingers * $pitch($row) + 1.14}]
+        }
+    }
+    set start(pmos) $x0
+    set start(nmos) [expr {$x0 + ($width(pmos) - $width(nmos)) / 2.0}]
+
+    set levels [concat $nodes tie]
+    set placed {}
+    foreach row {nmos pmos} {
+        lassign $finger($row) w l nf
+        set x $start($row)
+        set devices($row) {}
+        foreach unit $units($row) {
+            lassign $unit kind source drain gate
+            set fingers [expr {$kind eq "half" ? $nf / 2 : $nf}]
+            set half [expr {$fingers * $pitch($row) / 2.0 + 0.57}]
+            set device [transistor $kit($row) $w $l $fingers [expr {$x + $half}] $row_y($row)]
+            set x [expr {$x + 2 * $half}]
+            lappend devices($row) $device
+
+            # Stripes: even ones on the source, odd ones on the drain, each on its net's level
+            set k 0
+            foreach sx [dict get $device stripes] {
+                set net [expr {$k % 2 ? $drain : $source}]
+                set level [expr {$row_y($row) - $w / 2.0 + 0.35 + 0.6 * [lsearch -exact $levels $net]}]
+                stripe_via $sx $level
+                lappend extent($row,$net) $sx
+                incr k
+            }
+
+            # Gate column in the device, clear of every other column of the bank
+            set reach [expr {$half - 0.45}]
+            set cx [dict get $device x]
+            set chosen ""
+            for {set step 0} {$step <= 2 * $reach / 0.05} {incr step} {
+                set offset [expr {($step % 2 ? 1 : -1) * ($step + 1) / 2 * 0.05}]
+                if {abs($offset) > $reach} continue
+                set candidate [expr {$cx + $offset}]
+                set clear 1
+                foreach used $gate_columns {
+                    if {abs($used - $candidate) < 1.0} { set clear 0 ; break }
+                }
+                if {$clear} { set chosen $candidate ; break }
+            }
+            if {$chosen eq ""} { error "switch bank $name: no room for the gate column of $gate" }
+            lappend gate_columns $chosen
+            gate_column $device $chosen
+            set y [expr {$bus_y($gate) > $row_y($row) ? [dict get $device top] : [dict get $device bottom]}]
+            column $chosen $y $bus_y($gate)
+            via via3 metal3 metal4 $chosen $bus_y($gate) 0.28
+            lappend taps($gate) $chosen
+        }
+    }
+
+    # Node straps out to the columns, and the columns themselves
+    foreach net $nodes {
+        set x $node_x($name,$net)
+        set ys {}
+        foreach row {pmos nmos} {
+            if {![info exists extent($row,$net)]} continue
+            lassign $finger($row) w
+            set level [expr {$row_y($row) - $w / 2.0 + 0.35 + 0.6 * [lsearch -exact $levels $net]}]
+            strap $level [tcl::mathfunc::min $x {*}$extent($row,$net)] [tcl::mathfunc::max $x {*}$extent($row,$net)]
+            via via2 metal2 metal3 $x $level 0.28
+            lappend ys $level
+        }
+        set ::node_levels($name,$net) $ys
+    }
+
+    # Ring ties at the end away from the columns
+    foreach row {pmos nmos} supply {VDD VSS} {
+        lassign $finger($row) w
+        set level [expr {$row_y($row) - $w / 2.0 + 0.35 + 0.6 * [lsearch -exact $levels tie]}]
+        set end [expr {$tie_side eq "left" ? [lindex $devices($row) 0] : [lindex $devices($row) end]}]
+        set x [ring_tie $end $tie_side $level]
+        strap $level $x $supply_x($supply)
+        via via2 metal2 metal3 $supply_x($supply) $level 0.28
+        lappend ::supply_taps($supply) $level
+    }
+    return [array get taps]
+}
+
+# Trim input of one bit: RC low-pass and two inverters
+#
+# The resistor stands on the left with TRIM at its foot; the NMOS capacitor and the inverters follow to the
+# right in the bit's row. Every strap runs left to the supply and bus columns at bus_x.
+proc trim_driver {bit x_resistor x_rc y bus_x_name} {
+    upvar $bus_x_name bus_x
+    set length 90.0
+    set centre 30.0
+
+    # RC resistor, TRIM port at its foot
+    place [master sky130_fd_pr__res_high_po_0p35 l $length guard 0] $x_resistor $centre ;# about 100 kohm
+    set foot [expr {$centre - $length / 2.0 - 1.0}]
+    set head [expr {$centre + $length / 2.0 + 1.0}]
+    set port_y [expr {$foot - 1.5}]
+    rect metal1 [expr {$x_resistor - 0.125}] $port_y [expr {$x_resistor + 0.125}] $foot
+    cut via1 $x_resistor $port_y 0.32 0.32
+    rect metal2 [expr {$x_resistor - 0.6}] [expr {$port_y - 0.3}] [expr {$x_resistor + 0.6}] [expr {$port_y + 0.3}]
+    box values [grid [expr {$x_resistor - 0.6}]]um [grid [expr {$port_y - 0.3}]]um [grid [expr {$x_resistor + 0.6}]]um [grid [expr {$port_y + 0.3}]]um
+    label TRIM$bit center metal2
+    port make
+
+    # Resistor head to the bit's rc column
+    set level [expr {$head + 1.5 + 0.6 * $bit}]
+    rect metal1 [expr {$x_resistor - 0.125}] $head [expr {$x_resistor + 0.125}] $level
+    cut via1 $x_resistor $level 0.32 0.32
+    strap $level $x_resistor $x_rc
+    via via2 metal2 metal3 $x_rc $level 0.28
+    set rc_low $level
+
+    # NMOS capacitor, drain, source and body on VSS
+    set cap [transistor sky130_fd_pr__nfet_01v8 10 10 1 [expr {$x_rc + 11.0 - $bit}] $y] ;# about 0.8 pF
+    foreach sx [dict get $cap stripes] { stripe_via $sx $y }
+    set tie [ring_tie $cap left $y]
+    strap $y $bus_x(VSS) [lindex [dict get $cap stripes] end]
+    via via2 metal2 metal3 $bus_x(VSS) $y 0.28
+    set gate_y [dict get $cap top]
+    cut via1 [dict get $cap x] $gate_y 0.32 0.26
+    strap $gate_y [dict get $cap x] $x_rc
+    via via2 metal2 metal3 $x_rc $gate_y 0.28
+    set low [list $y]
+
+    # Inverters: PMOS over NMOS, drains joined on a metal3 column to the right
+    set input $x_rc
+    set right [expr {[dict get $cap x] + [dict get $cap ring_x]}]
+    set outputs {}
+    foreach name [list tr${bit}_b tr$bit] {
+        set cx [expr {$right + 3.0}]
+        set out_x [expr {$cx + 2.0}]
+        foreach device {nfet pfet} w {1 2} dy {-2.0 2.5} supply {VSS VDD} {
+            set mos [transistor sky130_fd_pr__${device}_01v8 $w 0.15 1 $cx [expr {$y + $dy}]]
+            set yc [dict get $mos y]
+            set offset [expr {$w / 2.0 - 0.16}]
+            lassign [dict get $mos stripes] source drain
+            stripe_via $source [expr {$yc - $offset}]
+            stripe_via $drain [expr {$yc + $offset}]
+            ring_tie $mos left [expr {$yc - $offset}]
+            strap [expr {$yc - $offset}] $source $bus_x($supply)
+            via via2 metal2 metal3 $bus_x($supply) [expr {$yc - $offset}] 0.28
+            strap [expr {$yc + $offset}] $drain $out_x
+            via via2 metal2 metal3 $out_x [expr {$yc + $offset}] 0.28
+            lappend drain_y($name) [expr {$yc + $offset}]
+            set gate_y [dict get $mos top]
+            cut via1 $cx $gate_y 0.32 0.26
+            rect metal2 [expr {$input - 0.16}] [expr {$gate_y - 0.13}] [expr {$cx + 0.16}] [expr {$gate_y + 0.13}]
+            via via2 metal2 metal3 $input $gate_y 0.28
+            lappend low [expr {$yc - $offset}]
+            if {$input == $x_rc} { set rc_low [expr {min($rc_low, $gate_y)}] }
+        }
+        set output_y [expr {$y + ($name eq "tr$bit" ? 0.7 : 1.3)}]
+        column $out_x [tcl::mathfunc::min {*}$drain_y($name)] [tcl::mathfunc::max {*}$drain_y($name)]
+        strap $output_y $out_x $bus_x($name)
+        via via2 metal2 metal3 $bus_x($name) $output_y 0.28
+        lappend low $output_y
+        set input $out_x
+        set right [expr {$cx + 1.0}]
+    }
+    column $x_rc $rc_low [expr {$head + 1.5 + 0.6 * $bit}]
+    return [tcl::mathfunc::min {*}$low]
+}
+
+# Trim switches, dummies, drivers and TRIM lines
+#
+# The TRIM lines leave the drivers on metal3 columns at the cell's left edge, cross over the ladder on
+# metal4 above its top channel and come down on metal3 right of R1's and R3's banks, so they never run
+# beside N1, N2, PLUS or MINUS and cross the ladder tracks only at right angles.
+proc draw_trim {trim_name tracks_name resistor_top} {
+    upvar $trim_name trim $tracks_name track_y
+    global trim_bits node_x spine_x node_levels supply_taps bus_top
+    array unset supply_taps
+
+    # Bus lines: left and right columns, and the line over the ladder
+    set lines {}
+    for {set bit 0} {$bit < $trim_bits} {incr bit} { lappend lines tr$bit tr${bit}_b }
+    set index 0
+    foreach net [concat $lines VSS VDD] {
+        set left_x($net) [expr {1.5 + $index}]
+        set right_x($net) [expr {$spine_x(VSS) - 15.35 + $index}]
+        set top_y($net) [expr {$resistor_top + 2.0 + $index + ($net eq "VDD" ? 1.5 : 0.0)}]
+        incr index
+    }
+
+    # R1's bank, gates up to the line over the ladder
+    lassign $trim(R1) x1 y1 x2 y2
+    set nmos_y [expr {$y1 + 4.5}]
+    set taps_r1 [switch_bank R1 {N1 r1_t0 r1_t1 r1_t2 r1_t3} 0 [expr {$node_x(R1,r1_t3) + 2.0}] \
+        [expr {$nmos_y + 9.8}] $nmos_y top_y right_x right]
+    node_columns_draw R1 [list N1 $track_y(3,N1) r1_t0 $track_y(4,r1_t0) r1_t1 $track_y(4,r1_t1) \
+        r1_t2 $track_y(4,r1_t2) r1_t3 $track_y(4,r1_t3)]
+
+    # R2's bank, gates up to its own lines from the left columns
+    lassign $trim(R2) x1 y1 x2 y2
+    set pmos_y [expr {$y2 - 14.1}]
+    set index 0
+    foreach net $lines {
+        set r2_y($net) [expr {$pmos_y + 6.3 + $index}]
+        incr index
+    }
+    set width [expr {$trim_bits * (8 * 0.64 + 1.14)}]
+    set taps_r2 [switch_bank R2 {N1 r2_t0 r2_t1 r2_t2 r2_t3} 0 [expr {$node_x(R2,N1) - 3.0 - $width}] \
+        $pmos_y [expr {$pmos_y - 9.8}] r2_y left_x left]
+    node_columns_draw R2 [list N1 $track_y(3,N1) r2_t0 $track_y(2,r2_t0) r2_t1 $track_y(2,r2_t1) \
+        r2_t2 $track_y(2,r2_t2) r2_t3 $track_y(2,r2_t3)]
+
+    # R3's bank with its dummies, gates down to its own lines from the right columns
+    lassign $trim(R3) x1 y1 x2 y2
+    set pmos_y [expr {$y2 - 6.1}]
+    set index 0
+    foreach net $lines {
+        set r3_y($net) [expr {$pmos_y - 21.8 + $index}]
+        incr index
+    }
+    set taps_r3 [switch_bank R3 {N2 r3_t0 r3_t1 r3_t2 r3_t3} 1 [expr {$node_x(R3,r3_t0) + 2.0}] \
+        $pmos_y [expr {$pmos_y - 9.8}] r3_y right_x right]
+    node_columns_draw R3 [list N2 $track_y(1,N2) r3_t0 $track_y(0,r3_t0) r3_t1 $track_y(0,r3_t1) \
+        r3_t2 $track_y(0,r3_t2) r3_t3 $track_y(0,r3_t3)]
+
+    # Drivers, bit 0 at the top
+    set low {}
+    for {set bit 0} {$bit < $trim_bits} {incr bit} {
+        lappend low [trim_driver $bit [expr {14.0 + 3.0 * $bit}] [expr {26.0 + $bit}] [expr {66.0 - 13.0 * $bit}] left_x]
+    }
+    set bottom [tcl::mathfunc::min {*}$low]
+
+    # Local lines of R2 and R3
+    foreach net $lines {
+        set xs [dict get $taps_r2 $net]
+        line4 $r2_y($net) $left_x($net) [tcl::mathfunc::max {*}$xs]
+        via via3 metal3 metal4 $left_x($net) $r2_y($net) 0.28
+        set xs [dict get $taps_r3 $net]
+        line4 $r3_y($net) [tcl::mathfunc::min {*}$xs] $right_x($net)
+        via via3 metal3 metal4 $right_x($net) $r3_y($net) 0.28
+    }
+
+    # Columns and the line over the ladder; VSS and VDD run on to their spines
+    foreach net [concat $lines VSS VDD] {
+        column $left_x($net) $bottom $top_y($net)
+        via via3 metal3 metal4 $left_x($net) $top_y($net) 0.28
+        if {$net in $lines} {
+            set right_low $r3_y($net)
+            line4 $top_y($net) $left_x($net) $right_x($net)
+        } else {
+            set right_low [tcl::mathfunc::min {*}$supply_taps($net)]
+            line4 $top_y($net) $left_x($net) [expr {$spine_x($net) + 0.76}]
+            set bus_top($net) $top_y($net)
+        }
+        column $right_x($net) $right_low $top_y($net)
+        via via3 metal3 metal4 $right_x($net) $top_y($net) 0.28
+    }
+    return [expr {$top_y(VDD) + 1.0}]
+}
+
+# Node columns of a bank from their channel tracks to the straps
+proc node_columns_draw {name sources} {
+    global node_x node_levels
+    foreach {net track} $sources {
+        set x $node_x($name,$net)
+        via via2 metal2 metal3 $x $track 0.28
+        column $x [tcl::mathfunc::min $track {*}$node_levels($name,$net)] [tcl::mathfunc::max $track {*}$node_levels($name,$net)]
+    }
+}
+
 proc draw {} {
     global values spine_x
 
@@ -376,7 +793,11 @@ proc draw {} {
     }
 
     # The channel under R3 shares the gain network's top VSS track, so it starts one track down
-    set channel_nets [list {VSS PLUS} {N2 VSS} {VSS N2} {VSS N1} {VSS IN}]
+    #
+    # The segment nets of the trim leave each string at its unit joints on tracks of their own, ordered so
+    # that no joint's stub crosses another segment's track.
+    set channel_nets [list {VSS PLUS r3_t0 r3_t1 r3_t2 r3_t3} {N2 VSS} {VSS N2 r2_t3 r2_t2 r2_t1 r2_t0} {VSS N1} \
+        {IN r1_t0 r1_t1 r1_t2 r1_t3 VSS}]
     set lower_edge [expr {$base(2) + ($tracks(2) - 1) * $track}]
     set index 0
     array unset ladder_row
@@ -417,6 +838,8 @@ proc draw {} {
                 set next [expr {$leftward ? $x + $pitch : $x - $pitch}]
                 set y [expr {$exit eq "top" ? $ladder_y + $head - 1.0 : $ladder_y - $head + 1.0}]
                 rect metal1 [expr {min($x, $next) - 0.4}] [expr {$y - 0.6}] [expr {max($x, $next) + 0.4}] [expr {$y + 0.6}]
+                set joint [segment_joint $name $k $count]
+                if {$joint ne ""} { lappend pins($index,$exit) [list [expr {($x + $next) / 2.0}] $joint $ladder_y $exit] }
             }
             set side $exit
         }
@@ -437,6 +860,9 @@ proc draw {} {
     # The channel over R3 stops short of R3's trim area: its N2 track rises to the next channel at R3's
     # right end, and its VSS track at the dummy row's left end.
     set rows_drawn $index
+
+    # Node columns of the trim switches, beside the string ends they serve
+    set reach_tracks [node_columns ladder_edges [expr {[lindex $ladder_edges(R3) 1] + 1.5}]]
     set strap_right [expr {[lindex $ladder_edges(R3) 1] + 1.5}]
     set strap_left [expr {[lindex $ladder_edges(SHIELD) 0] - 1.0}]
     for {set number 0} {$number <= $rows_drawn} {incr number} {
@@ -475,6 +901,11 @@ proc draw {} {
             set span(VSS) [list $strap_left [lindex $span(VSS) 1]]
         }
         if {$number == 2} { set span(VSS) [list $strap_left [lindex $span(VSS) 1]] }
+        foreach {reach_number net x} $reach_tracks {
+            if {$reach_number != $number || ![info exists span($net)]} continue
+            lassign $span($net) a b
+            set span($net) [list [expr {min($a, $x)}] [expr {max($b, $x)}]]
+        }
         foreach net [array names span] {
             lassign $span($net) a b
             set y [expr {$low + ([lsearch -exact $nets_here $net] + 1) * $track}]
@@ -488,6 +919,8 @@ proc draw {} {
                 via via2 metal2 metal3 [expr {$x - 0.5}] $y 0.4
                 via via3 metal3 metal4 [expr {$x + 0.5}] $y 0.4
                 lappend reach($net) $y
+                rect metal2 [expr {$a - 0.2}] [expr {$y - 0.15}] [expr {$b + 0.2}] [expr {$y + 0.15}]
+            } elseif {[string match r?_t? $net]} {
                 rect metal2 [expr {$a - 0.2}] [expr {$y - 0.15}] [expr {$b + 0.2}] [expr {$y + 0.15}]
             } else {
                 rect metal2 [expr {$a - 1.0}] [expr {$y - 0.3}] [expr {$a + 1.0}] [expr {$y + 0.3}]
@@ -517,6 +950,7 @@ proc draw {} {
         puts [format "filter_network: trim area beside %s, %.1f x %.1f um at (%.1f, %.1f) to (%.1f, %.1f)" \
             $name [expr {$x2 - $x1}] [expr {$y2 - $y1}] $x1 $y1 $x2 $y2]
     }
+    set trim_top [draw_trim trim track_y $resistor_top]
 
     # Capacitor groups: top plate and bottom plate
     set caps [list \
@@ -639,6 +1073,7 @@ proc draw {} {
     foreach net $nets {
         set x $spine_x($net)
         set label_top [expr {$resistor_top - 10.0 * $step}]
+        if {[info exists ::bus_top($net)]} { lappend reach($net) $::bus_top($net) }
         set low [expr {min([tcl::mathfunc::min {*}$reach($net)] - 0.6, $label_top - 2.0)}]
         set high [expr {max([tcl::mathfunc::max {*}$reach($net)] + 0.6, $label_top)}]
         rect metal4 [expr {$x - 1.0}] $low [expr {$x + 1.0}] $high
@@ -657,7 +1092,7 @@ proc draw {} {
     port make
 
     set width [expr {$spine_x([lindex $nets end]) + 1.0}]
-    set height [expr {$resistor_top - $cap_bottom}]
+    set height [expr {max($resistor_top, $trim_top) - $cap_bottom}]
     puts "filter_network: ladder in rows of [expr {$ladder_units + 2 * $ends}] and [expr {$values(units_r) + 2 * $ends}] units beside a dummy row, gain network $units units in 2 rows of $columns, capacitors $cap_columns x $cap_rows with the dummy ring"
     puts [format "filter_network: %.1f x %.1f um" $width $height]
 }
@@ -675,6 +1110,7 @@ foreach key {units_r units_source units_rg units_rf strings_rf res_width res_uni
     }
 }
 if {![info exists values(c3_part_side)]} { set values(c3_part_side) 0 }
+set trim_bits 4
 
 drc off
 load filter_network -silent
