@@ -195,6 +195,12 @@ proc transistor {device w l nf x y} {
         top [expr {$y + $pad}] bottom [expr {$y - $pad}]
 }
 
+# Net name on a metal3 column, so extraction and LVS reports use it
+proc tag {net x y} {
+    box values [grid [expr {$x - 0.1}]]um [grid [expr {$y - 0.1}]]um [grid [expr {$x + 0.1}]]um [grid [expr {$y + 0.1}]]um
+    label $net center metal3
+}
+
 # Via1 on a stripe at y, narrow across the stripe
 proc stripe_via {x y} { cut via1 $x $y 0.26 0.32 }
 
@@ -315,7 +321,8 @@ proc switch_bank {name nodes dummies x0 y_pmos y_nmos bus_y_name supply_name tie
             gate_column $device $chosen
             set y [expr {$bus_y($gate) > $row_y($row) ? [dict get $device top] : [dict get $device bottom]}]
             column $chosen $y $bus_y($gate)
-            via via3 metal3 metal4 $chosen $bus_y($gate) 0.28
+            via via3 metal3 metal4 $chosen $bus_y($gate) 0.4
+            tag $gate $chosen $y
             lappend taps($gate) $chosen
         }
     }
@@ -399,7 +406,7 @@ proc trim_driver {bit x_resistor x_rc y bus_x_name} {
         foreach device {nfet pfet} w {1 2} dy {-2.0 2.5} supply {VSS VDD} {
             set mos [transistor sky130_fd_pr__${device}_01v8 $w 0.15 1 $cx [expr {$y + $dy}]]
             set yc [dict get $mos y]
-            set offset [expr {$w / 2.0 - 0.16}]
+            set offset [expr {min($w / 2.0 - 0.16, 0.5)}]
             lassign [dict get $mos stripes] source drain
             stripe_via $source [expr {$yc - $offset}]
             stripe_via $drain [expr {$yc + $offset}]
@@ -415,16 +422,22 @@ proc trim_driver {bit x_resistor x_rc y bus_x_name} {
             via via2 metal2 metal3 $input $gate_y 0.28
             lappend low [expr {$yc - $offset}]
             if {$input == $x_rc} { set rc_low [expr {min($rc_low, $gate_y)}] }
+            lappend gate_levels($name) $gate_y
+        }
+        if {$input != $x_rc} {
+            column $input [tcl::mathfunc::min {*}$gate_levels($name)] [tcl::mathfunc::max {*}$gate_levels($name)]
         }
         set output_y [expr {$y + ($name eq "tr$bit" ? 0.7 : 1.3)}]
         column $out_x [tcl::mathfunc::min {*}$drain_y($name)] [tcl::mathfunc::max {*}$drain_y($name)]
         strap $output_y $out_x $bus_x($name)
+        via via2 metal2 metal3 $out_x $output_y 0.28
         via via2 metal2 metal3 $bus_x($name) $output_y 0.28
         lappend low $output_y
         set input $out_x
         set right [expr {$cx + 1.0}]
     }
     column $x_rc $rc_low [expr {$head + 1.5 + 0.6 * $bit}]
+    tag tr${bit}_rc $x_rc $rc_low
     return [tcl::mathfunc::min {*}$low]
 }
 
@@ -495,16 +508,17 @@ proc draw_trim {trim_name tracks_name resistor_top} {
     foreach net $lines {
         set xs [dict get $taps_r2 $net]
         line4 $r2_y($net) $left_x($net) [tcl::mathfunc::max {*}$xs]
-        via via3 metal3 metal4 $left_x($net) $r2_y($net) 0.28
+        via via3 metal3 metal4 $left_x($net) $r2_y($net) 0.4
         set xs [dict get $taps_r3 $net]
         line4 $r3_y($net) [tcl::mathfunc::min {*}$xs] $right_x($net)
-        via via3 metal3 metal4 $right_x($net) $r3_y($net) 0.28
+        via via3 metal3 metal4 $right_x($net) $r3_y($net) 0.4
     }
 
     # Columns and the line over the ladder; VSS and VDD run on to their spines
     foreach net [concat $lines VSS VDD] {
         column $left_x($net) $bottom $top_y($net)
-        via via3 metal3 metal4 $left_x($net) $top_y($net) 0.28
+        tag $net $left_x($net) $top_y($net)
+        via via3 metal3 metal4 $left_x($net) $top_y($net) 0.4
         if {$net in $lines} {
             set right_low $r3_y($net)
             line4 $top_y($net) $left_x($net) $right_x($net)
@@ -514,7 +528,7 @@ proc draw_trim {trim_name tracks_name resistor_top} {
             set bus_top($net) $top_y($net)
         }
         column $right_x($net) $right_low $top_y($net)
-        via via3 metal3 metal4 $right_x($net) $top_y($net) 0.28
+        via via3 metal3 metal4 $right_x($net) $top_y($net) 0.4
     }
     return [expr {$top_y(VDD) + 1.0}]
 }
@@ -525,6 +539,7 @@ proc node_columns_draw {name sources} {
     foreach {net track} $sources {
         set x $node_x($name,$net)
         via via2 metal2 metal3 $x $track 0.28
+        tag $net $x $track
         column $x [tcl::mathfunc::min $track {*}$node_levels($name,$net)] [tcl::mathfunc::max $track {*}$node_levels($name,$net)]
     }
 }
