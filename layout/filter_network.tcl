@@ -156,12 +156,12 @@ proc cut {layer x y width height} {
     rect $layer [expr {$x - $width / 2.0}] [expr {$y - $height / 2.0}] [expr {$x + $width / 2.0}] [expr {$y + $height / 2.0}]
 }
 
-# Metal2 strap and metal3 column, 0.32 and 0.36 um wide
+# Metal2 strap and metal3 column, the column as wide as a via2 pad so no notch forms between two pads
 proc strap {y x1 x2} {
     rect metal2 [expr {min($x1, $x2) - 0.16}] [expr {$y - 0.16}] [expr {max($x1, $x2) + 0.16}] [expr {$y + 0.16}]
 }
 proc column {x y1 y2} {
-    rect metal3 [expr {$x - 0.18}] [expr {min($y1, $y2) - 0.24}] [expr {$x + 0.18}] [expr {max($y1, $y2) + 0.24}]
+    rect metal3 [expr {$x - 0.24}] [expr {min($y1, $y2) - 0.24}] [expr {$x + 0.24}] [expr {max($y1, $y2) + 0.24}]
 }
 proc line4 {y x1 x2} {
     rect metal4 [expr {min($x1, $x2) - 0.24}] [expr {$y - 0.18}] [expr {max($x1, $x2) + 0.24}] [expr {$y + 0.18}]
@@ -418,6 +418,9 @@ proc trim_driver {bit x_resistor x_rc y bus_x_name} {
             lappend drain_y($name) [expr {$yc + $offset}]
             set gate_y [dict get $mos top]
             cut via1 $cx $gate_y 0.32 0.26
+
+            # The unused bottom pad is below metal1's least area on its own
+            rect metal1 [expr {$cx - 0.18}] [expr {[dict get $mos bottom] - 0.13}] [expr {$cx + 0.18}] [expr {[dict get $mos bottom] + 0.13}]
             rect metal2 [expr {$input - 0.16}] [expr {$gate_y - 0.13}] [expr {$cx + 0.16}] [expr {$gate_y + 0.13}]
             via via2 metal2 metal3 $input $gate_y 0.28
             lappend low [expr {$yc - $offset}]
