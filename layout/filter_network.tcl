@@ -117,7 +117,7 @@ proc segment_joint {name k count} {
     if {$name ni {R1 R2 R3}} { return "" }
     set from_end [expr {$name eq "R1" ? $count - $k : $k}]
     for {set bit 0} {$bit < $::trim_bits} {incr bit} {
-        if {$from_end == (2 << $bit) - 1} { return "[string tolower $name]_t$bit" }
+        if {$from_end == $::values(trim_lsb) * ((2 << $bit) - 1)} { return "[string tolower $name]_t$bit" }
     }
     return ""
 }
@@ -256,11 +256,12 @@ proc switch_bank {name nodes dummies x0 y_pmos y_nmos bus_y_name supply_name tie
         }
     }
 
-    # Sizes: switch NMOS 4 x 5 um at 0.15 um, PMOS 8 x 8 um at 0.35 um; dummy halves with half the fingers
+    # Sizes: switch fingers from the sizing, dummy halves with half the fingers
+    global values
     set kit(pmos) sky130_fd_pr__pfet_01v8_lvt
     set kit(nmos) sky130_fd_pr__nfet_01v8_lvt
-    set finger(pmos) {8 0.35 8}
-    set finger(nmos) {5 0.15 4}
+    set finger(pmos) [list [expr {$values(switch_wp) / $values(switch_nfp)}] 0.35 $values(switch_nfp)]
+    set finger(nmos) [list [expr {$values(switch_wn) / $values(switch_nfn)}] 0.15 $values(switch_nfn)]
     set pitch(pmos) 0.64
     set pitch(nmos) 0.48
     set row_y(pmos) $y_pmos
@@ -481,7 +482,7 @@ proc draw_trim {trim_name tracks_name resistor_top} {
         set r2_y($net) [expr {$pmos_y + 6.3 + $index}]
         incr index
     }
-    set width [expr {$trim_bits * (8 * 0.64 + 1.14)}]
+    set width [expr {$trim_bits * ($::values(switch_nfp) * 0.64 + 1.14)}]
     set taps_r2 [switch_bank R2 {N1 r2_t0 r2_t1 r2_t2 r2_t3} 0 [expr {$node_x(R2,N1) - 3.0 - $width}] \
         $pmos_y [expr {$pmos_y - 9.8}] r2_y left_x left]
     node_columns_draw R2 [list N1 $track_y(3,N1) r2_t0 $track_y(2,r2_t0) r2_t1 $track_y(2,r2_t1) \
@@ -1121,14 +1122,15 @@ if {![file readable $values_file]} {
     exit 1
 }
 source $values_file
-foreach key {units_r units_source units_rg units_rf strings_rf res_width res_unit_length mim_side units_c1 units_c2 units_c3} {
+foreach key {units_r units_source units_rg units_rf strings_rf res_width res_unit_length mim_side units_c1 units_c2 units_c3
+        trim_bits trim_lsb switch_wn switch_nfn switch_wp switch_nfp} {
     if {![info exists values($key)]} {
         puts stderr "filter_network: $values_file has no $key"
         exit 1
     }
 }
 if {![info exists values(c3_part_side)]} { set values(c3_part_side) 0 }
-set trim_bits 4
+set trim_bits $values(trim_bits)
 
 drc off
 load filter_network -silent
