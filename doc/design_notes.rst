@@ -477,6 +477,20 @@ WAKE at rest set by history
 Filter network layout
 ---------------------
 
+The trim switches sit in the three clear areas beside the ladder ends. Each area holds a PMOS row
+over an NMOS row with one transmission gate a bit, from the N1 or N2 end outwards, and neighbouring
+devices share their rings. In R3's area each switch has its two complement-gated dummy halves on
+either side, on its near and far node. The segment nets leave their strings at the unit joints on
+channel tracks of their own (below R3, below R2 and above R1) and end at metal3 node columns on the
+string's side of each bank. The RC low-passes and inverters stand at the cell's left edge below R2's
+bank. The TRIM lines run on metal3 up the left edge, on metal4 above R1's top channel, whose VSS
+track lies between them and the ladder, and down on metal3 right of R1's and R3's banks. They cross
+the N1 and N2 channel tracks only there, at right angles, and enter no ladder row. R3's gate lines
+run under its bank, about 27 um above the PLUS track. The extraction of this layout (``signoff
+extract signoff/filter.toml filter_network``) gives no coupling from any TRIM net to PLUS or MINUS,
+and 9.5 fF to N1 and 6.9 fF to N2, mostly from bit 0's own gate straps. The cell grows to 342.3 x
+767.2 um.
+
 Top-plate tracks coupled the ladder nodes
    In the first layout the metal5 tracks of N1, N2 and PLUS ran over every unit of their row, so
    each crossed the other nets' top plates. Extraction gave 0.62 pF from PLUS to N1 and 0.55 pF
@@ -547,6 +561,37 @@ Metal1 notch at a guard tie
    layout hid the notch because the VSS track there was the nearest one, whose via pad filled it.
    With VSS moved to the top track of a channel, DRC found m1.2 and met1.2 at two ties. The stub
    now starts at the mcon.
+
+Trim lines off their supply
+   The first trim banks took their metal3 to metal4 vias as 0.28 um squares, the size that serves
+   via2. Magic writes a via3 cut only into a contact of at least 0.32 um (a 0.2 um cut and a
+   0.06 um border), so no cut was written, and LVS found every trim transistor and inverter off
+   VDD. The trim's via3 contacts are now 0.4 um, as on the spines.
+
+Driver outputs left open
+   Each inverter pair's output strap had its via2 only at the bus column and not at the drain
+   column it leaves, so LVS found tr0 to tr3 with the switch gates alone. The strap now has a via
+   at both ends.
+
+Inverter source on an output's via pad
+   The inverters' source and drain vias sat 0.16 um inside the stripe ends, which put the 2 um
+   PMOS's source strap 0.84 um below its centre. There it overlapped the via pad of the tr<b>_b
+   output strap, DRC found m2.2, and LVS found the four tr<b>_b nets on VDD. The vias now sit at
+   most 0.5 um from the device centre.
+
+Second inverter's PMOS gate open
+   The first inverter's drain column ended at its PMOS drain, below the second inverter's PMOS
+   gate strap, whose via2 then met nothing. The column now reaches every gate strap it feeds.
+
+Unused gate pads below metal1's least area
+   A single-finger transistor from the kit's generator has a gate pad of 0.067 um2 of metal1 at
+   each end. The inverters use the top pad only, and DRC found m1.6 and met1.6 at the 16 bottom
+   pads. Each bottom pad is now filled to 0.36 x 0.26 um.
+
+Metal3 notch between two via pads
+   A node column 0.36 um wide carried two 0.48 um via2 pads 0.17 um apart (the r2_t0 track and its
+   strap in the NMOS row), and DRC found m3.2 in the notch between them. Every trim column is now
+   as wide as a via2 pad.
 
 Schematics
 ----------
