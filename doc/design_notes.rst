@@ -216,18 +216,19 @@ Bit errors with 30 kHz supply ripple
 
 Edge read at ATEST under the filter's own
    The plan set the trim's f_lo at about 46 kHz, taken from the edge at FILT. The code is read at
-   ATEST, where the edge reads 2.0 to 2.2% lower at 27 C and 1.8 V. At code 0 on the schematic,
-   ATEST reads 37.25 kHz against 38.01 kHz at FILT at ss with high passives, 45.98 against
-   46.94 kHz at tt, and 58.46 against 59.76 kHz at ff with low passives (``trim``, and
-   ``filter_ac`` with ``--at temp=27 --at vdd=1.8``). With TEST high the follower also drives the
-   test bus (10 pF and 1 Mohm) through its gate, so its bandwidth falls from 0.459 to 0.134 MHz
-   and its gain by 0.64 dB at tt (``follower``). An extracted network's edge sits about 6% under
-   the schematic's, so by that estimate its nominal die would take code 2 at 46 kHz, two steps
-   above its own edge. f_lo is set to 44.5 kHz at ATEST instead. On the schematic the dice with
-   high passives then meet 40 uV at 85 C, with the least margin at ff and 1.98 V (39.21 uV at
-   code 6), and the nominal die keeps code 0. Once the switches are drawn, the trim must be run
-   again on the extracted network, because f_lo must stay at or under the nominal die's code 1
-   there (about 44.6 kHz by the same estimate).
+   ATEST, where the edge reads 2.0 to 2.2% lower at 27 C and 1.8 V (ss, tt and ff on the
+   schematic, and tt extracted). With TEST high the follower
+   also drives the test bus (10 pF and 1 Mohm) through its gate, so its bandwidth falls from
+   0.459 to 0.134 MHz and its gain by 0.64 dB at tt (``follower``). With the trim drawn, the
+   nominal die reads 42.79 kHz at ATEST and 43.74 kHz at FILT at code 0, and 44.07 kHz at ATEST
+   at code 1 (tt, ``trim`` and ``filter_ac``, filter network and op-amp extracted). At 46 kHz it
+   would take code 3 and at 44.5 kHz code 2, three and two steps above its own edge. f_lo is
+   43.5 kHz, the landed 44.5 kHz edge as ATEST reads it. The nominal die then takes code 1 and
+   reads 45.11 kHz at FILT. The dice with high passives still meet 40 uV at 85 C, with the least margin
+   at ff and 1.98 V (38.36 uV at code 7, ATEST 43.71 kHz). f_lo can move only between the nominal
+   die's code 0 and code 1 at ATEST (42.79 to 44.07 kHz). Extrapolated from codes 7 and 8, the
+   noise at ff, 1.98 V, 85 C with high passives would reach 40 uV for a die that lands near
+   42.6 kHz.
 
 Op-amp
 ------
