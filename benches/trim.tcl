@@ -7,11 +7,11 @@ source [file join $root benches noise_lib.tcl]
 source [file join $root benches model.tcl]
 
 # The code is chosen at 27 C and 1.8 V, as on the tester. ATEST reads the edge about 2 % under
-# FILT, because the test bus slows the follower, so f_lo is the landed 44.5 kHz edge as ATEST
-# reads it. The nominal die then moves by one step, and the dice with high passives still meet
-# 40 uV at 85 C.
+# FILT, because the test bus slows the follower. f_lo sits under the nominal die's code 1 at
+# ATEST, so that die moves by one step at most, and high enough for the dice with high passives
+# to meet 40 uV at 85 C.
 namespace eval trim {
-    variable f_lo 43.5e3
+    variable f_lo 44.5e3
     variable codes 16
     variable test_temp 27
     variable test_vdd 1.8

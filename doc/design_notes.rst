@@ -216,19 +216,18 @@ Bit errors with 30 kHz supply ripple
 
 Edge read at ATEST under the filter's own
    The plan set the trim's f_lo at about 46 kHz, taken from the edge at FILT. The code is read at
-   ATEST, where the edge reads 2.0 to 2.2% lower at 27 C and 1.8 V (ss, tt and ff on the
-   schematic, and tt extracted). With TEST high the follower
-   also drives the test bus (10 pF and 1 Mohm) through its gate, so its bandwidth falls from
-   0.459 to 0.134 MHz and its gain by 0.64 dB at tt (``follower``). With the trim drawn, the
-   nominal die reads 42.79 kHz at ATEST and 43.74 kHz at FILT at code 0, and 44.07 kHz at ATEST
-   at code 1 (tt, ``trim`` and ``filter_ac``, filter network and op-amp extracted). At 46 kHz it
-   would take code 3 and at 44.5 kHz code 2, three and two steps above its own edge. f_lo is
-   43.5 kHz, the landed 44.5 kHz edge as ATEST reads it. The nominal die then takes code 1 and
-   reads 45.11 kHz at FILT. The dice with high passives still meet 40 uV at 85 C, with the least margin
-   at ff and 1.98 V (38.36 uV at code 7, ATEST 43.71 kHz). f_lo can move only between the nominal
-   die's code 0 and code 1 at ATEST (42.79 to 44.07 kHz). Extrapolated from codes 7 and 8, the
-   noise at ff, 1.98 V, 85 C with high passives would reach 40 uV for a die that lands near
-   42.6 kHz.
+   ATEST, where the edge reads about 2% lower at 27 C and 1.8 V (2.0 to 2.2% over ss, tt and ff
+   on the schematic). With TEST high the follower also drives the test bus (10 pF and 1 Mohm)
+   through its gate, so its bandwidth falls from 0.459 to 0.134 MHz and its gain by 0.64 dB at tt
+   (``follower``). With the trim drawn, the nominal die reads 43.60 kHz at ATEST and 44.53 kHz at
+   FILT at code 0, and 44.91 kHz at ATEST at code 1 (tt, ``trim`` and ``filter_ac``, filter
+   network and op-amp extracted). At 46 kHz it would take code 2, two steps above its own edge.
+   f_lo is set to 44.5 kHz instead, under that code 1, so the nominal die takes code 1 and reads
+   45.94 kHz at FILT. The dice with high passives set the lower end. At ff, 1.98 V, 85 C, code 6
+   (42.88 kHz at ATEST) reads 40.33 uV and code 7 (44.51 kHz) 38.25 uV, and at ss, 1.62 V, 85 C
+   code 6 (43.64 kHz) reads 39.46 uV. f_lo must therefore lie between about 43.2 kHz,
+   interpolated between codes 6 and 7 at ff, and 44.91 kHz. At 44.5 kHz every crossing with high
+   passives takes code 7 and reads at most 38.25 uV at 85 C.
 
 Op-amp
 ------
