@@ -129,6 +129,13 @@ Resting power read one slicer state
    in, and the worse power as ``rest_power_uw``. A run whose WAKE does not start in the state it
    was set to leaves the figure unprinted, because ngspice ignores an ``.ic`` on a missing node.
 
+Trim codes that the channel never saw
+   The first ``trim`` sweep on the ideal test channel read code 2 as code 0. ngspice's
+   ``alterparam`` takes one parameter per command and drops the rest of the line without a
+   warning, so ``alterparam bit0=0 bit1=1 bit2=0 bit3=0`` set only ``bit0``. The sweep now sets
+   each bit with its own ``alterparam``, and at every code it solves the operating point and reads
+   the code back from the four TRIM ports. A code that does not read back fails the bench.
+
 Channel
 -------
 
@@ -206,6 +213,21 @@ Bit errors with 30 kHz supply ripple
    15 mV, 2 at 20 mV at tt), because 30 kHz is three times the bit rate, so every bit meets the
    ripple at the same phase, and the delay that sets the sample points is itself measured with the
    ripple on.
+
+Edge read at ATEST under the filter's own
+   The plan set the trim's f_lo at about 46 kHz, taken from the edge at FILT. The code is read at
+   ATEST, where the edge reads about 2% lower at 27 C and 1.8 V (2.0 to 2.2% over ss, tt and ff
+   on the schematic). With TEST high the follower also drives the test bus (10 pF and 1 Mohm)
+   through its gate, so its bandwidth falls from 0.459 to 0.134 MHz and its gain by 0.64 dB at tt
+   (``follower``). With the trim drawn, the nominal die reads 43.60 kHz at ATEST and 44.53 kHz at
+   FILT at code 0, and 44.91 kHz at ATEST at code 1 (tt, ``trim`` and ``filter_ac``, filter
+   network and op-amp extracted). At 46 kHz it would take code 2, two steps above its own edge.
+   f_lo is set to 44.5 kHz instead, under that code 1, so the nominal die takes code 1 and reads
+   45.94 kHz at FILT. The dice with high passives set the lower end. At ff, 1.98 V, 85 C, code 6
+   (42.88 kHz at ATEST) reads 40.33 uV and code 7 (44.51 kHz) 38.25 uV, and at ss, 1.62 V, 85 C
+   code 6 (43.64 kHz) reads 39.46 uV. f_lo must therefore lie between about 43.2 kHz,
+   interpolated between codes 6 and 7 at ff, and 44.91 kHz. At 44.5 kHz every crossing with high
+   passives takes code 7 and reads at most 38.25 uV at 85 C.
 
 Op-amp
 ------
