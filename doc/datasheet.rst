@@ -535,6 +535,171 @@ own or a filtered rail. These figures are for the nominal die and leave no margi
 of a mismatched die. Only 1 kHz and 30 kHz were run. At 30 kHz, three times the bit rate, the
 ripple meets every bit at the same phase.
 
+Trim
+----
+
+The filter's edge follows R·C, which spreads from 0.78 to 1.25 of nominal over the passive corners
+at 27 C, more than the -3 dB window allows together with temperature. Without trim a die with
+high passives reads 33.3 kHz at ff, 1.98 V, 85 C and up to 55 uV of noise at 85 C. The trim lowers
+R: each of R1', R2 and R3 has four switched segments of 1, 2, 4 and 8 units of 5 kohm at its N1
+or N2 end, so code k lowers all three by k units, about 3.2% of R a step. Code 0 is the
+untrimmed design, and every locked row of this datasheet is judged at code 0.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 15 67
+
+   * - Port
+     - Direction
+     - Description
+   * - TRIM0 to TRIM3
+     - input
+     - static code, TRIM3 the most significant bit, held by the chip's trim register. Each bit
+       enters through an RC low-pass of about 80 ns and two inverters on VDD, so it needs a CMOS
+       level of the channel's own supply and draws no current when static.
+   * - TEST
+     - input
+     - static test enable. High puts the follower's output, a buffered FILT, on ATEST.
+   * - ATEST
+     - output
+     - buffered FILT while TEST is high, open while TEST is low. The code table assumes a test bus
+       of 10 pF and 1 Mohm to VSS.
+
+The code is chosen once, at test:
+
+#. Hold the die at 27 C and VDD at 1.8 V, and set TRIM to code 0.
+#. Drive IN through 20 kohm, the detector's own resistance in the chip or an equal resistor, from
+   0.9 V with a small sine. The filter absorbs its source into R1, so a 1 kohm source would read
+   the edge 4.8% high, about one step.
+#. Set TEST high and load ATEST with the test bus, 10 pF and 1 Mohm to VSS.
+#. For each code from 0 up, read the -3 dB frequency at ATEST, taken from the level at 100 Hz.
+#. Write the smallest code whose frequency is at least 44.5 kHz into the trim register, and set
+   TEST low.
+
+ATEST reads the edge about 2% under FILT, because the test bus slows the follower (its bandwidth
+falls from 0.46 to 0.13 MHz at tt), so the threshold of 44.5 kHz is the one that ATEST reads. A
+nominal die takes code 1 and its edge at FILT moves from 44.53 to 45.94 kHz, one step. The codes
+of a die at tt with the core extracted (``signoff sim signoff/channel.toml trim --corner tt``, the
+same figures as the CI run):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 15 20 35 30
+
+   * - Code
+     - TRIM3..TRIM0
+     - -3 dB at ATEST (kHz)
+     - Step to the next (%)
+   * - 0
+     - 0000
+     - 43.60
+     - 3.01
+   * - 1
+     - 0001
+     - 44.91
+     - 3.32
+   * - 2
+     - 0010
+     - 46.40
+     - 3.22
+   * - 3
+     - 0011
+     - 47.90
+     - 3.67
+   * - 4
+     - 0100
+     - 49.66
+     - 3.46
+   * - 5
+     - 0101
+     - 51.37
+     - 3.79
+   * - 6
+     - 0110
+     - 53.32
+     - 3.71
+   * - 7
+     - 0111
+     - 55.30
+     - 4.02
+   * - 8
+     - 1000
+     - 57.52
+     - 4.05
+   * - 9
+     - 1001
+     - 59.85
+     - 4.45
+   * - 10
+     - 1010
+     - 62.52
+     - 4.41
+   * - 11
+     - 1011
+     - 65.27
+     - 4.93
+   * - 12
+     - 1100
+     - 68.49
+     - 4.84
+   * - 13
+     - 1101
+     - 71.81
+     - 5.30
+   * - 14
+     - 1110
+     - 75.61
+     - 5.29
+   * - 15
+     - 1111
+     - 79.61
+     - 
+
+The steps rise with the code, from 3.0 to 5.3% at tt, because each step shorts one unit of a
+shorter resistor. The ``trim_steps`` rows hold every step between half and twice the nominal
+step of one unit (1.67 to 6.67%), and a code that skips or repeats would fail them. The planted
+fault with TRIM0 and TRIM1 exchanged is caught there (see Planted faults).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - Trimmed figure (``trim`` testbench)
+     - Limit
+     - tt
+     - slow_cold
+     - fast_hot
+   * - Code chosen at 27 C, 1.8 V
+     - at most 14
+     - 1
+     - 7
+     - 0
+   * - -3 dB at the corner, trimmed (kHz)
+     - 34 to 60
+     - 45.94
+     - 48.16
+     - 52.56
+   * - Attenuation at 300 kHz, trimmed (dB)
+     -
+     - 57.84
+     - 57.34
+     - 52.59
+   * - Input noise, trimmed (uV)
+     - at most 40
+     - 33.45
+     - 27.91
+     - 29.93
+   * - Least and largest step (%)
+     - 1.67 to 6.67
+     - 3.01 to 5.30
+     - 3.08 to 5.45
+     - 2.87 to 5.11
+
+The figures are extracted (core), from the ``trim`` testbench in the CI run of this revision. At
+each corner it runs the 16 codes at 27 C and 1.8 V with the corner's process and passives, picks
+the code as above, and runs ``filter_ac`` and ``noise`` with that code at the corner's own supply
+and temperature. The trimmed figures at every corner crossing are under Corner crossings.
+
 Corner crossings
 ----------------
 
@@ -569,7 +734,7 @@ Layout
 
 The op-amp and the filter network are drawn by Magic scripts (``layout/opamp.tcl`` and
 ``layout/filter_network.tcl``). ``signoff run signoff/filter.toml`` runs DRC (zero errors on both
-cells), LVS (31 and 135 devices match), capacitance extraction and ``filter_ac`` on the extracted
+cells), LVS (31 and 199 devices match), capacitance extraction and ``filter_ac`` on the extracted
 cells at three corners.
 
 .. list-table::
@@ -584,25 +749,28 @@ cells at three corners.
      - input pair as a common-centroid quad, PMOS mirror interdigitated, Miller capacitor as MIM
        units, nulling resistor as res_high_po units
    * - ``filter_network``
-     - 248,950
+     - 256,718
      - 5 kohm res_high_po units grouped by node. R1' and R2 each in a row of its own, a dummy
        row on VSS, then R3, then RF and RG interleaved in common-centroid rows with dummies, each
-       row with its own wiring channels. 71, 29 and 17 MIM units of 20 um for C1, C2 and C3 (and
+       row with its own wiring channels. 71, 29 and 16 MIM units of 20 um for C1, C2 and C3 (and
        one smaller part device of C3) in one common-centroid array inside a ring of dummies, C2's
-       bottom plates on the op-amp output
+       bottom plates on the op-amp output. The trim's switch banks beside the N1 ends of R1' and
+       R2 and the N2 end of R3, R3's with its dummies, and the TRIM inputs with their RC
+       low-passes and inverters at the left edge
 
 The resistor strings are grouped by node, so that no string couples into a later node of the
 ladder. In the extracted network R1' couples 0.62 fF into R2 and nothing into R3, N2, PLUS or
 MINUS (``signoff extract signoff/filter.toml filter_network``). An earlier drawing interleaved
 every string in one pair of rows. There 20 to 25 fF between strings made a transmission zero above
 300 kHz, and the response climbed back to 40.7 dB down at 4.57 MHz at tt (``filter_ac`` on that
-drawing, extracted). Clear areas are kept
-beside the N1 ends of R1' and R2 and the N2 end of R3 for trim switches.
+drawing, extracted). The TRIM lines run up the cell's left edge and across above R1' on metal4,
+crossing the ladder's tracks only at right angles. In the same extraction they couple nothing
+into PLUS or MINUS and 16 fF into N1 and N2, most of it bit 0's own gate straps.
 
 .. figure:: core_layout.png
    :width: 80%
 
-   The filter core as drawn: the filter network (342 x 727 um) and the op-amp (244 x 244 um),
+   The filter core as drawn: the filter network (342 x 767 um) and the op-amp (244 x 244 um),
    from ``make plots``.
 
 

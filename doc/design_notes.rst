@@ -136,6 +136,12 @@ Trim codes that the channel never saw
    each bit with its own ``alterparam``, and at every code it solves the operating point and reads
    the code back from the four TRIM ports. A code that does not read back fails the bench.
 
+Switch sweep that lost its measures
+   The first ``switch`` deck measured the on-resistance in two DC sweeps and then the leakage in
+   an operating point. The ``op`` opened a new plot, the sweep's measures were no longer in reach,
+   and the deck printed nothing but the leakage. The deck now takes the leakage first, keeps it
+   in a string variable, and ends in the plot of the second sweep.
+
 Channel
 -------
 
@@ -213,6 +219,57 @@ Bit errors with 30 kHz supply ripple
    15 mV, 2 at 20 mV at tt), because 30 kHz is three times the bit rate, so every bit meets the
    ripple at the same phase, and the delay that sets the sample points is itself measured with the
    ripple on.
+
+Trim switches
+   Each of R1', R2 and R3 has four segments of 1, 2, 4 and 8 units, so code k lowers each by k
+   units, 3.2% of R a step and 48% over the range. A segment is shorted by a transmission gate
+   of an nfet_01v8_lvt of 20 um (L 0.15 um, 4 fingers) and a pfet_01v8_lvt of 64 um (L 0.35 um,
+   8 fingers). The PMOS carries the switch at ss, -40 C and 1.62 V, where the NMOS barely
+   conducts at a gate drive of 0.62 to 0.72 V with its body effect. ``make switch`` measures the
+   switch in the network's schematic, as the segment's resistance with the gate on and off:
+
+   ===========  =============  =============  ===================  ==================
+   Corner       at 0.90 V      at 1.00 V      segment (one unit)   leakage into N1
+   ===========  =============  =============  ===================  ==================
+   ss, -40 C,   375.7 ohm      227.1 ohm      4825 ohm             0.36 pA
+   1.62 V
+   tt, 27 C,    97.5 ohm       119.9 ohm      4999 ohm             0.01 pA
+   1.80 V
+   ff, 85 C,    59.5 ohm       64.3 ohm       5200 ohm             2.99 pA
+   1.98 V
+   ===========  =============  =============  ===================  ==================
+
+   At the sizing corner the gate is under 0.078 of a unit over 0.90 to 1.00 V, below the tenth
+   of a unit that keeps the steps even. With W = 48 um it would be 0.097. The leakage into N1,
+   from the two switches on it, is 3 pA at ff, 85 C, 1.98 V, which moves N1 by 0.5 uV through R.
+   While on, each gate carries 0.21 pF more than while off (an AC run at tt, 0.9 V). R3's gates
+   each have a dummy of the same size, split in halves on the segment's two nodes and gated by
+   the complement, so R3's nodes carry 0.32 pF a bit at every code. R1's and R2's gates have no
+   dummy, because N1 moves the edge by only 0.36% a pF.
+
+Phase margin given to R3's dummies
+   With the trim added, the phase margin on the schematic fell from 77.3 to 71.4 degrees at tt
+   (``loop --schematic``). Without R3's dummies it read 76.1 degrees, and without R3's gates too
+   77.6. The fixed 1.3 pF on R3's N2 end loads the op-amp output through C2, which is a short at
+   the op-amp's crossover. The segments stay at N2 as planned, because PLUS moves the edge by
+   -8.8% a pF against N2's -4.9% when a gate and its dummy differ. With the core extracted the
+   margin is 63.5 degrees at fast_hot and 58.3 degrees at fast_hot and -40 C (``loop``), and the
+   noise at slow_cold rose from 39.14 to 39.63 uV (``noise``), both inside their rows.
+
+Edge low once the trim was drawn
+   The first drawing of the trim read 43.74 kHz at tt at code 0 (``filter_ac``, core extracted),
+   against 44.8 kHz before. The sizing had counted 1.2 pF for R3's gates and dummies, taken from
+   the devices alone, while the extraction adds 0.27 pF of wiring on R3's segment nets. The
+   sizing now counts 1.56 pF on N2 (1.29 pF of devices and the wiring), C3's part unit went from
+   17.21 to 14.10 um, and the edge reads 44.53 kHz.
+
+Dummy gate on VDD in the writer
+   In the first written schematic, a dummy half's gate label landed on the body label of the
+   dummy beside it, which tied ``tr0_b`` to VDD, and the RC node of each TRIM input ran through
+   its capacitor's body tie to VSS. LVS cannot see such a slip, because the layout is drawn to
+   the same netlist. Both were found by reading the netlist. The dummies are now spaced by 200
+   instead of 180, each capacitor hangs below its RC node, and a test counts the units between
+   the segment nets of the written netlist (1, 2, 4 and 8, then 12 or 16).
 
 Edge read at ATEST under the filter's own
    The plan set the trim's f_lo at about 46 kHz, taken from the edge at FILT. The code is read at

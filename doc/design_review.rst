@@ -4,8 +4,8 @@ Design review
 The channel plan was reviewed before design work by reading and hand calculation, and fixed as
 below. A second reading of the plan and the specification added the cases SR1 to SR3, a
 review of the revised plan the cases RR1 to RR5, a review of the landed channel the cases LR1 to
-LR5, and a review of the trim and macro plan the cases PR1 to PR5, of which PR5 is built in this
-revision. Results come from one
+LR5, and a review of the trim and macro plan the cases PR1 to PR5, of which PR1, PR2 and PR5
+are built in this revision. Results come from one
 ``signoff run signoff/channel.toml`` of this revision, with ``opamp`` and ``filter_network``
 extracted from their layouts and the other cells simulated from their schematics, unless a cell
 says otherwise. Figures are in the order tt, slow_cold and fast_hot.
@@ -237,6 +237,37 @@ says otherwise. Figures are in the order tt, slow_cold and fast_hot.
        listed as unmet. With 20 mV peak-to-peak of ripple (``make ripple``, nominal die): no
        error at 1 kHz, but 2, 26 and 10 bit errors at 30 kHz. Largest error-free ripple 60 mV at
        1 kHz at every corner and 10, 10 and 15 mV at 30 kHz
+   * - PR1
+     - high
+     - The trim code was to be read from FILT's -3 dB through an analog test access that no port
+       reached. The filter also absorbs its source into R1, so a 1 kohm test source reads the edge
+       4.8% high, about one step, and a die 1.4% above nominal R·C would keep code 0 and read
+       about 40.3 uV at 85 C.
+     - TEST and ATEST ports. With TEST high a transmission gate puts the follower's output, a
+       buffered FILT, on ATEST. The code is read there with IN driven through the detector's own
+       20 kohm, and the ``trim`` bench models that path and the test bus (10 pF and 1 Mohm).
+     - ``trim`` at three corners and at every filter crossing (``make crossings``);
+       ``follower_peaking_test``
+     - Codes 1, 7 and 0. Trimmed -3 dB 45.94, 48.16 and 52.56 kHz, noise 33.45, 27.91 and
+       29.93 uV. ATEST reads the edge about 2% under FILT (43.60 against 44.53 kHz at code 0,
+       tt), because the test bus slows the follower, so f_lo is 44.5 kHz as ATEST reads it.
+       Follower peaking with the test bus 0, 0 and 0 dB. Crossings in the datasheet
+   * - PR2
+     - high
+     - Switches sized for ss, -40 C, 1.62 V carry 0.1 to 0.3 pF while on. On PLUS (-8.8% a pF)
+       or N2 (-4.9%) that breaks the step row or makes code 1 read below code 0, and each gate
+       couples its TRIM line into the ladder.
+     - R1' and R2 segments at their N1 ends, R3's at its N2 end with a complement-gated dummy
+       beside each switch, the fixed capacitance (1.56 pF) counted in C3's correction, switches
+       sized from an on-resistance sweep, each TRIM bit through an RC and two inverters on the
+       channel's supply, TRIM lines routed off N1, N2, PLUS and MINUS
+     - ``trim_steps`` and ``trim_steps_max`` at three corners; the planted fault
+       ``trim_bits_exchanged``; ``make switch``
+     - Steps 3.01 to 5.30%, 3.08 to 5.45% and 2.87 to 5.11%, every one rising. TRIM-side nets
+       couple nothing into PLUS or MINUS and 16 fF into N1 and N2 (extraction). The on-resistance
+       is 376 ohm at 0.90 V and 227 ohm at 1.00 V at ss, -40 C, 1.62 V (``make switch``, schematic),
+       under a tenth of a unit. The fixed 1.56 pF costs 6 degrees of phase margin on the
+       schematic (design notes)
    * - PR5
      - medium
      - The planned additions were estimated to take CI past the 30 minute aim on 8 cores, and

@@ -116,4 +116,50 @@ test sizing-command-fails {the command exits 1 on a bad call} -body {
     string match "*unknown command*" $message
 } -result 1
 
+# Units of res_high_po_1p41 between two nets of a written network, through unnamed joints only
+proc segment_units {netlist from to} {
+    set file [open $netlist]
+    set text [string map [list "\n+" " "] [read $file]]
+    close $file
+    set links {}
+    foreach line [split $text \n] {
+        set words [regexp -all -inline {\S+} $line]
+        if {[string match -nocase *res_high_po_1p41 [lindex $words 4]]} {
+            lassign $words - a b
+            dict lappend links $a $b
+            dict lappend links $b $a
+        }
+    }
+    set queue [list $from 0]
+    set seen [list $from]
+    while {[llength $queue]} {
+        set queue [lassign $queue net count]
+        if {$net eq $to} { return $count }
+        if {$net ne $from && ![string match net* $net]} { continue }
+        if {![dict exists $links $net]} { continue }
+        foreach next [dict get $links $net] {
+            if {$next in $seen} { continue }
+            lappend seen $next
+            lappend queue $next [expr {$count + 1}]
+        }
+    }
+    error "no resistor path from $from to $to in $netlist"
+}
+
+test sizing-trim-segments {the written network has segments of 1, 2, 4 and 8 units at the trimmed ends} -body {
+    set netlist [file join $root build netlist filter_network.spice]
+    set result {}
+    foreach resistor {1 2 3} end {N1 N1 N2} far {IN N2 PLUS} {
+        set nets [list $end r${resistor}_t0 r${resistor}_t1 r${resistor}_t2 r${resistor}_t3 $far]
+        set counts {}
+        foreach a [lrange $nets 0 end-1] b [lrange $nets 1 end] { lappend counts [segment_units $netlist $a $b] }
+        lappend result $counts
+    }
+    return $result
+} -result {{1 2 4 8 12} {1 2 4 8 16} {1 2 4 8 16}}
+
+test sizing-trim-segments-missing {a net the network lacks fails} -body {
+    segment_units [file join $root tests cases filter_network_caps.spice] N1 r1_t0
+} -returnCodes error -match glob -result {no resistor path*}
+
 cleanupTests

@@ -19,6 +19,11 @@ design frequency w0 swept for the least R_TOT (*Low-Noise Low-Power Allpole Acti
 Minimizing Resistor Level*, Section 3.2). The threshold is the filter output itself, buffered
 and smoothed over 2 ms, so the filter's own offset reaches both slicer inputs and cancels.
 
+A four-bit R·C trim lowers the three ladder resistors together by one 5 kohm unit a code. The
+code is chosen once at test from the edge read at ATEST (TEST high) and held in the chip's trim
+register, so that every die meets the -3 dB window and the noise limit at every corner crossing.
+Code 0 is the untrimmed design, and the specification's rows are judged there.
+
 WAKE is a data stream. It is valid after a settling preamble (64 bits of 1010 in the benches);
 with no transmission the slicer sees only its offset, so WAKE then rests high or low. The
 receiving logic must qualify it (for example by a wake pattern) before it wakes the chip.
@@ -127,8 +132,9 @@ against the input step at tt (outside CI) and writes `doc/waterfall_table.rst` a
 `make picture` draws their PNGs in `doc/`. `make schematic-pictures` draws every block's
 schematic into `doc/schematic_CELL.png` with xschem on a virtual display. It needs Xvfb (Debian's
 `xvfb`) and ImageMagick's `convert`, and is not part of CI. `make crossings` runs each block's
-shortest bench at the corner crossings (outside CI, `crossings/crossings.toml`) and writes
-`doc/crossings_table.rst`. `make ripple` runs a copy of the `ook` deck with a sine on VDD at 1 and
+shortest bench and the `trim` bench at the corner crossings (outside CI, `crossings/crossings.toml`)
+and writes `doc/crossings_table.rst`, with the trimmed figures beside the untrimmed ones. `make switch` measures the trim switches' on-resistance and leakage in the network's schematic
+at three corners (outside CI, `sizing/switch.toml`). `make ripple` runs a copy of the `ook` deck with a sine on VDD at 1 and
 30 kHz at the three sign-off corners, steps the amplitude at each of them (outside CI,
 `ripple/ripple.toml`) and writes `doc/ripple_table.rst`. `make plots` runs the datasheet's simulations (outside CI,
 `plots/plots.toml`) and draws its plots with gnuplot.
