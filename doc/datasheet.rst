@@ -708,26 +708,83 @@ ranges allow: slow and fast process, cold and hot, low and high supply, and low 
 against the transistors, with supply ramps of 10 us, 1 ms and 20 ms for the bias start-up. The
 results, with the core extracted, are in *Corner crossings* (``doc/crossings.rst``). Every bias
 start-up settles within 8 us after a 10 us ramp and before the end of the slower ramps, and the
-slicer and follower work at every crossing. The misses are listed below and in
-``signoff/pending``. Nothing was eased to meet them.
+slicer and follower work at every crossing.
+
+Trimmed as under Trim, every filter crossing meets the -3 dB window and 40 uV:
 
 .. list-table::
    :header-rows: 1
-   :widths: 35 25 40
+   :widths: 34 11 11 11 11 11 11
 
-   * - Crossing
-     - Figure (limit)
-     - Reason
+   * - Filter crossing
+     - Code
+     - -3 dB trimmed (kHz)
+     - Noise trimmed (uV)
+     - -3 dB at code 0 (kHz)
+     - Noise at code 0 (uV)
+     - Phase margin (deg)
+   * - ss, 1.62 V, -40 C, low passives
+     - 0
+     - 59.2
+     - 22.2
+     - 59.2
+     - 22.2
+     - 57.7
+   * - ss, 1.62 V, 85 C, high passives
+     - 7
+     - 45.4
+     - 37.5
+     - 35.3
+     - **54.5**
+     - 56.3
+   * - ss, 1.98 V, -40 C, high passives
+     - 7
+     - 46.8
+     - 27.6
+     - 36.3
+     - 39.7
+     - 64.3
+   * - tt, 1.8 V, 27 C, high passives
+     - 7
+     - 46.4
+     - 33.1
+     - 36.0
+     - **47.8**
+     - 62.1
+   * - tt, 1.8 V, 85 C, high passives
+     - 7
+     - 45.0
+     - 37.7
+     - 34.9
+     - **55.1**
+     - 60.5
+   * - ff, 1.62 V, 85 C, low passives
+     - 0
+     - 54.8
+     - 29.9
+     - 54.8
+     - 29.9
+     - 56.8
    * - ff, 1.98 V, 85 C, high passives
-     - -3 dB 33.3 kHz (34 to 60)
-     - The R·C spread over the crossings (1.81) is wider than the window (1.76). The edge is set
-       so that the cold low-passive end stays inside (59.7 kHz at ss, 1.62 V, -40 C). Meeting both
-       ends would take a trim that centres R·C.
-   * - tt 1.8 V 27 C; ss 1.62 V, tt 1.8 V and ff 1.98 V, 85 C; all with high passives
-     - noise 47.0 uV at 27 C; 53.6, 54.2 and 55.1 uV at 85 C (at most 40)
-     - The edge moves down towards the 38 kHz band edge and the resistors are higher. The
-       prescribed ladder alone gives 45.8 uV at 85 C. With high passives only the cold end
-       (-40 C) meets 40 uV.
+     - 7
+     - 43.0
+     - 38.2
+     - **33.4**
+     - **56.0**
+     - 71.2
+   * - ff, 1.98 V, -40 C, low passives
+     - 0
+     - 55.1
+     - 22.6
+     - 55.1
+     - 22.6
+     - 58.2
+
+The figures are from ``make crossings`` of this revision, core extracted, one run a bench and
+crossing. Bold figures miss their limit. They are at code 0 and show an untrimmed die: with high
+passives the edge moves down towards the fixed 38 kHz band edge and the resistors are higher, and
+the R·C spread over the crossings (1.81) is wider than the window (1.76), so no fixed design meets
+both ends. The phase margin is at code 0, and the least is 56.3 degrees against 55.
 
 Layout
 ------
@@ -797,6 +854,10 @@ row must fail on it. The results are from the CI run of this revision.
    * - One C1 unit wired to C3's node in the layout
      - LVS in ``signoff/filter.toml``
      - C1 one unit short and C3 one unit over
+   * - TRIM0 and TRIM1 exchanged, in the schematic writer and the layout script alike
+     - ``trim_steps`` in ``signoff/channel.toml``
+     - least step -5.03, -5.09 and -4.86% at tt, slow_cold and fast_hot (code 1 shorts two units
+       and code 2 one)
 
 The C2 fault has a second entry, ``c2_to_ground_model``, caught by ``model_f3db``. The model keeps
 C2 on the op-amp output as its equations say, while the transistor filter carries the slip. In
