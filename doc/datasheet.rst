@@ -784,7 +784,8 @@ The figures are from ``make crossings`` of this revision, core extracted, one ru
 crossing. Bold figures miss their limit. They are at code 0 and show an untrimmed die: with high
 passives the edge moves down towards the fixed 38 kHz band edge and the resistors are higher, and
 the R·C spread over the crossings (1.81) is wider than the window (1.76), so no fixed design meets
-both ends. The phase margin is at code 0, and the least is 56.3 degrees against 55.
+both ends. The phase margin is at code 0, and the least is 56.3 degrees against 55. Trimmed to
+code 7, that crossing reads 57.0 degrees (a copy of its ``loop`` deck at code 7, not kept).
 
 Layout
 ------
