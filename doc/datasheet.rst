@@ -450,7 +450,7 @@ the 10 mV offset limit at IN, 10,000 bits a point (outside CI):
 
 With the nominal offset the model makes no error down to 2 mV peak-to-peak, because the input
 noise is only 34 uVrms. At the offset limit WAKE does not follow the preamble up to 16 mV. The
-rate then falls from 0.41 at 18 mV to 2.4e-3 at 28 mV, and no error is seen from 32 mV. The noise
+rate then falls from 0.41 at 18 mV to 2.3e-3 at 28 mV, and no error is seen from 32 mV. The noise
 is far too small to spread the fall over 18 to 32 mV, so the errors there come from the patterns
 whose threshold shift the offset leaves no margin for.
 
@@ -528,8 +528,8 @@ The runs are of the nominal die with the core extracted:
 .. include:: ripple_table.rst
 
 The channel makes no bit error with up to 60 mV peak-to-peak of ripple at 1 kHz at any corner,
-but 20 mV at 30 kHz gives errors at every corner, because there the ripple reaches the slicer with
-little rejection and moves FILT against THR within a bit. Supply VDD with at most 10 mV
+but 20 mV at 30 kHz gives errors at tt and slow_cold, because there the ripple reaches the slicer
+with little rejection and moves FILT against THR within a bit. Supply VDD with at most 10 mV
 peak-to-peak of ripple near 30 kHz and at most 60 mV at 1 kHz, for example from a regulator of its
 own or a filtered rail. These figures are for the nominal die and leave no margin for the offset
 of a mismatched die. Only 1 kHz and 30 kHz were run. At 30 kHz, three times the bit rate, the

@@ -208,17 +208,18 @@ Supply rejection of the gain network
    may reference the gain network to a supply-independent level.
 
 Bit errors with 30 kHz supply ripple
-   With 20 mV peak-to-peak on VDD (``make ripple``, core extracted, nominal die) the channel makes
-   no errors at 1 kHz at the three corners, but 2, 26 and 10 errors at 30 kHz at tt, slow_cold and
-   fast_hot. The largest error-free step is 60 mV at 1 kHz at every corner, and 10, 10 and 15 mV at
-   30 kHz. Every error at tt with 15 mV is a zero of the sparse record, where THR sits closest to
-   the zero level. There FILT - THR swings by about 38 mV peak-to-peak at 30 kHz, reaches 1 to
-   3 mV above THR about 5 us before the sample, and the slicer, which answers so small an
-   overdrive slowly, still reads high at the sample (a copy of the run that prints FILT - THR
-   before each wrong bit, not kept). The count is not monotonic in the amplitude (8 errors at
-   15 mV, 2 at 20 mV at tt), because 30 kHz is three times the bit rate, so every bit meets the
-   ripple at the same phase, and the delay that sets the sample points is itself measured with the
-   ripple on.
+   With 20 mV peak-to-peak on VDD (``make ripple``, core extracted, nominal die, code 0) the
+   channel makes no errors at 1 kHz at the three corners, but 42 and 22 errors at 30 kHz at tt and
+   slow_cold, and none at fast_hot. The largest error-free step is 60 mV at 1 kHz at every corner,
+   and 10, 10 and 20 mV at 30 kHz. Before the trim the same run read 2, 26 and 10 errors at 20 mV
+   and 30 kHz, so the count moves with small changes of the filter. In that earlier run every error
+   at tt with 15 mV was a zero of the sparse record, where THR sits closest to the zero level.
+   There FILT - THR swung by about 38 mV peak-to-peak at 30 kHz, reached 1 to 3 mV above THR about
+   5 us before the sample, and the slicer, which answers so small an overdrive slowly, still read
+   high at the sample (a copy of the run that prints FILT - THR before each wrong bit, not kept).
+   The count is not monotonic in the amplitude (3 errors at 15 mV, 42 at 20 mV at tt), because
+   30 kHz is three times the bit rate, so every bit meets the ripple at the same phase, and the
+   delay that sets the sample points is itself measured with the ripple on.
 
 Trim switches
    Each of R1', R2 and R3 has four segments of 1, 2, 4 and 8 units, so code k lowers each by k

@@ -235,8 +235,8 @@ says otherwise. Figures are in the order tt, slow_cold and fast_hot.
        ``make ripple`` outside CI
      - 11.6, 11.6 and 11.7 dB at 1 kHz and -1.7, -4.1 and +0.9 dB at 30 kHz, the stretch row
        listed as unmet. With 20 mV peak-to-peak of ripple (``make ripple``, nominal die): no
-       error at 1 kHz, but 2, 26 and 10 bit errors at 30 kHz. Largest error-free ripple 60 mV at
-       1 kHz at every corner and 10, 10 and 15 mV at 30 kHz
+       error at 1 kHz, but 42, 22 and 0 bit errors at 30 kHz. Largest error-free ripple 60 mV at
+       1 kHz at every corner and 10, 10 and 20 mV at 30 kHz
    * - PR1
      - high
      - The trim code was to be read from FILT's -3 dB through an analog test access that no port

@@ -305,7 +305,7 @@ with the nominal offset and with the offset limit of 10 mV at IN, 10,000 bits a 
 outside CI and writes ``doc/waterfall_table.rst`` and ``doc/waterfall.png``. As in ``ook``, a
 WAKE that does not rise after the preamble counts every bit as an error, so a slicer held off
 by the offset reads a rate of 1. With the nominal offset the model reads no error down to 2 mV.
-At the offset limit it needs more than 16 mV, errs on 41% of the bits at 18 mV and 0.24% at
+At the offset limit it needs more than 16 mV, errs on 41% of the bits at 18 mV and 0.23% at
 28 mV, and on none from 32 mV.
 
 .. include:: waterfall_table.rst
