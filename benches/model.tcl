@@ -95,10 +95,13 @@ let r1_ohm = 0.04/(-i(vin))
 let r2_ohm = 0.03/(-i(vin) - i(vn1))
 let r3_ohm = 0.03/i(vplus)
 let rf_ohm = 0.05/(-i(vout))
-let top = -i(vvdd)
-let bottom = -i(vout) + top - i(vminus)
-let rg_ohm = 1/(top/(v(vdd) - 0.9) + bottom/0.9)
-print r1_ohm r2_ohm r3_ohm rf_ohm rg_ohm
+print r1_ohm r2_ohm r3_ohm rf_ohm
+
+* RG from MINUS's conductance over 50 mV, so the TRIM drivers' supply current stays out of it
+dc vminus 0.90 0.95 0.05
+let minus_g = (i(vminus)[0] - i(vminus)[1])/0.05
+let rg_ohm = 1/(minus_g + i(vout)[0]/0.05)
+print rg_ohm
 }
     set names {}
     foreach {source own couplings} [passive_runs] {

@@ -754,6 +754,16 @@ Edge low once the loop gain was right
    The bench now reads the couplings from the currents into the other nodes and the model
    carries them, and the error is 0.37, 0.35 and 0.41% (same runs).
 
+Model gain 0.8% high at fast_hot with the trim
+   With the trim drawn, ``model`` read a DC gain 0.835% over the transistors' at fast_hot and an
+   edge 1.34% off (CI run of the first trimmed layout), against 0.05% and 0.61% before. The bench
+   took RG from the supply current of the network, and the network's VDD now also feeds the TRIM
+   drivers, whose off devices leak about 0.8 uA at ff, 85 C and 1.98 V. RG read 21.81 kohm against
+   22.18 kohm, and beta rose by 0.9%. RG is now taken from the conductance at MINUS, from a DC
+   sweep of 50 mV there, less RF's, so the drivers' current stays out of it. The same corner reads
+   0.037% and 0.689% (``signoff sim signoff/channel.toml model --corner fast_hot``). The leakage
+   costs 1.7 uW at that corner only, and nothing at 27 C.
+
 Negative delay in the pattern run
    With ``.options interp`` a ``meas ... when`` on WAKE returned -23.7 ms for a crossing near
    6.21 ms. The bench takes the delay from the stored waveform in Tcl instead.

@@ -15,7 +15,7 @@ proc near {value expected tolerance} { expr {abs($value - $expected) <= $toleran
 
 # Write a corner header for the ideal blocks
 proc header {args} {
-    set values [dict merge {vdd 1.8 a0 1000 pole 1000 rout 5k rshunt 20k slicer_gain 1000 slicer_offset 1m} $args]
+    set values [dict merge {vdd 1.8 a0 1000 pole 1000 rout 5k rshunt 20k slicer_gain 1000 slicer_offset 1m drivers 0} $args]
     set lines [list "* ideal corner" ".temp 27"]
     dict for {name value} $values { lappend lines ".param $name=$value" }
     set path [file join $::work header_[incr ::headers].spice]
@@ -42,6 +42,11 @@ test model-passives {R from DC, C to ground and couplings from AC of the ideal n
         [near [dict get $values c2] 0.28e-12 1e-4] [near $c2_out 0.25e-12 1e-4] \
         [near [dict get $values c3] 0.1e-12 1e-4] $couplings
 } -result {1 1 1 1 1 1 1 1 1 {0 0.01 0 0 0.005 0 0.5 0}}
+
+test model-passives-drivers {the TRIM drivers' supply current stays out of RG} -body {
+    lassign [model::passives $work [list [header drivers 1u] $blocks]] values c2_out
+    list [near [dict get $values rg] 24e3 1e-6] [near [dict get $values rf] 30e3 1e-6]
+} -result {1 1}
 
 test model-passives-garbled {a coupling missing from the log fails} -body {
     set saved [info body model::couplings]

@@ -2,7 +2,8 @@
 * network: R1' 80k, R2 and R3 1k, RF 30k, RG 40k to VDD and 60k to VSS (24k in parallel),
 * C1 15.9155p (100 kHz with the 20k source), C2 a 0.2 pF MIM and 0.05 pF of wiring to OUT,
 * 0.03 pF of wiring from N2 to ground, C3 0.1 pF, couplings of 0.01 pF from N1 to PLUS, 0.005 pF
-* from N2 to PLUS and 0.5 pF from PLUS to OUT; only R1' makes noise
+* from N2 to PLUS and 0.5 pF from PLUS to OUT; only R1' makes noise; a supply current of drivers
+* from VDD to VSS stands for the TRIM drivers
 * op-amp: gain a0 with one pole, 2 pF at INP, output resistance rout beside rshunt and a
 * capacitor that share the gain's pole, so the output resistance falls to rout*rshunt/(rout + rshunt)
 * tracker: 1 Mohm and 1 nF; slicer: tanh of gain slicer_gain about slicer_offset
@@ -24,6 +25,7 @@ cc_plus_out PLUS OUT 0.5p
 rf OUT MINUS 30k noisy=0
 rg_top VDD MINUS 40k noisy=0
 rg_bottom MINUS VSS 60k noisy=0
+idrivers VDD VSS {drivers}
 .ends
 .subckt opamp VDD VSS INP INN OUT IB
 cin INP VSS 2p
