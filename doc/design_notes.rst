@@ -762,7 +762,7 @@ Model gain 0.8% high at fast_hot with the trim
    22.18 kohm, and beta rose by 0.9%. RG is now taken from the conductance at MINUS, from a DC
    sweep of 50 mV there, less RF's, so the drivers' current stays out of it. The same corner reads
    0.037% and 0.689% (``signoff sim signoff/channel.toml model --corner fast_hot``). The leakage
-   costs 1.7 uW at that corner only, and nothing at 27 C.
+   costs about 1.7 uW at that corner, while the power at 1.8 V and 27 C still reads 76.43 uW.
 
 Negative delay in the pattern run
    With ``.options interp`` a ``meas ... when`` on WAKE returned -23.7 ms for a crossing near

@@ -69,7 +69,9 @@ The ``model`` bench (``benches/model.tcl``) measures each parameter with these b
      - Block run
    * - R1', R2, R3, RF, RG
      - DC currents into ``filter_network`` with a source on every node, N1 and N2 by their
-       hierarchical names, at the corner's temperature, with TRIM at code 0
+       hierarchical names, at the corner's temperature, with TRIM at code 0. RG comes from
+       the conductance at MINUS over a 50 mV step less RF's, because the network's supply also
+       feeds the TRIM drivers
    * - C1, C3, couplings
      - AC current at 1 kHz into N1 and PLUS, every other node at AC ground. The currents into
        the other nodes give the couplings, and each node's capacitance less its couplings goes
