@@ -110,8 +110,8 @@ proc bench::run {} {
     noise::check $listing $devices
     set simulated [dict get [noise::group $devices {xnet resistors}] resistors]
 
-    # prediction from the same parts, with the drawn network's wiring from the sizing; C3's part
-    # device scales with the unit by its area
+    # prediction from the same parts, with the drawn network's wiring and the trim's fixed
+    # capacitance from the sizing; C3's part device scales with the unit by its area
     set part [expr {$values(c3_part_side) > 0 ? (($values(c3_part_side) + 0.15)/($values(mim_side) + 0.15))**2 : 0.0}]
     set n_source $values(units_source)
     set p [dict create \
@@ -120,7 +120,9 @@ proc bench::run {} {
         c1 [expr {$values(units_c1)*$unit_f + $values(wire_n1)}] \
         c2 [expr {$values(units_c2)*$unit_f + $values(wire_n2)}] \
         c3 [expr {($values(units_c3) + $part)*$unit_f + $values(wire_plus) + $values(cin)}] \
-        beta [expr {1.0 + $rf/$rg}] rf $rf rg $rg rsource 20e3 temp $env(SIGNOFF_TEMP)]
+        beta [expr {1.0 + $rf/$rg}] rf $rf rg $rg rsource 20e3 temp $env(SIGNOFF_TEMP) \
+        c20 [expr {$values(wire_n2_vss) + $values(trim_n2)}] c12 $values(wire_n1_n2) \
+        c13 $values(wire_n1_plus) c23 $values(wire_n2_plus)]
     set predicted [dict get [filter::noise_rms $p] total]
 
     puts [format "unit_r_ohm = %.1f" $unit]
