@@ -17,9 +17,9 @@ set values(trim_n2) 1.56e-12
 set values(trim_bits) 4
 set values(trim_lsb) 1
 set values(switch_wn) 20
-set values(switch_nfn) 4
+set values(switch_nfn) 2
 set values(switch_wp) 64
-set values(switch_nfp) 8
+set values(switch_nfp) 4
 set values(res_width) 1.41
 set values(res_unit) 5000
 set values(res_unit_length) 20.5036

@@ -18,9 +18,9 @@ namespace eval sizing {
     variable trim_lsb 1
     # trim switch, from the on-resistance sweep at ss, -40 C, 1.62 V, 0.90 to 1.00 V
     variable switch_wn 20
-    variable switch_nfn 4
+    variable switch_nfn 2
     variable switch_wp 64
-    variable switch_nfp 8
+    variable switch_nfp 4
 }
 
 proc sizing::usage {} {
