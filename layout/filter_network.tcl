@@ -229,13 +229,36 @@ proc gate_column {device x} {
     column $x [dict get $device bottom] [dict get $device top]
 }
 
-# Switch bank of one string: a continuous PMOS row over a continuous NMOS row
+# Finger width, length and count of the switch rows
+proc switch_fingers {row} {
+    global values
+    if {$row eq "pmos"} {
+        return [list [expr {$values(switch_wp) / $values(switch_nfp)}] 0.35 $values(switch_nfp)]
+    }
+    return [list [expr {$values(switch_wn) / $values(switch_nfn)}] 0.15 $values(switch_nfn)]
+}
+
+# Width of one bank from its left ring to its right ring
+proc bank_width {dummies} {
+    global trim_bits
+    set total 0.0
+    foreach row {pmos nmos} pitch {0.64 0.48} {
+        set nf [lindex [switch_fingers $row] 2]
+        set unit [expr {$nf * $pitch + 1.14}]
+        if {$dummies} { set unit [expr {$unit + 2 * ($nf / 2 * $pitch + 1.14)}] }
+        set total [expr {$total + $trim_bits * $unit}]
+    }
+    return [expr {$total + $::bank_gap}]
+}
+
+# Switch bank of one string: a continuous PMOS row beside a continuous NMOS row
 #
 # Each bit is a transmission gate between its near and far node; with dummies, the PMOS and NMOS halves of the
-# dummy sit on either side of it. Every node net has one strap level in each row and meets its column, placed by
-# node_columns, at the bank's side. Gate columns run to the bus lines at bus_y, up or down; the rings are tied
-# at the far end from the columns to the supply columns at supply_x.
-proc switch_bank {name nodes dummies x0 y_pmos y_nmos bus_y_name supply_name tie_side} {
+# dummy sit on either side of it. The rows stand side by side with their channels' lower edges level, so every
+# node net has one strap level through both rows and meets its column, placed by node_columns, at the bank's
+# side. Gate columns run to the bus lines at bus_y, up or down; the rings are tied at the end away from the
+# columns to the supply columns at supply_x.
+proc switch_bank {name nodes dummies x0 y_base bus_y_name supply_name tie_side} {
     upvar $bus_y_name bus_y $supply_name supply_x
     global node_x trim_bits gate_columns
     set gate_columns {}
@@ -257,17 +280,16 @@ proc switch_bank {name nodes dummies x0 y_pmos y_nmos bus_y_name supply_name tie
     }
 
     # Sizes: switch fingers from the sizing, dummy halves with half the fingers
-    global values
     set kit(pmos) sky130_fd_pr__pfet_01v8_lvt
     set kit(nmos) sky130_fd_pr__nfet_01v8_lvt
-    set finger(pmos) [list [expr {$values(switch_wp) / $values(switch_nfp)}] 0.35 $values(switch_nfp)]
-    set finger(nmos) [list [expr {$values(switch_wn) / $values(switch_nfn)}] 0.15 $values(switch_nfn)]
     set pitch(pmos) 0.64
     set pitch(nmos) 0.48
-    set row_y(pmos) $y_pmos
-    set row_y(nmos) $y_nmos
+    foreach row {pmos nmos} {
+        set finger($row) [switch_fingers $row]
+        set row_y($row) [expr {$y_base + [lindex $finger($row) 0] / 2.0}]
+    }
 
-    # Row widths from ring to ring, then the NMOS row centred under the PMOS row
+    # Row widths from ring to ring, the NMOS row right of the PMOS row
     foreach row {pmos nmos} {
         lassign $finger($row) w l nf
         set width($row) 0.0
@@ -277,9 +299,10 @@ proc switch_bank {name nodes dummies x0 y_pmos y_nmos bus_y_name supply_name tie
         }
     }
     set start(pmos) $x0
-    set start(nmos) [expr {$x0 + ($width(pmos) - $width(nmos)) / 2.0}]
+    set start(nmos) [expr {$x0 + $width(pmos) + $::bank_gap}]
 
-    set levels [concat $nodes tie]
+    # Strap levels from the channels' lower edge: the nodes, then each row's ring tie
+    set levels [concat $nodes tie_nmos tie_pmos]
     set placed {}
     foreach row {nmos pmos} {
         lassign $finger($row) w l nf
@@ -297,9 +320,9 @@ proc switch_bank {name nodes dummies x0 y_pmos y_nmos bus_y_name supply_name tie
             set k 0
             foreach sx [dict get $device stripes] {
                 set net [expr {$k % 2 ? $drain : $source}]
-                set level [expr {$row_y($row) - $w / 2.0 + 0.35 + 0.6 * [lsearch -exact $levels $net]}]
+                set level [expr {$y_base + 0.35 + 0.6 * [lsearch -exact $levels $net]}]
                 stripe_via $sx $level
-                lappend extent($row,$net) $sx
+                lappend extent($net) $sx
                 incr k
             }
 
@@ -328,25 +351,18 @@ proc switch_bank {name nodes dummies x0 y_pmos y_nmos bus_y_name supply_name tie
         }
     }
 
-    # Node straps out to the columns, and the columns themselves
+    # Node straps through both rows out to the columns, and the columns themselves
     foreach net $nodes {
         set x $node_x($name,$net)
-        set ys {}
-        foreach row {pmos nmos} {
-            if {![info exists extent($row,$net)]} continue
-            lassign $finger($row) w
-            set level [expr {$row_y($row) - $w / 2.0 + 0.35 + 0.6 * [lsearch -exact $levels $net]}]
-            strap $level [tcl::mathfunc::min $x {*}$extent($row,$net)] [tcl::mathfunc::max $x {*}$extent($row,$net)]
-            via via2 metal2 metal3 $x $level 0.28
-            lappend ys $level
-        }
-        set ::node_levels($name,$net) $ys
+        set level [expr {$y_base + 0.35 + 0.6 * [lsearch -exact $levels $net]}]
+        strap $level [tcl::mathfunc::min $x {*}$extent($net)] [tcl::mathfunc::max $x {*}$extent($net)]
+        via via2 metal2 metal3 $x $level 0.28
+        set ::node_levels($name,$net) [list $level]
     }
 
-    # Ring ties at the end away from the columns
+    # Ring ties at the end away from the columns, each row on a level of its own
     foreach row {pmos nmos} supply {VDD VSS} {
-        lassign $finger($row) w
-        set level [expr {$row_y($row) - $w / 2.0 + 0.35 + 0.6 * [lsearch -exact $levels tie]}]
+        set level [expr {$y_base + 0.35 + 0.6 * [lsearch -exact $levels tie_$row]}]
         set end [expr {$tie_side eq "left" ? [lindex $devices($row) 0] : [lindex $devices($row) end]}]
         set x [ring_tie $end $tie_side $level]
         strap $level $x $supply_x($supply)
@@ -468,36 +484,36 @@ proc draw_trim {trim_name tracks_name resistor_top} {
 
     # R1's bank, gates up to the line over the ladder
     lassign $trim(R1) x1 y1 x2 y2
-    set nmos_y [expr {$y1 + 4.5}]
     set taps_r1 [switch_bank R1 {N1 r1_t0 r1_t1 r1_t2 r1_t3} 0 [expr {$node_x(R1,r1_t3) + 2.0}] \
-        [expr {$nmos_y + 9.8}] $nmos_y top_y right_x right]
+        [expr {$y1 + 2.0}] top_y right_x right]
     node_columns_draw R1 [list N1 $track_y(3,N1) r1_t0 $track_y(4,r1_t0) r1_t1 $track_y(4,r1_t1) \
         r1_t2 $track_y(4,r1_t2) r1_t3 $track_y(4,r1_t3)]
 
     # R2's bank, gates up to its own lines from the left columns
     lassign $trim(R2) x1 y1 x2 y2
-    set pmos_y [expr {$y2 - 14.1}]
+    set wp [lindex [switch_fingers pmos] 0]
+    set base [expr {$y2 - $wp - 10.1}]
     set index 0
     foreach net $lines {
-        set r2_y($net) [expr {$pmos_y + 6.3 + $index}]
+        set r2_y($net) [expr {$base + $wp + 2.3 + $index}]
         incr index
     }
-    set width [expr {$trim_bits * ($::values(switch_nfp) * 0.64 + 1.14)}]
-    set taps_r2 [switch_bank R2 {N1 r2_t0 r2_t1 r2_t2 r2_t3} 0 [expr {$node_x(R2,N1) - 3.0 - $width}] \
-        $pmos_y [expr {$pmos_y - 9.8}] r2_y left_x left]
+    set taps_r2 [switch_bank R2 {N1 r2_t0 r2_t1 r2_t2 r2_t3} 0 [expr {$node_x(R2,N1) - 3.0 - [bank_width 0]}] \
+        $base r2_y left_x left]
     node_columns_draw R2 [list N1 $track_y(3,N1) r2_t0 $track_y(2,r2_t0) r2_t1 $track_y(2,r2_t1) \
         r2_t2 $track_y(2,r2_t2) r2_t3 $track_y(2,r2_t3)]
 
     # R3's bank with its dummies, gates down to its own lines from the right columns
     lassign $trim(R3) x1 y1 x2 y2
-    set pmos_y [expr {$y2 - 6.1}]
+    set wp [lindex [switch_fingers pmos] 0]
+    set base [expr {$y2 - $wp - 2.1}]
     set index 0
     foreach net $lines {
-        set r3_y($net) [expr {$pmos_y - 21.8 + $index}]
+        set r3_y($net) [expr {$base - 10.0 + $index}]
         incr index
     }
     set taps_r3 [switch_bank R3 {N2 r3_t0 r3_t1 r3_t2 r3_t3} 1 [expr {$node_x(R3,r3_t0) + 2.0}] \
-        $pmos_y [expr {$pmos_y - 9.8}] r3_y right_x right]
+        $base r3_y right_x right]
     node_columns_draw R3 [list N2 $track_y(1,N2) r3_t0 $track_y(0,r3_t0) r3_t1 $track_y(0,r3_t1) \
         r3_t2 $track_y(0,r3_t2) r3_t3 $track_y(0,r3_t3)]
 
@@ -1131,6 +1147,7 @@ foreach key {units_r units_source units_rg units_rf strings_rf res_width res_uni
 }
 if {![info exists values(c3_part_side)]} { set values(c3_part_side) 0 }
 set trim_bits $values(trim_bits)
+set bank_gap 3.0
 
 drc off
 load filter_network -silent
