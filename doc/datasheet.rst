@@ -823,7 +823,7 @@ every string in one pair of rows. There 20 to 25 fF between strings made a trans
 300 kHz, and the response climbed back to 40.7 dB down at 4.57 MHz at tt (``filter_ac`` on that
 drawing, extracted). The TRIM lines run up the cell's left edge and across above R1' on metal4,
 crossing the ladder's tracks only at right angles. In the same extraction they couple nothing
-into PLUS or MINUS and 16 fF into N1 and N2, most of it bit 0's own gate straps.
+into PLUS or MINUS and 18 fF into N1 and N2, most of it bit 0's own gate straps.
 
 .. figure:: core_layout.png
    :width: 80%

@@ -224,26 +224,29 @@ Bit errors with 30 kHz supply ripple
 Trim switches
    Each of R1', R2 and R3 has four segments of 1, 2, 4 and 8 units, so code k lowers each by k
    units, 3.2% of R a step and 48% over the range. A segment is shorted by a transmission gate
-   of an nfet_01v8_lvt of 20 um (L 0.15 um, 4 fingers) and a pfet_01v8_lvt of 64 um (L 0.35 um,
-   8 fingers). The PMOS carries the switch at ss, -40 C and 1.62 V, where the NMOS barely
+   of an nfet_01v8_lvt of 20 um (L 0.15 um, 2 fingers) and a pfet_01v8_lvt of 64 um (L 0.35 um,
+   4 fingers). The PMOS carries the switch at ss, -40 C and 1.62 V, where the NMOS barely
    conducts at a gate drive of 0.62 to 0.72 V with its body effect. ``make switch`` measures the
-   switch in the network's schematic, as the segment's resistance with the gate on and off:
+   switch in the network's schematic, as the segment's resistance with the gate on and off (2 and
+   4 fingers):
 
    ===========  =============  =============  ===================  ==================
    Corner       at 0.90 V      at 1.00 V      segment (one unit)   leakage into N1
    ===========  =============  =============  ===================  ==================
-   ss, -40 C,   375.7 ohm      227.1 ohm      4825 ohm             0.36 pA
+   ss, -40 C,   372.7 ohm      225.8 ohm      4825 ohm             0.36 pA
    1.62 V
-   tt, 27 C,    97.5 ohm       119.9 ohm      4999 ohm             0.01 pA
+   tt, 27 C,    95.2 ohm       117.6 ohm      4999 ohm             0.004 pA
    1.80 V
-   ff, 85 C,    59.5 ohm       64.3 ohm       5200 ohm             2.99 pA
+   ff, 85 C,    61.6 ohm       65.8 ohm       5200 ohm             1.27 pA
    1.98 V
    ===========  =============  =============  ===================  ==================
 
-   At the sizing corner the gate is under 0.078 of a unit over 0.90 to 1.00 V, below the tenth
+   At the sizing corner the gate is under 0.075 of a unit over 0.90 to 1.00 V, below the tenth
    of a unit that keeps the steps even. With W = 48 um it would be 0.097. The leakage into N1,
-   from the two switches on it, is 3 pA at ff, 85 C, 1.98 V, which moves N1 by 0.5 uV through R.
-   While on, each gate carries 0.21 pF more than while off (an AC run at tt, 0.9 V). R3's gates
+   from the two switches on it, is 1.3 pA at ff, 85 C, 1.98 V, which moves N1 by 0.2 uV through
+   R. In 4 and 8 fingers it was 3.0 pA.
+   While on, each gate carries 0.21 pF more than while off (an AC run at tt, 0.9 V, in 4 and 8
+   fingers). R3's gates
    each have a dummy of the same size, split in halves on the segment's two nodes and gated by
    the complement, so R3's nodes carry 0.32 pF a bit at every code. R1's and R2's gates have no
    dummy, because N1 moves the edge by only 0.36% a pF.
@@ -558,9 +561,12 @@ Filter network layout
 ---------------------
 
 The trim switches sit in the three clear areas beside the ladder ends. Each area holds a PMOS row
-over an NMOS row with one transmission gate a bit, from the N1 or N2 end outwards, and neighbouring
-devices share their rings. In R3's area each switch has its two complement-gated dummy halves on
-either side, on its near and far node. The segment nets leave their strings at the unit joints on
+beside an NMOS row with one transmission gate a bit, from the N1 or N2 end outwards, and
+neighbouring devices in a row share their rings. The switches have 2 NMOS fingers of 10 um and 4
+PMOS fingers of 16 um. The two rows have the lower edges of their channels level, so each node net
+has one metal2 strap through both rows, and each row's ring tie has a level of its own. In R3's
+area each switch has its two complement-gated dummy halves (1 and 2 fingers) on either side, on
+its near and far node. The segment nets leave their strings at the unit joints on
 channel tracks of their own (below R3, below R2 and above R1) and end at metal3 node columns on the
 string's side of each bank. The RC low-passes and inverters stand at the cell's left edge below R2's
 bank. The TRIM lines run on metal3 up the left edge, on metal4 above R1's top channel, whose VSS
@@ -568,7 +574,7 @@ track lies between them and the ladder, and down on metal3 right of R1's and R3'
 the N1 and N2 channel tracks only there, at right angles, and enter no ladder row. R3's gate lines
 run under its bank, about 27 um above the PLUS track. The extraction of this layout (``signoff
 extract signoff/filter.toml filter_network``) gives no coupling from any TRIM net to PLUS or MINUS,
-and 9.5 fF to N1 and 6.9 fF to N2, mostly from bit 0's own gate straps. The cell grows to 342.3 x
+and 9.1 fF to N1 and 8.6 fF to N2, mostly from bit 0's own gate straps. The cell measures 342.3 x
 767.2 um.
 
 Top-plate tracks coupled the ladder nodes
@@ -672,6 +678,22 @@ Metal3 notch between two via pads
    A node column 0.36 um wide carried two 0.48 um via2 pads 0.17 um apart (the r2_t0 track and its
    strap in the NMOS row), and DRC found m3.2 in the notch between them. Every trim column is now
    as wide as a via2 pad.
+
+Trim fingers slowed every transient
+   Magic extracts every gate finger as a transistor of its own. With the switches drawn in 4 NMOS
+   and 8 PMOS fingers and R3's dummy halves in 2 and 4, the extracted network held 212 MOSFETs,
+   more than the rest of the channel together (187). Every transient run of the channel became
+   about 2.5 times slower, and one ``ook`` run at tt took 87 s against 35 s before the trim. The
+   switches now have 2 and 4 fingers of the same total widths and lengths, and the dummy halves 1
+   and 2. The wider fingers no longer fit a PMOS row over an NMOS row in R1's area, and with fewer,
+   narrower devices the gate columns of one row found no room between those of the other (``switch
+   bank R1: no room for the gate column of tr1_b``). The rows now stand side by side, so no gate
+   column crosses the other row. The extraction holds 116 MOSFETs, 20 of them in the TRIM drivers,
+   and the same run takes 59 s, against 86 s for the earlier drawing on the same machine
+   (``signoff sim signoff/channel.toml ook --corner tt --samples 0``, core extracted, 0 bit errors
+   and 76.4 uW in both). R3's segment nets keep 0.27 pF of wiring, and the sizing's wiring defaults
+   are within 2 fF of the new extraction. The edge at code 0 moved from 44.53 to 44.30 kHz at tt
+   (``filter_ac``, core extracted), and the nominal die still takes code 1 (``trim``).
 
 Schematics
 ----------

@@ -264,8 +264,8 @@ says otherwise. Figures are in the order tt, slow_cold and fast_hot.
      - ``trim_steps`` and ``trim_steps_max`` at three corners; the planted fault
        ``trim_bits_exchanged``; ``make switch``
      - Steps 3.01 to 5.30%, 3.08 to 5.45% and 2.87 to 5.11%, every one rising. TRIM-side nets
-       couple nothing into PLUS or MINUS and 16 fF into N1 and N2 (extraction). The on-resistance
-       is 376 ohm at 0.90 V and 227 ohm at 1.00 V at ss, -40 C, 1.62 V (``make switch``, schematic),
+       couple nothing into PLUS or MINUS and 18 fF into N1 and N2 (extraction). The on-resistance
+       is 373 ohm at 0.90 V and 226 ohm at 1.00 V at ss, -40 C, 1.62 V (``make switch``, schematic),
        under a tenth of a unit. The fixed 1.56 pF costs 6 degrees of phase margin on the
        schematic (design notes)
    * - PR5
