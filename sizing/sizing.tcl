@@ -159,11 +159,13 @@ proc sizing::solve {arguments} {
     # fast-passive cold crossing within 60 kHz.
     # cin: INP in the closed loop at tt with the op-amp extracted (1.50 pF; 1.33 on its schematic).
     # trim_n2: R3's switches and their dummies at its N2 end, the same at every code, taken as N2
-    # to VSS so that C3's correction holds it: 1.29 pF of devices (AC at tt, 0.9 V, four switches
-    # with their dummies) and 0.27 pF of the segment nets' wiring from the same extraction.
+    # to VSS so that C3's correction holds it: 1.34 pF of devices (AC at tt, 0.9 V, four switches
+    # with their dummies), 0.27 pF of the segment nets' wiring from the same extraction, and
+    # 0.06 pF more that the extracted diffusion of the switches adds (the tt edge read 0.5% low
+    # with 1.61 pF).
     set o [options $arguments [dict create edge 40e3 trim_edge 39e3 ctot 100e-12 cin 1.50e-12 \
         wire_n1 0.929e-12 wire_n2 0.438e-12 wire_plus 0.313e-12 wire_n2_vss 0.242e-12 \
-        wire_n1_n2 0.046e-12 wire_n1_plus 0.076e-12 wire_n2_plus 0.070e-12 trim_n2 1.56e-12 \
+        wire_n1_n2 0.046e-12 wire_n1_plus 0.076e-12 wire_n2_plus 0.070e-12 trim_n2 1.67e-12 \
         rsource 20e3 unit_side 20.0 rg_max 14e3 out sizing]]
     dict with o {}
 
