@@ -242,7 +242,7 @@ Trim switches
    ===========  =============  =============  ===================  ==================
 
    At the sizing corner the gate is under 0.075 of a unit over 0.90 to 1.00 V, below the tenth
-   of a unit that keeps the steps even. With W = 48 um it would be 0.097. The leakage into N1,
+   of a unit that keeps the steps even. A PMOS of 50 um read 0.097 (a sweep of the bare devices, not kept). The leakage into N1,
    from the two switches on it, is 1.3 pA at ff, 85 C, 1.98 V, which moves N1 by 0.2 uV through
    R. In 4 and 8 fingers it was 3.0 pA.
    While on, each gate carries 0.21 pF more than while off (an AC run at tt, 0.9 V, in 4 and 8
@@ -264,8 +264,9 @@ Edge low once the trim was drawn
    The first drawing of the trim read 43.74 kHz at tt at code 0 (``filter_ac``, core extracted),
    against 44.8 kHz before. The sizing had counted 1.2 pF for R3's gates and dummies, taken from
    the devices alone, while the extraction adds 0.27 pF of wiring on R3's segment nets. The
-   sizing now counts 1.56 pF on N2 (1.29 pF of devices and the wiring), C3's part unit went from
-   17.21 to 14.10 um, and the edge reads 44.53 kHz.
+   sizing counted 1.56 pF on N2 from then on (1.29 pF of devices and the wiring), C3's part unit
+   went from 17.21 to 14.10 um, and the edge read 44.53 kHz. The wider fingers of the next drawing
+   moved it once more (see Trim fingers slowed every transient).
 
 Dummy gate on VDD in the writer
    In the first written schematic, a dummy half's gate label landed on the body label of the
@@ -693,7 +694,10 @@ Trim fingers slowed every transient
    (``signoff sim signoff/channel.toml ook --corner tt --samples 0``, core extracted, 0 bit errors
    and 76.4 uW in both). R3's segment nets keep 0.27 pF of wiring, and the sizing's wiring defaults
    are within 2 fF of the new extraction. The edge at code 0 moved from 44.53 to 44.30 kHz at tt
-   (``filter_ac``, core extracted), and the nominal die still takes code 1 (``trim``).
+   (``filter_ac``, core extracted), and the nominal die still takes code 1 (``trim``). The
+   sizing now counts 1.67 pF on N2 for the trim (1.34 pF of the new devices in an AC run at tt,
+   0.27 pF of wiring and 0.06 pF that the extracted diffusion adds), C3's part unit went from
+   14.10 to 12.95 um, and the edge reads 44.56 kHz again.
 
 Schematics
 ----------

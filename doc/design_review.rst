@@ -258,7 +258,7 @@ says otherwise. Figures are in the order tt, slow_cold and fast_hot.
        or N2 (-4.9%) that breaks the step row or makes code 1 read below code 0, and each gate
        couples its TRIM line into the ladder.
      - R1' and R2 segments at their N1 ends, R3's at its N2 end with a complement-gated dummy
-       beside each switch, the fixed capacitance (1.56 pF) counted in C3's correction, switches
+       beside each switch, the fixed capacitance (1.67 pF) counted in C3's correction, switches
        sized from an on-resistance sweep, each TRIM bit through an RC and two inverters on the
        channel's supply, TRIM lines routed off N1, N2, PLUS and MINUS
      - ``trim_steps`` and ``trim_steps_max`` at three corners; the planted fault
@@ -266,7 +266,7 @@ says otherwise. Figures are in the order tt, slow_cold and fast_hot.
      - Steps 3.01 to 5.30%, 3.08 to 5.45% and 2.87 to 5.11%, every one rising. TRIM-side nets
        couple nothing into PLUS or MINUS and 18 fF into N1 and N2 (extraction). The on-resistance
        is 373 ohm at 0.90 V and 226 ohm at 1.00 V at ss, -40 C, 1.62 V (``make switch``, schematic),
-       under a tenth of a unit. The fixed 1.56 pF costs 6 degrees of phase margin on the
+       under a tenth of a unit. The fixed capacitance costs about 6 degrees of phase margin on the
        schematic (design notes)
    * - PR5
      - medium
