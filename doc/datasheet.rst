@@ -98,8 +98,8 @@ that the slicer decided, and after power-up the level that start-up left. On mos
 slicer's drive at rest, the sum of the follower's and the slicer's offsets, lies inside its
 hysteresis, so the resting level is set by history. Only a die whose offset exceeds the
 hysteresis rests at the offset's sign. The ``rest`` testbench runs each of 10 mismatch samples at
-tt from both slicer states: seven hold whichever state they start in, and three rest in one state
-from either start (two high, one low). WAKE's resting level therefore carries no information, and
+tt from both slicer states: nine hold whichever state they start in, and one rests high from
+either start. WAKE's resting level therefore carries no information, and
 the receiving logic must qualify WAKE, for example by a wake pattern, before it wakes the chip.
 
 The slicer has a small hysteresis from a cross-coupled PMOS pair in its second stage, 1.9 mV at
@@ -157,69 +157,69 @@ Schematic figures are from ``signoff sim signoff/channel.toml BENCH --corner tt,
      - Source
    * - -3 dB frequency (kHz)
      - 34 to 60
-     - 44.8
-     - 37.2
-     - 53.6
+     - 44.6
+     - 37.6
+     - 52.6
      - extracted
    * - -3 dB frequency (kHz)
      - 34 to 60
-     - 47.3
-     - 39.0
-     - 57.3
+     - 47.9
+     - 40.1
+     - 57.4
      - schematic
    * - Attenuation at 300 kHz (dB)
      - at least 45
-     - 58.7
-     - 65.0
-     - 52.5
+     - 58.8
+     - 64.8
+     - 52.6
      - extracted
    * - Attenuation at 300 kHz (dB)
      - at least 45
      - 56.0
-     - 61.6
+     - 61.4
      - 50.2
      - schematic
    * - Least attenuation, 300 kHz to 10 MHz (dB)
      - at least 45
-     - 58.7
-     - 65.0
-     - 52.5
+     - 58.8
+     - 64.8
+     - 52.6
      - extracted
    * - Least attenuation, 300 kHz to 10 MHz (dB)
      - at least 45
      - 56.0
-     - 61.6
+     - 61.4
      - 50.2
      - schematic
    * - Input noise, 100 Hz to 38 kHz (uVrms)
      - at most 40
-     - 34.19
-     - 39.14
-     - 29.46
+     - 34.79
+     - 39.67
+     - 29.95
      - extracted
    * - Input noise, 100 Hz to 38 kHz (uVrms)
      - at most 40
-     - 33.34
-     - 37.96
-     - 28.89
+     - 33.73
+     - 38.19
+     - 29.24
      - schematic
    * - Op-amp phase margin in the loop (deg)
      - at least 55
-     - 64.7
-     - 62.8
-     - 68.3
+     - 60.4
+     - 59.4
+     - 63.3
      - extracted
    * - Op-amp phase margin in the loop (deg)
      - at least 55
-     - 77.3
-     - 75.1
-     - 79.4
+     - 71.3
+     - 70.1
+     - 73.3
      - schematic
    * - Closed-loop output impedance at 300 kHz (kohm)
      - at most 15
-     - 2.05
-     - 1.75
-     - 2.96
+     - 2.03
+     - 1.74
+     - 2.94
      - extracted
    * - Follower closed-loop peaking (dB)
      - at most 1
@@ -254,17 +254,18 @@ Schematic figures are from ``signoff sim signoff/channel.toml BENCH --corner tt,
 
 Noise is the .noise estimate referred to IN with the detector's 20 kohm noiseless. The 25 uV
 stretch goal is missed at every corner. The prescribed ladder alone gives at least 26.6 uV, so it
-is out of reach with this filter. At slow_cold and 1.98 V the extracted noise is 39.28 uV (schematic
-38.07), and at fast_hot and -40 C the phase margin is 62.7 deg (schematic 71.8). Both are project
-rows for crossings next to the corners.
+is out of reach with this filter. At slow_cold and 1.98 V the extracted noise is 39.71 uV (schematic
+38.23), and at fast_hot and -40 C the phase margin is 58.1 deg (schematic 66.5). Both are project
+rows for crossings next to the corners. The trim's fixed capacitance on R3 took about 4.5 degrees
+of phase margin and 0.5 uV of noise at slow_cold (see Trim).
 
 The tracker's follower is the channel's second feedback amplifier. The ``follower`` testbench
 takes its response from FILT to its output under its real load (R_T, C_T and the slicer). The row
 allows 1 dB of peaking, which a second-order loop reaches at about 55 degrees of phase margin.
 The follower is not drawn, so its schematic and extracted figures are the same.
 
-The extracted phase margin is 11 to 13 degrees lower than the schematic's, and the extracted
--3 dB frequency 5 to 7% lower, because the schematics of the two drawn cells carry no wire loads
+The extracted phase margin is 10 to 11 degrees lower than the schematic's, and the extracted
+-3 dB frequency 6 to 8% lower, because the schematics of the two drawn cells carry no wire loads
 and extraction brings the real ones. C3 is sized for the extracted input capacitance of the
 op-amp (1.50 pF).
 
@@ -331,19 +332,19 @@ bit's centre after the channel's delay.
      - fast_hot
    * - Offset mean (mV)
      -
-     - 0.01
      - -0.04
-     - 0.07
+     - -0.10
+     - 0.02
    * - Offset sigma (mV)
      -
      - 0.31
-     - 0.32
+     - 0.31
      - 0.30
    * - Offset, mean minus and plus 3 sigma (mV)
      - -10 to 10 (design target -5 to 5)
-     - -0.91 / 0.93
-     - -1.00 / 0.92
-     - -0.83 / 0.97
+     - -0.96 / 0.88
+     - -1.03 / 0.83
+     - -0.89 / 0.92
    * - Bit errors, nominal die
      - 0
      - 0
@@ -361,9 +362,9 @@ bit's centre after the channel's delay.
      - 15.1
    * - Least overdrive over the 40 samples (mV)
      -
-     - 14.1
-     - 14.2
-     - 13.8
+     - 14.8
+     - 14.9
+     - 14.5
 
 The offset target of 5 mV comes from the decision margin. The densest legal pattern (11110
 repeated) holds THR at 0.64 of the half swing above the middle, which leaves 7.2 mV at IN. The
@@ -397,24 +398,24 @@ its equations and its parameters at the three corners.
      - fast_hot
    * - Transistor filter -3 dB, extracted (kHz)
      - 34 to 60
-     - 44.84
-     - 37.20
-     - 53.60
+     - 44.56
+     - 37.65
+     - 52.58
    * - Model -3 dB (kHz)
      - 34 to 60
-     - 44.60
-     - 37.01
-     - 53.28
+     - 44.29
+     - 37.35
+     - 52.20
    * - Model against transistors, -3 dB (%)
      - at most 3
-     - 0.53
-     - 0.49
-     - 0.61
+     - 0.60
+     - 0.80
+     - 0.70
    * - Transistor filter DC gain, extracted
      - printed
-     - 2.0875
-     - 2.0905
-     - 2.0625
+     - 2.0874
+     - 2.0904
+     - 2.0623
    * - Model DC gain
      - printed
      - 2.0867
@@ -422,9 +423,9 @@ its equations and its parameters at the three corners.
      - 2.0615
    * - Model against transistors, DC gain (%)
      - at most 1
-     - 0.04
      - 0.03
-     - 0.05
+     - 0.03
+     - 0.04
    * - Bit errors of the model over 10,000 random bits
      - printed
      - 0
@@ -469,7 +470,7 @@ Power
      - 76.4
      - extracted, ``ook`` at tt
    * - 1.8 V, 27 C, input at rest, 10 mismatch samples, each from both slicer states
-     - 74.2 to 77.5
+     - 74.9 to 77.7
      - extracted, ``rest`` at tt
 
 The limit is 80 uW at 1.8 V and 27 C. The resting power depends on the state in which the
@@ -507,14 +508,14 @@ ratio.
      - 11.7
    * - 10 kHz
      -
-     - 7.6
-     - 6.3
-     - 8.8
+     - 7.8
+     - 6.6
+     - 9.0
    * - 30 kHz
      -
-     - -1.7
-     - -4.1
-     - 0.9
+     - -1.2
+     - -3.6
+     - 1.3
 
 The figures are extracted, from ``signoff run signoff/channel.toml`` in the CI run of this
 revision. The stretch goal of 30 dB at 1 kHz is missed at every corner and is listed in

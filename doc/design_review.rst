@@ -28,7 +28,7 @@ says otherwise. Figures are in the order tt, slow_cold and fast_hot.
        14 nV/rtHz at tt; MIM units of 20 um. The 25 uV stretch is out of reach by topology
        (ladder alone at least 26.6 uV).
      - ``noise`` at all corners; ``sizing`` prediction; ``ook`` power
-     - 34.19, 39.14 and 29.46 uV, and 39.28 uV at slow_cold and 1.98 V. Sizing within 0.44%.
+     - 34.79, 39.67 and 29.95 uV, and 39.71 uV at slow_cold and 1.98 V. Sizing within 0.70%.
        76.4 uW
    * - DR2
      - high
@@ -37,8 +37,8 @@ says otherwise. Figures are in the order tt, slow_cold and fast_hot.
      - Op-amp input devices of at least 1000 um2, slicer input devices of at least 200 um2; noise
        probed at the slicer preamp's differential output with per-device contributions.
      - ``noise`` with its post script listing blocks and devices
-     - At slow_cold the filter network gives 35.6 uV, the op-amp 15.9, the slicer 3.1, the
-       tracker 2.0 and the bias 0.7
+     - At slow_cold the filter network gives 36.2 uV, the op-amp 15.9, the slicer 3.1, the
+       tracker 2.0 and the bias 0.8
    * - DR3
      - high
      - The RC threshold follows bit density. Repeated 11110 holds it at 0.64 of the half swing,
@@ -48,8 +48,8 @@ says otherwise. Figures are in the order tt, slow_cold and fast_hot.
      - ``ook`` at every corner, nominal and on the 40 mismatch seeds of ``offset``, the worst
        one included
      - No errors at any corner, nominal or in any of 40 mismatch samples. Smallest overdrive at the
-       slicer 15.6, 15.9 and 15.1 mV nominal, 14.1, 14.2 and 13.8 mV over the samples. Offset
-       abs(mean) + 3 sigma 0.93, 1.00 and 0.97 mV against the 5 mV target
+       slicer 15.6, 15.9 and 15.1 mV nominal, 14.8, 14.9 and 14.5 mV over the samples. Offset
+       abs(mean) + 3 sigma 0.96, 1.03 and 0.92 mV against the 5 mV target
    * - DR4
      - high
      - A bias that never starts passes a start-up test whose target is its own final value.
@@ -71,16 +71,16 @@ says otherwise. Figures are in the order tt, slow_cold and fast_hot.
      - A design on a 9.9 mV offset budget reads over 10 mV on about half of 40-seed sets.
      - Covered by the 5 mV target of DR3.
      - ``offset`` prints mean and sigma
-     - Mean and sigma 0.01 and 0.31 mV at tt, -0.04 and 0.32 at slow_cold, 0.07 and 0.30 at
+     - Mean and sigma -0.04 and 0.31 mV at tt, -0.10 and 0.31 at slow_cold, 0.02 and 0.30 at
        fast_hot
    * - DR7
      - medium
      - The R*C spread over the crossings (1.79) is wider than the 34 to 60 kHz window (1.76).
      - Run both crossings outside CI, record them, list misses with their figures.
      - ``filter_ac`` and ``noise`` at ff/85 C/high passives and ss/-40 C/low passives
-     - ``make crossings`` (``doc/crossings.rst``): 59.7 kHz and 21.9 uV at ss, 1.62 V, -40 C, low
-       passives. 33.3 kHz and 55.1 uV at ff, 1.98 V, 85 C, high passives, both missed and listed
-       in ``signoff/pending``
+     - ``make crossings`` (``doc/crossings.rst``), at code 0: 59.2 kHz and 22.2 uV at ss, 1.62 V,
+       -40 C, low passives. 33.4 kHz and 56.0 uV at ff, 1.98 V, 85 C, high passives, both missed.
+       Trimmed (PR1), the second reads 43.0 kHz and 38.2 uV at code 7
    * - DR8
      - medium
      - The op-amp's input capacitance (about 1 pF) on node 3 moves the -3 dB frequency by 8.8% a pF.
@@ -96,14 +96,14 @@ says otherwise. Figures are in the order tt, slow_cold and fast_hot.
        runs no LVS.
      - A configuration of kind analog for ``opamp`` and ``filter_network``.
      - ``signoff run signoff/filter.toml`` with and without the fault
-     - DRC clean and LVS matched on both cells (31 and 135 devices). The fault is caught by LVS:
+     - DRC clean and LVS matched on both cells (31 and 199 devices). The fault is caught by LVS:
        C1's area in the layout is one unit short and C3's one unit over
    * - DR10
      - low
      - An inductive closed-loop output impedance of 30 kohm at 300 kHz leaves 43.7 dB at fast_hot.
      - abs(Zout) at most 15 kohm at 300 kHz at fast_hot, printed by ``loop``.
      - ``loop`` and ``filter_ac`` at fast_hot
-     - 2.96 kohm at 300 kHz at fast_hot (2.05 and 1.75 at tt and slow_cold); 52.5 dB there
+     - 2.94 kohm at 300 kHz at fast_hot (2.03 and 1.74 at tt and slow_cold); 52.6 dB there
    * - SR1
      - high
      - Six repeats of 11110 (1.2 time constants) never reach the worst legal threshold at
@@ -118,7 +118,7 @@ says otherwise. Figures are in the order tt, slow_cold and fast_hot.
      - A one-way ramp adds the filter's and slicer's delay (about 2 mV) to the offset.
      - Each sample ramps up and down from settled points; the two corrected trips are averaged.
      - ``offset`` prints both trips and their mean
-     - The rising trip reads 5.4, 6.4 and 4.5 mV above the falling one on average over 40 samples
+     - The rising trip reads 5.5, 6.4 and 4.6 mV above the falling one on average over 40 samples
        (the slicer's hysteresis adds to the delay), and the mean removes it
    * - SR3
      - medium
@@ -161,11 +161,11 @@ says otherwise. Figures are in the order tt, slow_cold and fast_hot.
    * - RR4
      - medium
      - Raising the edge moves the ss, -40 C, low-passive crossing over 60 kHz.
-     - The edge is trimmed so that the realised network is 0.5 dB down at 39 kHz, 44.8 kHz at tt
-       extracted; the miss stays at the hot high-passive end.
+     - The edge is set so that the realised network is 0.5 dB down at 39 kHz, 44.6 kHz at tt
+       extracted; the miss stays at the hot high-passive end, where the R·C trim (PR1) closes it.
      - ``filter_ac`` at both crossings, schematic and extracted (``doc/crossings.rst``)
-     - Extracted 59.7 kHz at ss, 1.62 V, -40 C, low passives (met) and 33.3 kHz at ff, 1.98 V,
-       85 C, high passives (missed, listed). On the schematic 63.5 and 35.0 kHz, because the drawn
+     - Extracted at code 0, 59.2 kHz at ss, 1.62 V, -40 C, low passives (met) and 33.4 kHz at ff,
+       1.98 V, 85 C, high passives (missed; 43.0 kHz trimmed). On the schematic 63.5 and 35.0 kHz, because the drawn
        cells' schematics carry no wire loads
    * - RR5
      - low
@@ -188,9 +188,9 @@ says otherwise. Figures are in the order tt, slow_cold and fast_hot.
        worst attenuation from 300 kHz to 10 MHz.
      - Project row ``atten_wide`` at every corner, extracted; DRC and LVS in
        ``signoff run signoff/filter.toml``
-     - 58.7, 65.0 and 52.5 dB, the worst point at 300 kHz itself at every corner. The
+     - 58.8, 64.8 and 52.6 dB, the worst point at 300 kHz itself at every corner. The
        extraction gives 0.62 fF from R1' to R2 and nothing from R1' or IN to R3, N2, PLUS or
-       MINUS. DRC clean and LVS matched (135 devices). 40.7 dB at 4.57 MHz at tt on the old
+       MINUS. DRC clean and LVS matched (199 devices with the trim). 40.7 dB at 4.57 MHz at tt on the old
        layout (``filter_ac`` on a copy of it)
    * - LR2
      - high
@@ -210,8 +210,8 @@ says otherwise. Figures are in the order tt, slow_cold and fast_hot.
        in-band value above the gain's pole. The network's node-to-node couplings enter the model
        too, because the corrected loop exposed their share of the -3 dB error (2.9% at fast_hot).
      - Project row ``model_gain`` at every corner; ``model_f3db``
-     - Model against transistors on the DC gain 0.04, 0.03 and 0.05%, on the -3 dB frequency
-       0.53, 0.49 and 0.61%. The model's loaded loop gain at fast_hot, from its parameters,
+     - Model against transistors on the DC gain 0.03, 0.03 and 0.04%, on the -3 dB frequency
+       0.60, 0.80 and 0.70%. The model's loaded loop gain at fast_hot, from its parameters,
        34.6 dB, as ``loop`` reads at 100 Hz (``signoff sim signoff/channel.toml loop --corner
        fast_hot``)
    * - LR4
@@ -222,8 +222,8 @@ says otherwise. Figures are in the order tt, slow_cold and fast_hot.
        then low, releases it, and takes the worse power. A run that does not start in the state
        it was set to leaves the figure unprinted.
      - ``rest_power`` over 10 samples at tt, both states
-     - 74.2 to 77.5 uW. Seven samples hold either state, samples 1 and 8 rest high and sample
-       5 low from either start. The low state draws 0.19 to 0.25 uW more
+     - 74.9 to 77.7 uW. Nine samples hold either state, and sample 10 rests high from either
+       start. The low state draws 0.19 to 0.26 uW more
    * - LR5
      - medium
      - FILT moves by about 0.55 of the supply through the gain network's divider, and the
@@ -233,7 +233,7 @@ says otherwise. Figures are in the order tt, slow_cold and fast_hot.
        ripple that the channel tolerates. Nothing in the circuit is weakened for it.
      - ``psrr`` at every corner with the stretch row ``psrr_1k`` (at least 30 dB at 1 kHz);
        ``make ripple`` outside CI
-     - 11.6, 11.6 and 11.7 dB at 1 kHz and -1.7, -4.1 and +0.9 dB at 30 kHz, the stretch row
+     - 11.6, 11.6 and 11.7 dB at 1 kHz and -1.3, -3.7 and +1.3 dB at 30 kHz, the stretch row
        listed as unmet. With 20 mV peak-to-peak of ripple (``make ripple``, nominal die): no
        error at 1 kHz, but 42, 22 and 0 bit errors at 30 kHz. Largest error-free ripple 60 mV at
        1 kHz at every corner and 10, 10 and 20 mV at 30 kHz
@@ -248,8 +248,8 @@ says otherwise. Figures are in the order tt, slow_cold and fast_hot.
        20 kohm, and the ``trim`` bench models that path and the test bus (10 pF and 1 Mohm).
      - ``trim`` at three corners and at every filter crossing (``make crossings``);
        ``follower_peaking_test``
-     - Codes 1, 7 and 0. Trimmed -3 dB 45.94, 48.16 and 52.56 kHz, noise 33.45, 27.91 and
-       29.93 uV. ATEST reads the edge about 2% under FILT (43.60 against 44.53 kHz at code 0,
+     - Codes 1, 7 and 0. Trimmed -3 dB 45.97, 48.21 and 52.58 kHz, noise 33.48, 27.94 and
+       29.95 uV. ATEST reads the edge about 2% under FILT (43.63 against 44.56 kHz at code 0,
        tt), because the test bus slows the follower, so f_lo is 44.5 kHz as ATEST reads it.
        Follower peaking with the test bus 0, 0 and 0 dB. Crossings in the datasheet
    * - PR2
@@ -263,7 +263,7 @@ says otherwise. Figures are in the order tt, slow_cold and fast_hot.
        channel's supply, TRIM lines routed off N1, N2, PLUS and MINUS
      - ``trim_steps`` and ``trim_steps_max`` at three corners; the planted fault
        ``trim_bits_exchanged``; ``make switch``
-     - Steps 3.01 to 5.30%, 3.08 to 5.45% and 2.87 to 5.11%, every one rising. TRIM-side nets
+     - Steps 3.01 to 5.30%, 3.09 to 5.47% and 2.88 to 5.11%, every one rising. TRIM-side nets
        couple nothing into PLUS or MINUS and 18 fF into N1 and N2 (extraction). The on-resistance
        is 373 ohm at 0.90 V and 226 ohm at 1.00 V at ss, -40 C, 1.62 V (``make switch``, schematic),
        under a tenth of a unit. The fixed capacitance costs about 6 degrees of phase margin on the

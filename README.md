@@ -41,35 +41,41 @@ simulated from their schematics ("extracted" below). Schematic figures are from
 schematic. Offset is the mean minus and plus 3 sigma of 40 mismatch samples; its design target
 of 5 mV comes from the decision margin that a dense legal pattern leaves. The model rows come
 from the `model` bench of the same run, with the same cells extracted, and `doc/model.rst`
-describes the model and its parameters. The supply-rejection stretch row is missed at every
-corner and listed in `signoff/pending`.
+describes the model and its parameters. Every row is judged at trim code 0, the untrimmed design,
+except the trim rows, which the `trim` bench takes at the code it picks for the corner. The
+supply-rejection stretch row is missed at every corner and listed in `signoff/pending`.
 
 | Row | Limit | tt | slow_cold | fast_hot | Source |
 |---|---|---|---|---|---|
-| -3 dB frequency (kHz) | 34 to 60 | 44.8 | 37.2 | 53.6 | extracted, `filter_ac` |
-| -3 dB frequency (kHz) | 34 to 60 | 47.3 | | | schematic, `filter_ac` |
-| Attenuation at 300 kHz (dB) | at least 45 | 58.7 | 65.0 | 52.5 | extracted, `filter_ac` |
-| Least attenuation, 300 kHz to 10 MHz (dB) | at least 45 | 58.7 | 65.0 | 52.5 | extracted, `filter_ac` |
-| Input noise, 100 Hz to 38 kHz (uV) | at most 40 | 34.19 | 39.14 | 29.46 | extracted, `noise` (.noise estimate) |
-| Input noise at 1.98 V (uV) | at most 40 | | 39.28 | | extracted, `noise` |
-| Input noise, 100 Hz to 38 kHz (uV) | at most 40 | | 37.96 | | schematic, `noise` |
-| Sizing noise prediction against .noise (%) | at most 15 | 0.44 | | | extracted, `sizing` |
-| Offset, 3 sigma about the mean (mV) | -10 to 10 | -0.91 / 0.93 | -1.00 / 0.92 | -0.83 / 0.97 | extracted, `offset` |
-| Offset design target, same runs (mV) | -5 to 5 | -0.91 / 0.93 | -1.00 / 0.92 | -0.83 / 0.97 | extracted, `offset` |
+| -3 dB frequency (kHz) | 34 to 60 | 44.6 | 37.6 | 52.6 | extracted, `filter_ac` |
+| -3 dB frequency (kHz) | 34 to 60 | 47.9 | 40.1 | 57.4 | schematic, `filter_ac` |
+| Attenuation at 300 kHz (dB) | at least 45 | 58.8 | 64.8 | 52.6 | extracted, `filter_ac` |
+| Least attenuation, 300 kHz to 10 MHz (dB) | at least 45 | 58.8 | 64.8 | 52.6 | extracted, `filter_ac` |
+| Input noise, 100 Hz to 38 kHz (uV) | at most 40 | 34.79 | 39.67 | 29.95 | extracted, `noise` (.noise estimate) |
+| Input noise at 1.98 V (uV) | at most 40 |  | 39.71 |  | extracted, `noise` |
+| Input noise, 100 Hz to 38 kHz (uV) | at most 40 | 33.73 | 38.19 | 29.24 | schematic, `noise` |
+| Sizing noise prediction against .noise (%) | at most 15 | 0.70 | |  | extracted, `sizing` |
+| Offset, 3 sigma about the mean (mV) | -10 to 10 | -0.96 / 0.88 | -1.03 / 0.83 | -0.89 / 0.92 | extracted, `offset` |
+| Offset design target, same runs (mV) | -5 to 5 | -0.96 / 0.88 | -1.03 / 0.83 | -0.89 / 0.92 | extracted, `offset` |
 | Bit errors, 300 data bits | 0 | 0 | 0 | 0 | extracted, `ook` |
 | Bit errors, each of 40 mismatch samples | 0 | 0 | 0 | 0 | extracted, `ook` |
-| Supply power at 1.8 V, 27 C (uW) | at most 80 | 76.4 | | | extracted, `ook` |
-| Op-amp phase margin (deg) | at least 55 | 64.7 | 62.8 | 68.3 | extracted, `loop` |
-| Op-amp phase margin at -40 C (deg) | at least 55 | | | 62.7 | extracted, `loop` |
+| Supply power at 1.8 V, 27 C (uW) | at most 80 | 76.4 | |  | extracted, `ook` |
+| Op-amp phase margin (deg) | at least 55 | 60.4 | 59.4 | 63.3 | extracted, `loop` |
+| Op-amp phase margin at -40 C (deg) | at least 55 |  | | 58.1 | extracted, `loop` |
 | Follower closed-loop peaking (dB) | at most 1 | 0.00 | 0.00 | 0.06 | extracted, `follower` |
+| Follower peaking with TEST high and the test bus (dB) | at most 1 | 0.00 | 0.00 | 0.00 | extracted, `follower` |
 | Op-amp tail current lost over INP 0.88 to 0.96 V (%) | at most 2 | 0.48 | 0.68 | 0.37 | extracted, `inrange` |
 | Input pair's least VDS over the same range (mV) | at least 100 | 591 | 335 | 834 | extracted, `inrange` |
 | Bias settling after a 1 ms ramp (us) | at most 100 | 0 | 0 | 0 | extracted, `startup` |
-| Power at rest, 10 samples, worse of both slicer states (uW) | at most 80 | 74.2 to 77.5 | | | extracted, `rest` |
+| Power at rest, 10 samples, worse of both slicer states (uW) | at most 80 | 74.9 to 77.7 | |  | extracted, `rest` |
 | Supply rejection at 1 kHz, referred to IN (dB) | at least 30 (stretch) | 11.6 | 11.6 | 11.7 | extracted, `psrr` |
-| Model against transistors, -3 dB (%) | at most 3 | 0.53 | 0.49 | 0.61 | model and extracted, `model` |
-| Model against transistors, DC gain (%) | at most 1 | 0.04 | 0.03 | 0.05 | model and extracted, `model` |
-| Model -3 dB frequency (kHz) | 34 to 60 | 44.60 | 37.01 | 53.28 | model, `model` |
+| Trim code chosen at 27 C, 1.8 V | at most 14 | 1 | 7 | 0 | extracted, `trim` |
+| Trimmed -3 dB frequency (kHz) | 34 to 60 | 46.0 | 48.2 | 52.6 | extracted, `trim` |
+| Trimmed input noise (uV) | at most 40 | 33.48 | 27.94 | 29.95 | extracted, `trim` |
+| Trim steps, least to largest (%) | 1.67 to 6.67 | 3.01 to 5.30 | 3.09 to 5.47 | 2.88 to 5.11 | extracted, `trim` |
+| Model against transistors, -3 dB (%) | at most 3 | 0.60 | 0.80 | 0.70 | model and extracted, `model` |
+| Model against transistors, DC gain (%) | at most 1 | 0.03 | 0.03 | 0.04 | model and extracted, `model` |
+| Model -3 dB frequency (kHz) | 34 to 60 | 44.29 | 37.35 | 52.20 | model, `model` |
 | Model bit errors, 10,000 random bits | printed | 0 | 0 | 0 | model, `model` |
 
 The rows at fast_hot and -40 C and at slow_cold and 1.98 V are the project's own, for two corner
