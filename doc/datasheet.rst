@@ -579,7 +579,7 @@ The code is chosen once, at test:
 
 ATEST reads the edge about 2% under FILT, because the test bus slows the follower (its bandwidth
 falls from 0.46 to 0.13 MHz at tt), so the threshold of 44.5 kHz is the one that ATEST reads. A
-nominal die takes code 1 and its edge at FILT moves from 44.53 to 45.94 kHz, one step. The codes
+nominal die takes code 1 and its edge at FILT moves from 44.56 to 45.97 kHz, one step. The codes
 of a die at tt with the core extracted (``signoff sim signoff/channel.toml trim --corner tt``, the
 same figures as the CI run):
 
@@ -593,68 +593,68 @@ same figures as the CI run):
      - Step to the next (%)
    * - 0
      - 0000
-     - 43.60
+     - 43.63
      - 3.01
    * - 1
      - 0001
-     - 44.91
+     - 44.94
      - 3.32
    * - 2
      - 0010
-     - 46.40
-     - 3.22
+     - 46.44
+     - 3.23
    * - 3
      - 0011
-     - 47.90
+     - 47.94
      - 3.67
    * - 4
      - 0100
-     - 49.66
-     - 3.46
+     - 49.69
+     - 3.47
    * - 5
      - 0101
-     - 51.37
+     - 51.41
      - 3.79
    * - 6
      - 0110
-     - 53.32
-     - 3.71
+     - 53.37
+     - 3.72
    * - 7
      - 0111
-     - 55.30
-     - 4.02
+     - 55.35
+     - 3.99
    * - 8
      - 1000
-     - 57.52
-     - 4.05
+     - 57.56
+     - 4.06
    * - 9
      - 1001
-     - 59.85
+     - 59.89
      - 4.45
    * - 10
      - 1010
-     - 62.52
-     - 4.41
+     - 62.56
+     - 4.42
    * - 11
      - 1011
-     - 65.27
-     - 4.93
+     - 65.33
+     - 4.92
    * - 12
      - 1100
-     - 68.49
-     - 4.84
+     - 68.54
+     - 4.85
    * - 13
      - 1101
-     - 71.81
+     - 71.87
      - 5.30
    * - 14
      - 1110
-     - 75.61
-     - 5.29
+     - 75.68
+     - 5.30
    * - 15
      - 1111
-     - 79.61
-     - 
+     - 79.69
+     -
 
 The steps rise with the code, from 3.0 to 5.3% at tt, because each step shorts one unit of a
 shorter resistor. The ``trim_steps`` rows hold every step between half and twice the nominal
@@ -677,24 +677,24 @@ fault with TRIM0 and TRIM1 exchanged is caught there (see Planted faults).
      - 0
    * - -3 dB at the corner, trimmed (kHz)
      - 34 to 60
-     - 45.94
-     - 48.16
-     - 52.56
+     - 45.97
+     - 48.21
+     - 52.58
    * - Attenuation at 300 kHz, trimmed (dB)
      -
-     - 57.84
+     - 57.85
      - 57.34
-     - 52.59
+     - 52.60
    * - Input noise, trimmed (uV)
      - at most 40
-     - 33.45
-     - 27.91
-     - 29.93
+     - 33.48
+     - 27.94
+     - 29.95
    * - Least and largest step (%)
      - 1.67 to 6.67
      - 3.01 to 5.30
-     - 3.08 to 5.45
-     - 2.87 to 5.11
+     - 3.09 to 5.47
+     - 2.88 to 5.11
 
 The figures are extracted (core), from the ``trim`` testbench in the CI run of this revision. At
 each corner it runs the 16 codes at 27 C and 1.8 V with the corner's process and passives, picks
@@ -852,19 +852,19 @@ row must fail on it. The results are from the CI run of this revision.
    * - C2 returned to VSS instead of the op-amp output, in the schematic writer and the layout
        script alike
      - ``f3db`` in ``signoff/channel.toml``
-     - 7.94, 6.51 and 9.97 kHz at tt, slow_cold and fast_hot
+     - 7.87, 6.48 and 9.84 kHz at tt, slow_cold and fast_hot
    * - One C1 unit wired to C3's node in the layout
      - LVS in ``signoff/filter.toml``
      - C1 one unit short and C3 one unit over
    * - TRIM0 and TRIM1 exchanged, in the schematic writer and the layout script alike
      - ``trim_steps`` in ``signoff/channel.toml``
-     - least step -5.03, -5.09 and -4.86% at tt, slow_cold and fast_hot (code 1 shorts two units
+     - least step -5.04, -5.10 and -4.86% at tt, slow_cold and fast_hot (code 1 shorts two units
        and code 2 one)
 
 The C2 fault has a second entry, ``c2_to_ground_model``, caught by ``model_f3db``. The model keeps
 C2 on the op-amp output as its equations say, while the transistor filter carries the slip. In
-the CI run the transistor filter read 7.94, 6.51 and 9.97 kHz and the model 43.95, 36.57 and
-52.19 kHz at tt, slow_cold and fast_hot, an error of 453, 462 and 424%.
+the CI run the transistor filter read 7.87, 6.48 and 9.84 kHz and the model 43.61, 36.91 and
+51.06 kHz at tt, slow_cold and fast_hot, an error of 454, 470 and 419%.
 
 Schematics
 ----------

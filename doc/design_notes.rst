@@ -106,6 +106,38 @@ CI time with the grouped filter network
    benches add under 30 s of run time. On 2 cores, four times this CI would be about 56 minutes,
    inside the 120 minute limit of a CI run (an estimate, not a run).
 
+CI time with the trim
+   With the trim drawn in its first fingers, ``.ci/run`` took 30 min 31 s on 8 cores on a clean
+   clone, over the 30 minute aim, with the channel's ``spec`` check at 27 min 0 s. Every
+   transient ran 2.5 times slower (see Trim fingers slowed every transient). With the switches in
+   wider fingers it took 23 min 11 s: the channel's ``spec`` check 19 min 25 s, its four planted
+   faults 3 min 4 s (the trim fault runs ``trim`` at three corners), and the checks of
+   ``signoff/filter.toml`` 45 s. Run times of the channel's benches, from the run folders of that
+   CI:
+
+   =========  ====  ==============  ===========
+   Bench      Runs  Run time (s)    Longest (s)
+   =========  ====  ==============  ===========
+   ook        123   7719            80
+   offset     120   994             12
+   model      3     235             81
+   trim       3     80              28
+   rest       10    33              4
+   inrange    3     16              7
+   startup    3     14              5
+   loop       4     7               2
+   noise      4     7               2
+   follower   3     7               3
+   psrr       3     5               2
+   filter_ac  3     5               2
+   sizing     1     2               2
+   =========  ====  ==============  ===========
+
+   ``ook`` still sets the time, 63 s a run on average against 35 s before the trim, because the
+   extracted network now holds 116 more transistors than before. Nothing was eased for it. The
+   CI used 157 minutes of processor time, so on 2 cores it would take about 80 minutes, inside
+   the 120 minute limit of a CI run (an estimate from that CI, not a run).
+
 Plotted stopband read above its own 300 kHz point
    The response plot's first least-attenuation figure read 59.0 dB at tt, 0.3 dB more than the
    58.7 dB at 300 kHz on the same curve, because ``meas max`` from 300 kHz takes only the sweep's

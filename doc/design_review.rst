@@ -137,9 +137,9 @@ says otherwise. Figures are in the order tt, slow_cold and fast_hot.
      - The patch plants the same slip in the schematic writer and in
        ``layout/filter_network.tcl``; its build is ``make netlists layout``.
      - ``signoff run signoff/channel.toml``, faults ``c2_to_ground`` and ``c2_to_ground_model``
-     - Caught by ``f3db``: 7.94, 6.51 and 9.97 kHz. The faulted extracted netlist holds the 29 C2
+     - Caught by ``f3db``: 7.87, 6.48 and 9.84 kHz. The faulted extracted netlist holds the 29 C2
        units between n2 and VSS, where the clean one holds them between n2 and OUT. Caught by
-       ``model_f3db`` too: 453, 462 and 424%, the model staying at 43.9, 36.6 and 52.2 kHz
+       ``model_f3db`` too: 454, 470 and 419%, the model staying at 43.6, 36.9 and 51.1 kHz
    * - RR2
      - high
      - An open-loop run reads INP's capacitance with the first stage's Miller term, several pF
@@ -274,6 +274,8 @@ says otherwise. Figures are in the order tt, slow_cold and fast_hot.
        every ``ook`` run gets slower as more cells are extracted.
      - Each bench's time and the whole CI's recorded with every change, without easing a bench.
      - ``.ci/run`` on a clean clone; times in ``doc/design_notes.rst``
-     - 14 min 1 s for the whole CI on a clean clone on 8 cores, of which 11 min 14 s is the
-       channel's ``spec`` check and 2 min 15 s its planted faults. The 123 ``ook`` runs take
-       4319 s of run time (46 s the longest)
+     - 23 min 11 s for the whole CI on a clean clone on 8 cores, with the ``trim`` bench and
+       its fault, of which 19 min 25 s is the channel's ``spec`` check and 3 min 4 s its planted
+       faults. The 123 ``ook`` runs take 7719 s of run time (80 s the longest), one ``trim`` run
+       25 to 28 s. The first drawing of the trim took CI to 30 min 31 s, and its switches were
+       redrawn in wider fingers for it

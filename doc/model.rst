@@ -117,7 +117,7 @@ this revision) for the three corners, with the op-amp and the filter network ext
      - 148.25
      - 119.80
    * - R2, R3 (kohm)
-     - 154.97
+     - 154.98
      - 170.21
      - 137.54
    * - RF (kohm)
@@ -127,23 +127,23 @@ this revision) for the three corners, with the op-amp and the filter network ext
    * - RG (kohm)
      - 25.00
      - 27.45
-     - 22.19
+     - 22.18
    * - C1 to ground (pF)
-     - 59.21
-     - 66.52
-     - 52.31
+     - 59.69
+     - 67.03
+     - 52.75
    * - C2 (pF)
-     - 24.21
-     - 27.19
-     - 21.40
+     - 24.20
+     - 27.18
+     - 21.39
    * - N2 wiring to ground (pF)
-     - 0.37
-     - 0.39
-     - 0.35
+     - 1.89
+     - 1.80
+     - 1.83
    * - C3 to ground (pF)
-     - 14.79
-     - 16.61
-     - 13.08
+     - 14.09
+     - 15.77
+     - 12.48
    * - C_inp (pF)
      - 1.484
      - 1.488
@@ -151,22 +151,22 @@ this revision) for the three corners, with the op-amp and the filter network ext
    * - A0 (V/V)
      - 5354
      - 4654
-     - 2687
+     - 2686
    * - GBW (MHz)
      - 6.50
      - 4.87
      - 7.97
    * - R_out, at DC (kohm)
-     - 798.3
-     - 562.0
-     - 1065.9
+     - 798.2
+     - 561.9
+     - 1066.1
    * - R_out,hf, above the pole (kohm)
      - 17.07
      - 12.20
-     - 25.41
+     - 25.42
    * - tau_T (ms)
      - 1.991
-     - 2.176
+     - 2.175
      - 1.771
    * - Slicer offset at INP (mV)
      - 0.038
@@ -177,13 +177,13 @@ this revision) for the three corners, with the op-amp and the filter network ext
      - 1.902
      - 1.715
    * - Slicer gain (V/V, lower bound)
-     - 4.2e5
-     - 3.7e5
-     - 4.9e5
+     - 4.2e+05
+     - 3.7e+05
+     - 4.9e+05
    * - Input noise, 100 Hz to 38 kHz (uV)
-     - 34.19
-     - 39.14
-     - 29.46
+     - 34.79
+     - 39.67
+     - 29.95
 
 The couplings from the same runs, in fF:
 
@@ -196,37 +196,37 @@ The couplings from the same runs, in fF:
      - slow_cold
      - fast_hot
    * - N1 to N2
-     - 25.3
-     - 21.8
-     - 28.7
+     - -4.4
+     - -9.8
+     - 1.1
    * - N1 to PLUS
-     - 81.9
-     - 81.9
-     - 81.9
+     - 75.7
+     - 75.7
+     - 75.7
    * - N1 to FILT
-     - 17.3
-     - 17.3
-     - 17.3
+     - 16.2
+     - 16.2
+     - 16.2
    * - N1 to MINUS
      - 0.3
      - 0.3
      - 0.3
    * - N2 to PLUS
-     - 53.2
-     - 49.8
-     - 56.6
+     - -126.6
+     - -114.8
+     - -119.9
    * - N2 to MINUS
      - 0.3
      - 0.3
      - 0.3
    * - PLUS to FILT
-     - 34.7
-     - 34.7
-     - 34.7
+     - 33.3
+     - 33.3
+     - 33.3
    * - PLUS to MINUS
-     - 5.6
-     - 5.6
-     - 5.6
+     - 5.9
+     - 5.9
+     - 5.9
 
 Agreement
 ---------
@@ -247,39 +247,39 @@ the op-amp and the filter network extracted:
      - slow_cold
      - fast_hot
    * - Transistors, -3 dB (kHz)
-     - 44.84
-     - 37.20
-     - 53.60
+     - 44.56
+     - 37.65
+     - 52.58
    * - Model, -3 dB (kHz)
-     - 44.60
-     - 37.01
-     - 53.28
+     - 44.29
+     - 37.35
+     - 52.20
    * - Error, -3 dB (%)
-     - 0.532
-     - 0.492
-     - 0.610
+     - 0.60
+     - 0.80
+     - 0.70
    * - Transistors, DC gain
-     - 2.0875
-     - 2.0905
-     - 2.0625
+     - 2.0874
+     - 2.0904
+     - 2.0623
    * - Model, DC gain
      - 2.0867
      - 2.0899
      - 2.0615
    * - Error, DC gain (%)
-     - 0.037
-     - 0.031
-     - 0.045
+     - 0.033
+     - 0.026
+     - 0.041
 
 The DC gain depends on the op-amp's loop gain under its load, A0 (RF + RG) / (RF + RG + R_out)
-over beta. From the parameters above it is 34.58 dB at fast_hot, and ``loop`` reads 34.58 dB at
+over beta. From the parameters above it is 34.57 dB at fast_hot, and ``loop`` reads 34.57 dB at
 100 Hz (``loop`` in the same CI run, extracted core).
 
 The project row ``model_f3db_window`` holds the model's own -3 dB frequency to 34 to 60 kHz.
 
 With the planted C2 fault (C2 returned to VSS in the schematic writer and the layout), the
-transistor filter falls to 7.94, 6.51 and 9.97 kHz at tt, slow_cold and fast_hot while the
-model stays at 43.95, 36.57 and 52.19 kHz, and the -3 dB error reads 453, 462 and 424% (the
+transistor filter falls to 7.87, 6.48 and 9.84 kHz at tt, slow_cold and fast_hot while the
+model stays at 43.61, 36.91 and 51.06 kHz, and the -3 dB error reads 454, 470 and 419% (the
 fault entry ``c2_to_ground_model`` in the CI run). The fault moves the DC gain by at most 0.011%
 (``signoff sim signoff/channel.toml model`` on a copy of the previous layout with the patch
 applied), so ``model_gain`` stays met under it.
