@@ -269,8 +269,8 @@ The extracted phase margin is 10 to 11 degrees lower than the schematic's, and t
 and extraction brings the real ones. C3 is sized for the extracted input capacitance of the
 op-amp (1.50 pF).
 
-The stopband falls with no notch. Above about 500 kHz the response levels off, 72.5, 76.5 and
-66.5 dB down at tt, slow_cold and fast_hot (``make plots``, extracted), where, as in any Sallen-Key low-pass, the signal that C2
+The stopband falls with no notch. Above about 500 kHz the response levels off, 71.9, 76.0 and
+66.1 dB down at tt, slow_cold and fast_hot (``make plots``, extracted), where, as in any Sallen-Key low-pass, the signal that C2
 feeds forward reaches the output through the op-amp's output impedance, and falls again above 5 MHz. The least attenuation from
 300 kHz to 10 MHz is therefore the figure at 300 kHz itself at every corner.
 
@@ -280,35 +280,36 @@ simulations of the nominal die with the core extracted. Each names its run under
 .. figure:: filter_response.png
    :width: 80%
 
-   Filter response from 1 kHz to 10 MHz at three corners, extracted. -3 dB at 44.8, 37.2 and
-   53.6 kHz, 58.7, 65.0 and 52.5 dB down at 300 kHz, and no less from there to 10 MHz.
+   Filter response from 1 kHz to 10 MHz at three corners, extracted, at trim code 0. -3 dB at
+   44.6, 37.6 and 52.6 kHz, 58.8, 64.8 and 52.6 dB down at 300 kHz, and no less from there to
+   10 MHz.
 
 .. figure:: noise_density.png
    :width: 80%
 
-   Input-referred noise density and its running integral, extracted. The density is lowest, 86
-   to 95 nV/sqrt(Hz), near 2 kHz, and the ladder's resistors set most of it.
+   Input-referred noise density and its running integral, extracted, at trim code 0. The density
+   is lowest, 86 to 95 nV/sqrt(Hz), near 2 kHz, and the ladder's resistors set most of it.
 
 .. figure:: temperature.png
    :width: 80%
 
    -3 dB frequency and noise from -40 to 85 C at tt and 1.8 V, with low, nominal and high
-   resistors and capacitors, extracted.
+   resistors and capacitors, extracted, at trim code 0.
 
-The temperature sweep shows where the noise row depends on the passives. With nominal passives
-the noise stays within 40 uV over the whole range (29.0 to 39.0 uV). With high resistors and
-capacitors it exceeds 40 uV from -20 C upwards (41.7 uV at -20 C, 47.0 uV at 27 C and 54.2 uV at
-85 C), mostly because the filter edge moves down towards the 38 kHz band edge, and the resistors
-are higher too. The sign-off corner slow_cold pairs high passives with -40 C only, where the
-channel reads 39.14 uV. These cases are listed with the crossings below. The -3 dB frequency
-stays within 34.9 to 58.9 kHz over the sweep.
+The temperature sweep shows where the noise row depends on the passives on an untrimmed die. With
+nominal passives the noise stays within 40 uV over the whole range (29.5 to 39.7 uV). With high
+resistors and capacitors it exceeds 40 uV over the whole range (40.2 uV at -40 C, 47.8 uV at
+27 C and 55.2 uV at 85 C), mostly because the filter edge moves down towards the 38 kHz band
+edge, and the resistors are higher too. The sign-off corner slow_cold pairs high passives with
+ss and 1.62 V at -40 C, where the channel reads 39.67 uV. The trim closes these cases (see
+Corner crossings). The -3 dB frequency stays within 35.0 to 58.0 kHz over the sweep.
 
 .. figure:: sizing_curve.png
    :width: 80%
 
    R_TOT against the design frequency w0 of the minimum-resistance sizing (C_TOT = 100 pF), with
    the chosen point: w0/2pi = 17.28 kHz, R_TOT = 465.3 kohm, beta = 2.107. Analytic, from
-   ``sizing/sizing.tcl``. The resistor noise it predicts agrees with ngspice .noise within 0.44%
+   ``sizing/sizing.tcl``. The resistor noise it predicts agrees with ngspice .noise within 0.70%
    at tt (``sizing`` bench, row limit 15%).
 
 
@@ -829,7 +830,7 @@ into PLUS or MINUS and 18 fF into N1 and N2, most of it bit 0's own gate straps.
 .. figure:: core_layout.png
    :width: 80%
 
-   The filter core as drawn: the filter network (342 x 767 um) and the op-amp (244 x 244 um),
+   The filter core as drawn: the filter network (342 x 750 um) and the op-amp (244 x 244 um),
    from ``make plots``.
 
 

@@ -608,7 +608,7 @@ the N1 and N2 channel tracks only there, at right angles, and enter no ladder ro
 run under its bank, about 27 um above the PLUS track. The extraction of this layout (``signoff
 extract signoff/filter.toml filter_network``) gives no coupling from any TRIM net to PLUS or MINUS,
 and 9.1 fF to N1 and 8.6 fF to N2, mostly from bit 0's own gate straps. The cell measures 342.3 x
-767.2 um.
+750.0 um (256,718 um2).
 
 Top-plate tracks coupled the ladder nodes
    In the first layout the metal5 tracks of N1, N2 and PLUS ran over every unit of their row, so
