@@ -731,63 +731,63 @@ Trimmed as under Trim, every filter crossing meets the -3 dB window and 40 uV:
      - 22.2
      - 59.2
      - 22.2
-     - 57.7
+     - 57.5
    * - ss, 1.62 V, 85 C, high passives
      - 7
      - 45.4
-     - 37.5
+     - 37.6
      - 35.3
-     - **54.5**
-     - 56.3
+     - **54.6**
+     - 56.2
    * - ss, 1.98 V, -40 C, high passives
      - 7
      - 46.8
      - 27.6
-     - 36.3
+     - 36.4
      - 39.7
-     - 64.3
+     - 64.0
    * - tt, 1.8 V, 27 C, high passives
      - 7
      - 46.4
      - 33.1
      - 36.0
      - **47.8**
-     - 62.1
+     - 62.0
    * - tt, 1.8 V, 85 C, high passives
      - 7
-     - 45.0
-     - 37.7
-     - 34.9
-     - **55.1**
-     - 60.5
+     - 45.1
+     - 37.8
+     - 35.0
+     - **55.2**
+     - 60.4
    * - ff, 1.62 V, 85 C, low passives
      - 0
      - 54.8
-     - 29.9
+     - 30.0
      - 54.8
-     - 29.9
-     - 56.8
+     - 30.0
+     - 56.7
    * - ff, 1.98 V, 85 C, high passives
      - 7
-     - 43.0
-     - 38.2
-     - **33.4**
+     - 43.1
+     - 38.3
+     - **33.5**
      - **56.0**
-     - 71.2
+     - 71.0
    * - ff, 1.98 V, -40 C, low passives
      - 0
-     - 55.1
+     - 55.2
      - 22.6
-     - 55.1
+     - 55.2
      - 22.6
-     - 58.2
+     - 58.1
 
 The figures are from ``make crossings`` of this revision, core extracted, one run a bench and
 crossing. Bold figures miss their limit. They are at code 0 and show an untrimmed die: with high
 passives the edge moves down towards the fixed 38 kHz band edge and the resistors are higher, and
 the R·C spread over the crossings (1.81) is wider than the window (1.76), so no fixed design meets
-both ends. The phase margin is at code 0, and the least is 56.3 degrees against 55. Trimmed to
-code 7, that crossing reads 57.0 degrees (a copy of its ``loop`` deck at code 7, not kept).
+both ends. The phase margin is at code 0, and the least is 56.2 degrees against 55. Trimmed to
+code 7, that crossing read 57.0 degrees (a copy of its ``loop`` deck at code 7 on the drawing before the wider fingers, not kept).
 
 Layout
 ------

@@ -79,8 +79,8 @@ says otherwise. Figures are in the order tt, slow_cold and fast_hot.
      - Run both crossings outside CI, record them, list misses with their figures.
      - ``filter_ac`` and ``noise`` at ff/85 C/high passives and ss/-40 C/low passives
      - ``make crossings`` (``doc/crossings.rst``), at code 0: 59.2 kHz and 22.2 uV at ss, 1.62 V,
-       -40 C, low passives. 33.4 kHz and 56.0 uV at ff, 1.98 V, 85 C, high passives, both missed.
-       Trimmed (PR1), the second reads 43.0 kHz and 38.2 uV at code 7
+       -40 C, low passives. 33.5 kHz and 56.0 uV at ff, 1.98 V, 85 C, high passives, both missed.
+       Trimmed (PR1), the second reads 43.1 kHz and 38.3 uV at code 7
    * - DR8
      - medium
      - The op-amp's input capacitance (about 1 pF) on node 3 moves the -3 dB frequency by 8.8% a pF.
@@ -164,8 +164,8 @@ says otherwise. Figures are in the order tt, slow_cold and fast_hot.
      - The edge is set so that the realised network is 0.5 dB down at 39 kHz, 44.6 kHz at tt
        extracted; the miss stays at the hot high-passive end, where the R·C trim (PR1) closes it.
      - ``filter_ac`` at both crossings, schematic and extracted (``doc/crossings.rst``)
-     - Extracted at code 0, 59.2 kHz at ss, 1.62 V, -40 C, low passives (met) and 33.4 kHz at ff,
-       1.98 V, 85 C, high passives (missed; 43.0 kHz trimmed). On the schematic 63.5 and 35.0 kHz, because the drawn
+     - Extracted at code 0, 59.2 kHz at ss, 1.62 V, -40 C, low passives (met) and 33.5 kHz at ff,
+       1.98 V, 85 C, high passives (missed; 43.1 kHz trimmed). On the schematic 63.5 and 35.0 kHz, because the drawn
        cells' schematics carry no wire loads
    * - RR5
      - low
