@@ -936,11 +936,14 @@ KLayout's Python module and the ``signoff`` command. Only ``SIGNOFF PASS`` on th
    * - ``make sizing``
      - solves the filter again and rewrites the generated sizing files and ``filter_network.sch``
    * - ``make crossings``
-     - runs the corner crossings and writes their table (13 minutes)
+     - runs the corner crossings, with the trim, and writes their table (28 minutes)
+   * - ``make switch``
+     - measures the trim switches' on-resistance and leakage on the network's schematic
    * - ``make model``
      - compiles the Verilog-A model into ``build/model/channel.osdi``
    * - ``make ripple``
-     - runs ``ook`` with supply ripple at three corners and writes its table (about 12 minutes)
+     - runs ``ook`` with supply ripple at three corners and writes its table (about 34 minutes
+       with other runs sharing the machine)
    * - ``make waterfall``
      - runs the model's error rate against the input step and writes its table and plot
    * - ``make plots``
