@@ -301,8 +301,10 @@ nominal passives the noise stays within 40 uV over the whole range (29.5 to 39.7
 resistors and capacitors it exceeds 40 uV over the whole range (40.2 uV at -40 C, 47.8 uV at
 27 C and 55.2 uV at 85 C), mostly because the filter edge moves down towards the 38 kHz band
 edge, and the resistors are higher too. The sign-off corner slow_cold pairs high passives with
-ss and 1.62 V at -40 C, where the channel reads 39.67 uV. The trim closes these cases (see
-Corner crossings). The -3 dB frequency stays within 35.0 to 58.0 kHz over the sweep.
+ss and 1.62 V at -40 C, where the channel reads 39.67 uV. The sweep runs at code 0 only.
+Trimmed, the crossings with high passives at 27 C and 85 C read at most 38.3 uV (see Corner
+crossings), while tt at -40 C and -20 C with high passives was not run trimmed. The -3 dB
+frequency stays within 35.0 to 58.0 kHz over the sweep.
 
 .. figure:: sizing_curve.png
    :width: 80%

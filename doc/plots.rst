@@ -93,8 +93,8 @@ The temperature sweep shows what the sign-off corners do not: with high resistor
 capacitors at tt and 1.8 V, at code 0, the noise is above the 40 uV limit over the whole range
 (40.2 uV at -40 C, 55.2 uV at 85 C), and the -3 dB frequency falls to 35.0 kHz at 85 C, 1.0 kHz
 inside its window. The hot, high-passive crossings in *Corner crossings* (section *Misses*) list the same
-noise miss, and the trim closes it there (*Corner crossings*). With nominal passives the noise
-reaches 39.7 uV at 85 C at code 0.
+noise miss, which the trim closes at those crossings (*Corner crossings*); the sweep itself runs at
+code 0 only. With nominal passives the noise reaches 39.7 uV at 85 C at code 0.
 
 The OOK plot shows the threshold rising from the filter's resting level over the preamble and
 then following the pattern's mean through the dense and the sparse records. WAKE follows the
