@@ -1,15 +1,15 @@
 * Follower peaking in the channel
 .include build/netlist/channel.spice
 
-* test_high raises TEST and hangs the test bus, 10 pF and 1 Mohm, on ATEST
+* the test bus, 10 pF and 1 Mohm, stays on ATEST; test_high raises TEST
 .param test_high=0
 vdd vdd 0 {vdd}
 vsrc src 0 dc 0.9 ac 1
 rsrc src in 20k
 vtest test 0 {vdd*test_high}
 xdut vdd 0 in wake 0 0 0 0 test atest channel
-cbus atest 0 {10p*test_high}
-rbus atest 0 {1meg + 1e15*(1 - test_high)}
+cbus atest 0 10p
+rbus atest 0 1meg
 vlogic vlogic 0 {vdd}
 xload wake 0 0 vlogic vlogic wake_b sky130_fd_sc_hd__inv_1
 
