@@ -112,8 +112,9 @@ CI time with the trim
    transient ran 2.5 times slower (see Trim fingers slowed every transient). With the switches in
    wider fingers it took 23 min 11 s: the channel's ``spec`` check 19 min 25 s, its four planted
    faults 3 min 4 s (the trim fault runs ``trim`` at three corners), and the checks of
-   ``signoff/filter.toml`` 45 s. Run times of the channel's benches, from the run folders of that
-   CI:
+   ``signoff/filter.toml`` 45 s. A second clean-clone run after the last change to a bench took
+   20 min 37 s (``spec`` 17 min 13 s, faults 2 min 45 s) with the same figures. Run times of the
+   channel's benches, from the run folders of the first of those CI runs:
 
    =========  ====  ==============  ===========
    Bench      Runs  Run time (s)    Longest (s)

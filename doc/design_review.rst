@@ -277,5 +277,5 @@ says otherwise. Figures are in the order tt, slow_cold and fast_hot.
      - 23 min 11 s for the whole CI on a clean clone on 8 cores, with the ``trim`` bench and
        its fault, of which 19 min 25 s is the channel's ``spec`` check and 3 min 4 s its planted
        faults. The 123 ``ook`` runs take 7719 s of run time (80 s the longest), one ``trim`` run
-       25 to 28 s. The first drawing of the trim took CI to 30 min 31 s, and its switches were
-       redrawn in wider fingers for it
+       25 to 28 s. A second run of the final revision took 20 min 37 s. The first drawing of the
+       trim took CI to 30 min 31 s, and its switches were redrawn in wider fingers for it
