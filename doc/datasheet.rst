@@ -50,7 +50,9 @@ Ports
      - static test enable, high to read the filter output at ATEST
    * - ATEST
      - output
-     - buffered filter output while TEST is high, open while TEST is low
+     - buffered filter output while TEST is high. While TEST is low, hold it at VSS or leave it on
+       the test bus's 1 Mohm to VSS. Driven towards VDD it leaks into the follower, and at fast_hot
+       WAKE then sticks low.
 
 The blocks and their ports:
 
@@ -252,7 +254,8 @@ Schematic figures are from ``signoff sim signoff/channel.toml BENCH --corner tt,
      - 0
      - extracted
 
-Noise is the .noise estimate referred to IN with the detector's 20 kohm noiseless. The 25 uV
+Noise is the .noise estimate referred to IN with the detector's 20 kohm noiseless. The sweep has
+40 points a decade from 100 Hz, so its total ends at 37.6 kHz, its last point below 38 kHz. The 25 uV
 stretch goal is missed at every corner. The prescribed ladder alone gives at least 26.6 uV, so it
 is out of reach with this filter. At slow_cold and 1.98 V the extracted noise is 39.71 uV (schematic
 38.23), and at fast_hot and -40 C the phase margin is 58.1 deg (schematic 66.5). Both are project
@@ -297,7 +300,8 @@ simulations of the nominal die with the core extracted. Each names its run under
    resistors and capacitors, extracted, at trim code 0.
 
 The temperature sweep shows where the noise row depends on the passives on an untrimmed die. With
-nominal passives the noise stays within 40 uV over the whole range (29.5 to 39.7 uV). With high
+nominal passives the untrimmed noise rises from 29.5 uV at -40 C to 39.7 uV at 85 C, and taken to
+38 kHz it exceeds 40 uV at 85 C, so an untrimmed die misses the limit there. With high
 resistors and capacitors it exceeds 40 uV over the whole range (40.2 uV at -40 C, 47.8 uV at
 27 C and 55.2 uV at 85 C), mostly because the filter edge moves down towards the 38 kHz band
 edge, and the resistors are higher too. The sign-off corner slow_cold pairs high passives with
@@ -566,8 +570,9 @@ untrimmed design, and every locked row of this datasheet is judged at code 0.
      - static test enable. High puts the follower's output, a buffered FILT, on ATEST.
    * - ATEST
      - output
-     - buffered FILT while TEST is high, open while TEST is low. The code table assumes a test bus
-       of 10 pF and 1 Mohm to VSS.
+     - buffered FILT while TEST is high. While TEST is low, hold it at VSS or leave it on the test
+       bus's 1 Mohm to VSS. Driven towards VDD it leaks into the follower, and at fast_hot WAKE then
+       sticks low. The code table assumes a test bus of 10 pF and 1 Mohm to VSS.
 
 The code is chosen once, at test:
 

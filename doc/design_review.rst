@@ -4,8 +4,8 @@ Design review
 The channel plan was reviewed before design work by reading and hand calculation, and fixed as
 below. A second reading of the plan and the specification added the cases SR1 to SR3, a
 review of the revised plan the cases RR1 to RR5, a review of the landed channel the cases LR1 to
-LR5, and a review of the trim and macro plan the cases PR1 to PR5, of which PR1, PR2 and PR5
-are built in this revision. Results come from one
+LR5, a review of the trim and macro plan the cases PR1 to PR5, of which PR1, PR2 and PR5
+are built in this revision, and a review of the landed trim the case RV3. Results come from one
 ``signoff run signoff/channel.toml`` of this revision, with ``opamp`` and ``filter_network``
 extracted from their layouts and the other cells simulated from their schematics, unless a cell
 says otherwise. Figures are in the order tt, slow_cold and fast_hot.
@@ -279,3 +279,9 @@ says otherwise. Figures are in the order tt, slow_cold and fast_hot.
        faults. The 123 ``ook`` runs take 7719 s of run time (80 s the longest), one ``trim`` run
        25 to 28 s. A second run of the final revision took 20 min 37 s. The first drawing of the
        trim took CI to 30 min 31 s, and its switches were redrawn in wider fingers for it
+   * - RV3
+     - high
+     - ATEST held at VDD with TEST low leaks into the follower, and WAKE sticks low at fast_hot.
+     - Port tables: hold ATEST at VSS or on the bus's 1 Mohm while TEST is low.
+     - none
+     - Documented only

@@ -94,7 +94,7 @@ figure not met and every part not built yet.
 | WAKE | output | CMOS wake bit, drives one standard-cell input |
 | TRIM0 to TRIM3 | input | static R*C trim code from the chip's trim register, TRIM3 the MSB; code 0 is untrimmed |
 | TEST | input | static test enable; high puts the buffered filter output on ATEST |
-| ATEST | output | buffered filter output while TEST is high, open while it is low |
+| ATEST | output | buffered filter output while TEST is high. While TEST is low, hold it at VSS or leave it on the test bus's 1 Mohm to VSS. Driven towards VDD it leaks into the follower, and at fast_hot WAKE then sticks low |
 
 ## Blocks
 
