@@ -97,11 +97,13 @@ let r3_ohm = 0.03/i(vplus)
 let rf_ohm = 0.05/(-i(vout))
 print r1_ohm r2_ohm r3_ohm rf_ohm
 
-* RG from MINUS's conductance over 50 mV, so the TRIM drivers' supply current stays out of it
-dc vminus 0.90 0.95 0.05
-let minus_g = (i(vminus)[0] - i(vminus)[1])/0.05
+* RG from MINUS's conductance over 5 mV, so the TRIM drivers' supply current stays out of it and the
+* diode at RG's foot is read at its operating point; the network's own level from the current at 0.90 V
+dc vminus 0.90 0.905 0.005
+let minus_g = (i(vminus)[0] - i(vminus)[1])/0.005
 let rg_ohm = 1/(minus_g + i(vout)[0]/0.05)
-print rg_ohm
+let level_v = 0.90 + rg_ohm*(i(vminus)[0] + i(vout)[0])
+print rg_ohm level_v
 }
     set names {}
     foreach {source own couplings} [passive_runs] {
@@ -144,11 +146,12 @@ proc model::passives {dir includes {tag passives}} {
     set deck [file join $dir $tag.sp]
     bench::write_text $deck [passives_deck $includes]
     set text [bench::ngspice $deck [file join $dir $tag.log]]
-    set names {r1_ohm r2_ohm r3_ohm rf_ohm rg_ohm c1_f c2_f c2_out_f c3_f}
+    set names {r1_ohm r2_ohm r3_ohm rf_ohm rg_ohm level_v c1_f c2_f c2_out_f c3_f}
     foreach name [couplings] { lappend names ${name}_f }
     set values [bench::figures $text $names]
     set result [dict create]
     foreach name {r1 r2 r3 rf rg} { dict set result $name [dict get $values ${name}_ohm] }
+    dict set result v_gain [dict get $values level_v]
     foreach name [couplings] { dict set result $name [dict get $values ${name}_f] }
     dict with values {
         dict set result c1 [expr {$c1_f - $c_n1_n2_f - $c_n1_plus_f - $c_n1_filt_f - $c_n1_minus_f}]
@@ -716,6 +719,7 @@ proc model::units {} {
         r3 1e-3 kohm
         rf 1e-3 kohm
         rg 1e-3 kohm
+        v_gain 1e3 mv
         c1 1e12 pf
         c2 1e12 pf
         c2_wire 1e12 pf

@@ -55,6 +55,20 @@ proc bench::spice_number {text} {
     expr {$value*[dict get $scale [string tolower $suffix]]}
 }
 
+# RG at MINUS from the network's own resistance there, RF known: RG and the diode's share of it
+proc bench::gain_resistance {minus_ohm rt rb rf} {
+    set rg [expr {1.0/(1.0/$minus_ohm - 1.0/$rf)}]
+    if {$rg <= 0 || $rg >= $rt} { error [format "gain network reads %.0f ohm at MINUS, outside its strings" $minus_ohm] }
+    set rz [expr {1.0/(1.0/$rg - 1.0/$rt) - $rb}]
+    if {$rz < 0} { error [format "RG reads %.0f ohm, under its strings alone" $rg] }
+    list $rg $rz
+}
+
+# Resistors alone: the listing names each device by its kind first
+proc bench::resistors {devices} {
+    dict filter $devices key r.*
+}
+
 proc bench::run {} {
     global env root
     foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_TEMP SIGNOFF_VDD} {
@@ -76,22 +90,30 @@ proc bench::run {} {
     puts $file "vplus plus 0 0"
     puts $file "xgain 0 0 0 minus 0 0 0 0 0 0 filter_network"
     puts $file "igain 0 minus dc 1u"
+    puts $file "vfoot xgain.foot 0 0"
+    puts $file "xnet 0 bias 0 level vdd 0 0 0 0 0 filter_network"
+    puts $file "vbias bias 0 $values(rest_level)"
+    puts $file "vlevel level 0 $values(rest_level)"
     puts $file "xunit c 0 sky130_fd_pr__cap_mim_m3_1 W=$width L=$length MF=1"
     puts $file "vunit c 0 dc 0 ac 1"
     puts $file ".control\nset num_threads=1\nop\nlet ladder_ohm = v(in)/1u\nlet gain_ohm = v(minus)/1u\nprint ladder_ohm gain_ohm"
+    puts $file "let level_a = i(vlevel)\nset level_a = \"\$&level_a\"\nalter vlevel dc = [expr {$values(rest_level) + 0.005}]\nop"
+    puts $file "let minus_ohm = 0.005/(\$level_a - i(vlevel))\nprint minus_ohm"
     puts $file "ac lin 1 40e3 40e3\nlet unit_f = imag(i(vunit))/(2*pi*40e3)\nlet unit_f = abs(unit_f)\nprint unit_f\n.endc\n.end"
     close $file
     set text [ngspice $deck [file join $dir measure.log]]
     set ladder_units [expr {2*$values(units_r) + $values(units_r) - $values(units_source)}]
     set unit [expr {[figure $text ladder_ohm]/$ladder_units}]
     set unit_f [figure $text unit_f]
-    set rg [expr {$values(units_rg)*$unit/2.0}]
+    set rt [expr {$values(units_rg_top)*$unit}]
+    set rb [expr {$values(units_rg_bottom)*$unit}]
     set rf [expr {$values(units_rf)*$unit/$values(strings_rf)}]
     set gain_ohm [figure $text gain_ohm]
-    set expected [expr {1.0/(1.0/$rg + 1.0/$rf)}]
+    set expected [expr {1.0/(1.0/$rt + 1.0/$rb + 1.0/$rf)}]
     if {abs($gain_ohm/$expected - 1.0) > 0.02} {
-        error [format "gain network reads %.0f ohm, units give %.0f ohm" $gain_ohm $expected]
+        error [format "gain network reads %.0f ohm with its diode shorted, units give %.0f ohm" $gain_ohm $expected]
     }
+    lassign [gain_resistance [figure $text minus_ohm] $rt $rb $rf] rg rz
 
     # resistor noise in ngspice, the filter with its op-amp
     set deck [file join $dir noise.sp]
@@ -108,7 +130,7 @@ proc bench::run {} {
     set listing [noise::read [file join $dir noise_devices.txt]]
     set devices [noise::devices $listing]
     noise::check $listing $devices
-    set simulated [dict get [noise::group $devices {xnet resistors}] resistors]
+    set simulated [dict get [noise::group [resistors $devices] {xnet resistors}] resistors]
 
     # prediction from the same parts, with the drawn network's wiring and the trim's fixed
     # capacitance from the sizing; C3's part device scales with the unit by its area
@@ -120,7 +142,7 @@ proc bench::run {} {
         c1 [expr {$values(units_c1)*$unit_f + $values(wire_n1)}] \
         c2 [expr {$values(units_c2)*$unit_f + $values(wire_n2)}] \
         c3 [expr {($values(units_c3) + $part)*$unit_f + $values(wire_plus) + $values(cin)}] \
-        beta [expr {1.0 + $rf/$rg}] rf $rf rg $rg rsource 20e3 temp $env(SIGNOFF_TEMP) \
+        beta [expr {1.0 + $rf/$rg}] rf $rf rg $rg rg_noise [filter::rg_noise $rt $rb $rz] rsource 20e3 temp $env(SIGNOFF_TEMP) \
         c20 [expr {$values(wire_n2_vss) + $values(trim_n2)}] c12 $values(wire_n1_n2) \
         c13 $values(wire_n1_plus) c23 $values(wire_n2_plus)]
     set predicted [dict get [filter::noise_rms $p] total]

@@ -553,6 +553,57 @@ proc draw_trim {trim_name tracks_name resistor_top} {
     return [expr {$top_y(VDD) + 1.0}]
 }
 
+# Gain network diode with its top at y: drains and gates on FOOT, sources and guard ring on VSS
+#
+# Odd stripes are drains and even ones sources. The drain strap runs over the upper half of the stripes and
+# the source strap over the lower half, both on metal2 out to the spines, and the gate pads join the drain
+# strap on a metal3 column beyond the ring, over the source strap. Returns the device's lowest edge.
+proc draw_diode {x top reach_name} {
+    global values spine_x
+    upvar $reach_name reach
+    set w [expr {$values(diode_w) / $values(diode_nf)}]
+    set y [expr {$top - $w / 2.0 - 1.5}]
+    set diode [transistor sky130_fd_pr__nfet_01v8 $w $values(diode_l) $values(diode_nf) $x $y] ;# 300/20 um, low 1/f noise
+    set drain_y [expr {$y + $w / 4.0}]
+    set source_y [expr {$y - $w / 4.0}]
+    set index 0
+    foreach sx [dict get $diode stripes] {
+        stripe_via $sx [expr {$index % 2 ? $drain_y : $source_y}]
+        incr index
+    }
+    set left [lindex [dict get $diode stripes] 0]
+    set right [expr {$x + [dict get $diode ring_x]}]
+    ring_tie $diode right $source_y
+    strap $source_y $left $spine_x(VSS)
+    strap $drain_y [lindex [dict get $diode stripes] 1] $spine_x(FOOT)
+
+    # Gate pads, top and bottom, to the drain strap beyond the ring
+    set joint [expr {$right + 1.5}]
+    foreach side {top bottom} {
+        set gate_y [dict get $diode $side]
+        set xs [list $joint]
+        foreach finger [dict get $diode fingers] {
+            lassign $finger fx pads
+            cut via1 $fx $gate_y 0.32 0.26
+            lappend xs $fx
+        }
+        strap $gate_y [tcl::mathfunc::min {*}$xs] $joint
+        via via2 metal2 metal3 $joint $gate_y 0.28
+    }
+    via via2 metal2 metal3 $joint $drain_y 0.28
+    column $joint [dict get $diode bottom] [dict get $diode top]
+
+    # Spine connections: metal2 to metal3 to metal4
+    foreach net {VSS FOOT} strap_y [list $source_y $drain_y] {
+        set sx $spine_x($net)
+        rect metal3 [expr {$sx - 0.9}] [expr {$strap_y - 0.3}] [expr {$sx + 0.9}] [expr {$strap_y + 0.3}]
+        via via2 metal2 metal3 [expr {$sx - 0.5}] $strap_y 0.4
+        via via3 metal3 metal4 [expr {$sx + 0.5}] $strap_y 0.4
+        lappend reach($net) $strap_y
+    }
+    expr {$y - [dict get $diode ring_y]}
+}
+
 # Node columns of a bank from their channel tracks to the straps
 proc node_columns_draw {name sources} {
     global node_x node_levels
@@ -593,7 +644,7 @@ proc draw {} {
     set axis [grid [expr {$trim_left + $ladder_slots * $pitch / 2.0 + 1.0}]]
 
     # Gain network strings, interleaved in two rows of their own
-    set strings [list RGT VDD MINUS $values(units_rg) RGB MINUS VSS $values(units_rg)]
+    set strings [list RGT VDD MINUS $values(units_rg_top) RGB MINUS FOOT $values(units_rg_bottom)]
     for {set s 1} {$s <= $values(strings_rf)} {incr s} {
         lappend strings RF$s OUT MINUS $values(units_rf)
     }
@@ -685,7 +736,7 @@ proc draw {} {
     lappend channel(2) [list [expr {$guard_x + $pitch / 2.0}] VSS 1 guard]
 
     # Spine columns on the right, one a net, reached by every array
-    set nets {VSS OUT N2 N1 VDD PLUS MINUS}
+    set nets {VSS OUT N2 N1 VDD PLUS MINUS FOOT}
     set side_cap [format %.2f $values(mim_side)]
     set half_cap [expr {$side_cap / 2.0}]
     set cap_width [expr {2 * $half_cap + 1.86}]
@@ -1103,6 +1154,9 @@ proc draw {} {
     }
     set cap_bottom [expr {$cap_top - $cap_rows * $cap_row}]
 
+    # Gain network diode under the capacitors, its straps out to the VSS and FOOT spines
+    set diode_bottom [draw_diode [expr {$cap_right / 2.0}] [expr {$cap_bottom - 6.0}] reach]
+
     # Spines only as long as their connections, and port labels on them, staggered to stay readable
     set step 0
     foreach net $nets {
@@ -1112,7 +1166,11 @@ proc draw {} {
         set low [expr {min([tcl::mathfunc::min {*}$reach($net)] - 0.6, $label_top - 2.0)}]
         set high [expr {max([tcl::mathfunc::max {*}$reach($net)] + 0.6, $label_top)}]
         rect metal4 [expr {$x - 1.0}] $low [expr {$x + 1.0}] $high
-        if {$net ni {N1 N2}} {
+        if {$net eq "FOOT"} {
+            box values [grid [expr {$x - 1.0}]]um [grid [expr {$label_top - 2.0}]]um [grid [expr {$x + 1.0}]]um [grid $label_top]um
+            label $net center metal4
+            incr step
+        } elseif {$net ni {N1 N2}} {
             box values [grid [expr {$x - 1.0}]]um [grid [expr {$label_top - 2.0}]]um [grid [expr {$x + 1.0}]]um [grid $label_top]um
             label $net center metal4
             port make
@@ -1127,8 +1185,8 @@ proc draw {} {
     port make
 
     set width [expr {$spine_x([lindex $nets end]) + 1.0}]
-    set height [expr {max($resistor_top, $trim_top) - $cap_bottom}]
-    puts "filter_network: ladder in rows of [expr {$ladder_units + 2 * $ends}] and [expr {$values(units_r) + 2 * $ends}] units beside a dummy row, gain network $units units in 2 rows of $columns, capacitors $cap_columns x $cap_rows with the dummy ring"
+    set height [expr {max($resistor_top, $trim_top) - $diode_bottom}]
+    puts "filter_network: ladder in rows of [expr {$ladder_units + 2 * $ends}] and [expr {$values(units_r) + 2 * $ends}] units beside a dummy row, gain network $units units in 2 rows of $columns, capacitors $cap_columns x $cap_rows with the dummy ring, diode of $values(diode_nf) fingers under them"
     puts [format "filter_network: %.1f x %.1f um" $width $height]
 }
 
@@ -1138,8 +1196,8 @@ if {![file readable $values_file]} {
     exit 1
 }
 source $values_file
-foreach key {units_r units_source units_rg units_rf strings_rf res_width res_unit_length mim_side units_c1 units_c2 units_c3
-        trim_bits trim_lsb switch_wn switch_nfn switch_wp switch_nfp} {
+foreach key {units_r units_source units_rg_top units_rg_bottom units_rf strings_rf res_width res_unit_length mim_side units_c1
+        units_c2 units_c3 trim_bits trim_lsb switch_wn switch_nfn switch_wp switch_nfp diode_w diode_l diode_nf} {
     if {![info exists values($key)]} {
         puts stderr "filter_network: $values_file has no $key"
         exit 1

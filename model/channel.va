@@ -26,8 +26,9 @@ module channel(vdd, vss, src, filt, thr, wake);
     parameter real c_plus_filt = 0;                  // F, coupling from PLUS to the output
     parameter real c_plus_minus = 0;                 // F, coupling from PLUS to MINUS
     parameter real c_inp = 1.5e-12 from [0:inf);     // F, op-amp input capacitance in the closed loop
-    parameter real rf = 27.5e3 from (0:inf);         // ohm, feedback resistor from the output to MINUS
-    parameter real rg = 25e3 from (0:inf);           // ohm, gain resistor, built as 2*rg to each rail
+    parameter real rf = 23.3e3 from (0:inf);         // ohm, feedback resistor from the output to MINUS
+    parameter real rg = 21e3 from (0:inf);           // ohm, gain network's resistance at MINUS, strings and diode
+    parameter real v_gain = 0.9 from (0:inf);        // V, gain network's open-circuit level at MINUS
 
     // Op-amp
     parameter real a0 = 3000 from (0:inf);           // V/V, DC gain of the Thevenin source
@@ -72,8 +73,7 @@ module channel(vdd, vss, src, filt, thr, wake);
 
         // Gain network
         I(filt, minus) <+ V(filt, minus)/rf;
-        I(vdd, minus) <+ V(vdd, minus)/(2*rg);
-        I(minus, vss) <+ V(minus, vss)/(2*rg);
+        I(minus, vss) <+ (V(minus, vss) - v_gain)/rg;
 
         // Op-amp pole on a unit conductance, so that the state reads in volts. Coefficients stay
         // outside ddt, because OpenVAF gave a rising gain for ddt(a0/(2*pi*gbw)*V).

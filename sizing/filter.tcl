@@ -162,10 +162,12 @@ proc filter::f3db {p {start 1e3} {stop 1e6}} {
 
 # Output noise transfer of each noise source at angular frequency w
 #   r1 carries only the on-chip part (r1 - rsource) as a noisy resistor
-#   the gain network appears as a voltage in series with the amplifier input
+#   the gain network appears as a voltage in series with the amplifier input; rg_noise is the
+#   noise resistance of the RG strings alone where RG holds a noiseless part
 proc filter::noise_psd {p f} {
     variable boltzmann
     variable pi
+    set p [dict merge [dict create rg_noise [dict get $p rg]] $p]
     dict with p {}
     set kt4 [expr {4.0*$boltzmann*($temp + 273.15)}]
     set w [expr {2.0*$pi*$f}]
@@ -185,11 +187,16 @@ proc filter::noise_psd {p f} {
     }
 
     # gain network: e in series with the amplifier input
-    set rpar [expr {$rf*$rg/($rf+$rg)}]
+    set rpar [expr {($rf*$rg*$rg + $rg_noise*$rf*$rf)/($rf+$rg)**2}]
     set x [solve3 $m [list {0.0 0.0} [list 0.0 [expr {$w*$c2*$beta}]] {0.0 0.0}]]
     set vout [cmul [list $beta 0.0] [cadd [lindex $x 2] {1.0 0.0}]]
     dict set out gain [expr {[cabs2 $vout]*$kt4*$rpar/$signal}]
     return $out
+}
+
+# Noise resistance at MINUS of RG's top string rt and bottom string rb, the diode rz under rb noiseless
+proc filter::rg_noise {rt rb rz} {
+    expr {($rb*$rt*$rt + $rt*($rb + $rz)**2)/($rt + $rb + $rz)**2}
 }
 
 # Input-referred rms noise (V) of each source over a band, trapezoid on a log grid

@@ -21,6 +21,19 @@ namespace eval sizing {
     variable switch_nfn 2
     variable switch_wp 64
     variable switch_nfp 4
+    # gain network diode, nfet_01v8 of 300/20 um in 15 fingers: 0.580 V at 10 uA and 53.5 mV more
+    # an e-fold of current, so its incremental resistance is 53.5 mV over the current (DC sweep of
+    # the diode alone from 8 to 14 uA, tt, 27 C); fingers of 20 um keep the diffusion within
+    # 15 um of the guard ring
+    variable diode_w 300
+    variable diode_l 20
+    variable diode_nf 15
+    variable diode_v 0.580
+    variable diode_i 10e-6
+    variable diode_slope 0.0535
+    # MINUS and FILT rest at the input's level, at the nominal supply
+    variable rest_level 0.9
+    variable supply 1.8
 }
 
 proc sizing::usage {} {
@@ -128,26 +141,49 @@ proc sizing::resistor_units {r rsource} {
     lrange $best 1 end
 }
 
-# Gain network from units: RG as two strings of ng units to the rails, RF as pf strings of nf units.
-# Within 0.5% of beta the largest RG wins, because the RG strings set the network's supply current.
+# Diode level and incremental resistance at a current
+proc sizing::diode {current} {
+    variable diode_v
+    variable diode_i
+    variable diode_slope
+    list [expr {$diode_v + $diode_slope*log($current/$diode_i)}] [expr {$diode_slope/$current}]
+}
+
+# Gain network from units: RG as a top string from VDD to MINUS and a bottom string from MINUS to
+# the diode, RF as pf strings of nf units.
+#
+# The top string carries (VDD - 0.9 V)/R_top into the diode, and the bottom string sets the
+# network's open-circuit level at MINUS, which must sit within 15 mV of the rest level so that no
+# current flows in RF at rest. RG is R_top beside R_bot and the diode's own resistance. Within 0.5%
+# of beta the longest top string wins, because it sets the network's supply current.
 proc sizing::gain_network {beta unit rg_max} {
+    variable rest_level
+    variable supply
     set best {}
-    for {set ng 2} {$ng <= 24} {incr ng} {
-        for {set pf 1} {$pf <= 2} {incr pf} {
-            for {set nf 1} {$nf <= 24} {incr nf} {
-                set rg [expr {$ng*$unit/2.0}]
-                set rf [expr {$nf*$unit/$pf}]
-                if {$rg*$rf/($rg+$rf) > $rg_max} { continue }
-                set miss [expr {abs(1.0 + $rf/$rg - $beta)/$beta}]
-                if {$miss > 0.005} { continue }
-                if {$best eq {} || $ng > [lindex $best 0]
-                    || ($ng == [lindex $best 0] && $miss < [lindex $best end])} {
-                    set best [list $ng $nf $pf $rg $rf $miss]
+    for {set nt 2} {$nt <= 40} {incr nt} {
+        set rt [expr {$nt*$unit}]
+        set current [expr {($supply - $rest_level)/$rt}]
+        lassign [diode $current] vz rz
+        for {set nb 1} {$nb <= 20} {incr nb} {
+            set rb [expr {$nb*$unit}]
+            set level [expr {($supply*$rb + $vz*$rt)/($rt + $rb)}]
+            if {abs($level - $rest_level) > 0.015} { continue }
+            set rg [expr {$rt*($rb + $rz)/($rt + $rb + $rz)}]
+            for {set pf 1} {$pf <= 3} {incr pf} {
+                for {set nf 1} {$nf <= 40} {incr nf} {
+                    set rf [expr {$nf*$unit/$pf}]
+                    if {$rg*$rf/($rg+$rf) > $rg_max} { continue }
+                    set miss [expr {abs(1.0 + $rf/$rg - $beta)/$beta}]
+                    if {$miss > 0.005} { continue }
+                    if {$best eq {} || $nt > [lindex $best 0]
+                        || ($nt == [lindex $best 0] && $miss < [lindex $best end])} {
+                        set best [list $nt $nb $nf $pf $rg $rf [filter::rg_noise $rt $rb $rz] $level $current $rz $miss]
+                    }
                 }
             }
         }
     }
-    if {$best eq {}} { error "no gain network within 0.5% of beta $beta" }
+    if {$best eq {}} { error "no gain network within 0.5% of beta $beta and 15 mV of $rest_level V" }
     lrange $best 0 end-1
 }
 
@@ -166,7 +202,7 @@ proc sizing::solve {arguments} {
     set o [options $arguments [dict create edge 40e3 trim_edge 39e3 ctot 100e-12 cin 1.50e-12 \
         wire_n1 0.929e-12 wire_n2 0.438e-12 wire_plus 0.313e-12 wire_n2_vss 0.242e-12 \
         wire_n1_n2 0.046e-12 wire_n1_plus 0.076e-12 wire_n2_plus 0.070e-12 trim_n2 1.67e-12 \
-        rsource 20e3 unit_side 20.0 rg_max 14e3 out sizing]]
+        rsource 20e3 unit_side 20.0 rg_max 13e3 out sizing]]
     dict with o {}
 
     puts "sizing: sweeping w0 for the least R_TOT, ripple edge [expr {$edge/1e3}] kHz, C_TOT [expr {$ctot*1e12}] pF"
@@ -187,7 +223,7 @@ proc sizing::solve {arguments} {
 
     # realise with units
     lassign [resistor_units [dict get $best r] $rsource] runit nr nsource
-    lassign [gain_network [dict get $best beta] $runit $rg_max] ng nf pf rg rf
+    lassign [gain_network [dict get $best beta] $runit $rg_max] nt nb nf pf rg rf rg_noise level current rz
     set caps [capacitor_units [dict get $best c1] [dict get $best c2] [dict get $best c3] $cin \
         $wire_n1 $wire_n2 $wire_plus $unit_side]
     dict with caps {}
@@ -200,7 +236,7 @@ proc sizing::solve {arguments} {
         error "trim of $::sizing::trim_bits bits of $::sizing::trim_lsb unit(s) misses 28% range or 4% step of $nr units"
     }
     set real [dict create r1 $r r2 $r r3 $r c1 [expr {$n1*$cunit + $wire_n1}] c2 [expr {$n2*$cunit + $wire_n2}] \
-        c3 [dict get $best c3] beta [expr {1.0 + $rf/$rg}] rf $rf rg $rg rsource $rsource temp 27.0 \
+        c3 [dict get $best c3] beta [expr {1.0 + $rf/$rg}] rf $rf rg $rg rg_noise $rg_noise rsource $rsource temp 27.0 \
         c20 [expr {$wire_n2_vss + $trim_n2}] c12 $wire_n1_n2 c13 $wire_n1_plus c23 $wire_n2_plus]
 
     # C3 takes up the rounding of the other parts
@@ -225,7 +261,9 @@ proc sizing::solve {arguments} {
         switch_wn $::sizing::switch_wn switch_nfn $::sizing::switch_nfn \
         switch_wp $::sizing::switch_wp switch_nfp $::sizing::switch_nfp \
         res_width $::sizing::res_width res_unit $runit res_unit_length [unit_length $runit] \
-        units_r $nr units_source $nsource units_rg $ng units_rf $nf strings_rf $pf \
+        units_r $nr units_source $nsource units_rg_top $nt units_rg_bottom $nb units_rf $nf strings_rf $pf \
+        diode_w $::sizing::diode_w diode_l $::sizing::diode_l diode_nf $::sizing::diode_nf \
+        diode_r $rz gain_level $level gain_current $current rg_noise $rg_noise rest_level $::sizing::rest_level \
         mim_side $side units_c1 $n1 units_c2 $n2 units_c3 $n3 c3_part_side $part_side \
         r [dict get $real r1] c1 [dict get $real c1] c2 [dict get $real c2] c3 [dict get $real c3] \
         beta [dict get $real beta] rf $rf rg $rg f3db_hz $f3 noise_ladder_v [dict get $noise ladder] \
@@ -239,8 +277,10 @@ proc sizing::solve {arguments} {
         [expr {[dict get $best rtot]/1e3}] [dict get $best beta]]
     puts [format "sizing: ideal C1/C2/C3 = %.2f/%.2f/%.2f pF" [expr {[dict get $best c1]*1e12}] \
         [expr {[dict get $best c2]*1e12}] [expr {[dict get $best c3]*1e12}]]
-    puts [format "sizing: units of %.0f ohm: R %d (source %d), RG 2 x %d, RF %d in %d string(s); MIM units %d/%d/%d of %.2f um, C3 part %.2f um" \
-        $runit $nr $nsource $ng $nf $pf $n1 $n2 $n3 $side $part_side]
+    puts [format "sizing: units of %.0f ohm: R %d (source %d), RG %d to VDD and %d to the diode, RF %d in %d string(s); MIM units %d/%d/%d of %.2f um, C3 part %.2f um" \
+        $runit $nr $nsource $nt $nb $nf $pf $n1 $n2 $n3 $side $part_side]
+    puts [format "sizing: gain network %.2f uA into the diode (%.2f kohm), level %.3f V, RG %.2f kohm" \
+        [expr {$current*1e6}] [expr {$rz/1e3}] $level [expr {$rg/1e3}]]
     puts [format "sizing: trim of %d bits, step %.2f%% of R, range %.1f%%" $::sizing::trim_bits \
         [expr {100.0*$::sizing::trim_lsb/$nr}] [expr {100.0*$range_units/$nr}]]
     puts [format "sizing: realised f3db = %.2f kHz, gain at edge %.3f dB, at 38 kHz %.3f dB, 300 kHz %.2f dB down" \

@@ -48,6 +48,15 @@ test model-passives-drivers {the TRIM drivers' supply current stays out of RG} -
     list [near [dict get $values rg] 24e3 1e-6] [near [dict get $values rf] 30e3 1e-6]
 } -result {1 1}
 
+test model-passives-level {the gain network's level at MINUS: 60 of 100 kohm of VDD, at two supplies} -body {
+    set result {}
+    foreach vdd {1.8 1.5} {
+        lassign [model::passives $work [list [header vdd $vdd drivers 1u] $blocks]] values c2_out
+        lappend result [near [dict get $values v_gain] [expr {0.6*$vdd}] 1e-6]
+    }
+    return $result
+} -result {1 1}
+
 test model-passives-garbled {a coupling missing from the log fails} -body {
     set saved [info body model::couplings]
     proc model::couplings {} { return {c_n1_n2 c_n1_ground} }

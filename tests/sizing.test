@@ -89,6 +89,35 @@ test sizing-trim-c3 {the trimmed C3 puts the network 0.5 dB down at the edge, an
     list [near [expr {$exact/[dict get $best c3]}] 1.0 1e-4] [expr {$low < $exact}]
 } -result {1 1}
 
+test sizing-gain-network {the longest top string within 0.5% of beta and 15 mV of the rest level} -body {
+    lassign [sizing::gain_network 2.10731 5000 13e3] nt nb nf pf rg rf rg_noise level current rz
+    list $nt $nb $nf $pf [near $level 0.9 0.015] [near [expr {1.0 + $rf/$rg}] 2.10731 0.0106] \
+        [near $current [expr {0.9/($nt*5000)}] 1e-12] [near $rg [expr {$nt*5000.0*($nb*5000 + $rz)/($nt*5000 + $nb*5000 + $rz)}] 1e-6]
+} -result {15 5 14 3 1 1 1 1}
+
+test sizing-gain-network-none {a beta no network reaches fails} -body {
+    sizing::gain_network 2.10731 5000 1e3
+} -returnCodes error -match glob -result {no gain network within 0.5% of beta*}
+
+test sizing-diode {the diode's level rises by its slope an e-fold of current, and its resistance is the slope over the current} -body {
+    lassign [sizing::diode [expr {$::sizing::diode_i*exp(1.0)}]] v r
+    list [near $v [expr {$::sizing::diode_v + $::sizing::diode_slope}] 1e-12] \
+        [near $r [expr {$::sizing::diode_slope/($::sizing::diode_i*exp(1.0))}] 1e-9]
+} -result {1 1}
+
+test sizing-rg-noise {the strings' noise resistance: RG itself with no diode, 5.56 kohm with an equal one} -body {
+    list [near [filter::rg_noise 40e3 60e3 0.0] 24e3 1e-6] [near [filter::rg_noise 10e3 10e3 10e3] 5555.56 0.01]
+} -result {1 1}
+
+test sizing-gain-noise {a noiseless part of RG lowers the gain network's noise, and none leaves RG||RF} -body {
+    set p [dict merge $ideal [dict create rf 25e3 rg 22.73e3]]
+    set plain [dict get [filter::noise_psd $p 1e3] gain]
+    set same [dict get [filter::noise_psd [dict merge $p [dict create rg_noise 22.73e3]] 1e3] gain]
+    set quiet [dict get [filter::noise_psd [dict merge $p [dict create rg_noise 0.0]] 1e3] gain]
+    set expected [expr {25e3*22.73e3*22.73e3/(25e3 + 22.73e3)**2/(25e3*22.73e3/(25e3 + 22.73e3))}]
+    list [near $same $plain 1e-30] [near [expr {$quiet/$plain}] $expected 1e-6]
+} -result {1 1}
+
 test sizing-c3-no-part {a remainder under a 4 um part leaves no part device} -body {
     set unit [sizing::mim_unit 20.0]
     set caps [sizing::capacitor_units [expr {10*$unit}] [expr {10*$unit}] [expr {5*$unit + 1.0e-12 + 0.01e-12}] 1.0e-12 0.0 0.0 0.0 20.0]
@@ -157,6 +186,20 @@ test sizing-trim-segments {the written network has segments of 1, 2, 4 and 8 uni
     }
     return $result
 } -result {{1 2 4 8 12} {1 2 4 8 16} {1 2 4 8 16}}
+
+test sizing-gain-segments {the written gain network: 15 units from VDD, 5 to the diode, three RF strings of 14} -body {
+    set netlist [file join $root build netlist filter_network.spice]
+    set text [string map [list "\n+" " "] [read [set file [open $netlist]]]]
+    close $file
+    set diode [regexp -line -inline {^XMFOOT (\S+) (\S+) (\S+) (\S+) sky130_fd_pr__nfet_01v8 } $text]
+    set strings {}
+    set rf 0
+    foreach line [split $text \n] {
+        if {[regexp {^XRF(\d+)_1 } $line -> string]} { set rf [expr {max($rf, $string)}] }
+    }
+    list [segment_units $netlist VDD MINUS] [segment_units $netlist MINUS FOOT] [segment_units $netlist OUT MINUS] \
+        $rf [lrange $diode 1 end]
+} -result {15 5 14 3 {FOOT FOOT VSS VSS}}
 
 test sizing-trim-segments-missing {a net the network lacks fails} -body {
     segment_units [file join $root tests cases filter_network_caps.spice] N1 r1_t0

@@ -41,6 +41,27 @@ test sizing-noise-no-env {the bench refuses to run outside sign-off} -body {
     list $code [string match "*is not set" $message]
 } -result {1 1}
 
+test sizing-noise-gain-resistance {RG and its diode from the resistance at MINUS: 75k, 25k and 5k beside 25k} -body {
+    set rg [expr {75e3*30e3/105e3}]
+    set minus [expr {1.0/(1.0/$rg + 1.0/25e3)}]
+    lassign [bench::gain_resistance $minus 75e3 25e3 25e3] rg_read rz
+    list [expr {abs($rg_read/$rg - 1.0) < 1e-9}] [expr {abs($rz - 5e3) < 1e-3}]
+} -result {1 1}
+
+test sizing-noise-gain-outside {a resistance at MINUS above RF with the top string alone fails} -body {
+    bench::gain_resistance 24e3 75e3 25e3 25e3
+} -returnCodes error -match glob -result {gain network reads 24000 ohm at MINUS*}
+
+test sizing-noise-gain-under {an RG under its strings alone fails} -body {
+    set minus [expr {1.0/(1.0/15e3 + 1.0/25e3)}]
+    bench::gain_resistance $minus 75e3 25e3 25e3
+} -returnCodes error -match glob -result {RG reads 15000 ohm, under its strings alone}
+
+test sizing-noise-resistors {only resistors count, whatever their order} -body {
+    list [dict keys [bench::resistors {r.xnet.xr1 1.0 m.xnet.xmfoot 2.0 r.xnet.xr2 3.0}]] \
+        [dict keys [bench::resistors {m.xnet.x4 2.0 r.xnet.x9 1.0}]]
+} -result {{r.xnet.xr1 r.xnet.xr2} r.xnet.x9}
+
 test sizing-noise-figure {a figure missing from a log fails} -body {
     bench::figure "unit_f = 8.1e-13\n" ladder_ohm
 } -returnCodes error -result {no figure ladder_ohm in the ngspice log}
