@@ -321,8 +321,8 @@ foreach {name count from y} $gain {
         set dy [expr {$sy + 30}]
         wire $sx $sy [expr {$dx + 20}] $sy FOOT
         label $sx $sy FOOT
-        mos nfet_01v8 MFOOT $dx $dy $values(diode_w) $values(diode_l) $values(diode_nf) \
-            "MFOOT: [format %.1f [expr {$values(gain_current)*1e6}]] uA from the top string; the long, wide device keeps 1/f noise low"
+        mos nfet_01v8 MFOOT $dx $dy $values(diode_w) $values(diode_l) $values(diode_nf) ""
+        note [expr {$dx - 420}] [expr {$dy + 60}] "MFOOT: [format %.1f [expr {$values(gain_current)*1e6}]] uA, its area keeps 1/f noise low"
         wire [expr {$dx - 20}] $dy [expr {$dx - 20}] $sy
         wire [expr {$dx - 20}] $sy [expr {$dx + 20}] $sy
         wire [expr {$dx + 20}] [expr {$dy + 30}] [expr {$dx + 20}] $dy
