@@ -139,6 +139,35 @@ CI time with the trim
    CI used 157 minutes of processor time, so on 2 cores it would take about 80 minutes, inside
    the 120 minute limit of a CI run (an estimate from that CI, not a run).
 
+CI time with the gain network's diode
+   With the diode and RF in three strings, ``.ci/run`` took 28 min 0 s on 8 cores on a clean
+   clone, against 23 min 11 s before: the channel's ``spec`` check 24 min 19 s and its planted
+   faults 2 min 53 s. The extracted network holds 20 more resistor units and 15 diode fingers,
+   and every transient is slower. Run times from the run folders of that CI:
+
+   =========  ====  ==============  ===========
+   Bench      Runs  Run time (s)    Longest (s)
+   =========  ====  ==============  ===========
+   ook        123   9573            114
+   offset     120   1503            25
+   model      3     247             84
+   trim       3     69              26
+   rest       13    52              6
+   startup    3     16              6
+   noise      4     12              4
+   inrange    3     12              6
+   loop       4     10              4
+   filter_ac  3     7               2
+   follower   3     6               2
+   psrr       3     5               2
+   sizing     1     4               4
+   =========  ====  ==============  ===========
+
+   The CI used 199 minutes of processor time, so on 2 cores it would take about 100 minutes,
+   inside the 120 minute limit of a CI run (an estimate from that CI, not a run). It stays under
+   the specification's 30 minute aim on 8 cores, but over the 25 minutes that *Baseband channel
+   architecture* (CI time) sets before the macro is added. Nothing was eased for it.
+
 Plotted stopband read above its own 300 kHz point
    The response plot's first least-attenuation figure read 59.0 dB at tt, 0.3 dB more than the
    58.7 dB at 300 kHz on the same curve, because ``meas max`` from 300 kHz takes only the sweep's
@@ -236,9 +265,58 @@ Supply rejection of the gain network
    fast_hot   11.78        11.74        8.81          0.87
    =========  ===========  ===========  ============  ============
 
-   The stretch row of 30 dB at 1 kHz stays unmet and is listed in ``signoff/pending``. It is a
-   property of the topology, and nothing in this revision was changed for it. A later revision
-   may reference the gain network to a supply-independent level.
+   The stretch row of 30 dB at 1 kHz stays unmet and is listed in ``signoff/pending``. Nothing
+   was changed for it then. The gain network's diode (next notes) later took FILT's share of the
+   supply from 0.55 to about 0.31, and ``psrr`` now reads 16.6 dB at 1 kHz at every corner.
+
+Supply power over 80 uW on a low-passive die
+   The specification's power row names 1.8 V and 27 C and no process, so it holds for every die,
+   but the ``power`` and ``rest_power`` rows ran at tt alone. ``rest`` at 1.8 V and 27 C with the
+   process and passives of fast_hot read 88.14 uW, against 75.63 uW at tt and 66.93 uW with
+   slow_cold's (``signoff sim``, core extracted). The gain network's two 10-unit strings from VDD
+   and from VSS to MINUS carried VDD/100 kohm, 18 uA at tt, and the weak-inversion beta
+   multiplier's current goes as 1/R as well, so the kit's low resistors, about 15% low, raised the
+   supply current by 17 to 19%. The project row ``rest_power_dice`` now runs ``rest`` at 1.8 V
+   and 27 C with the process and passives of each sign-off corner.
+
+   Longer strings alone can't close it. Low passives need the divider 1.31 times higher for
+   80 uW, and the gain network's thermal noise, 11.8 uV of the 39.67 uV at slow_cold (per-device
+   listing of ``noise``, schematic), would take the total to about 40.2 uV (an estimate, not
+   run). A buffered reference near
+   0.9 V would be a block of its own, and its level would need hundreds of picofarads to filter
+   its noise in the band. The bottom string returns instead to a diode-connected NMOS near
+   0.58 V, so the top string spans only VDD - 0.9 V and the network keeps its resistance at
+   MINUS with less current. In schematic copies an nfet_01v8 of 100/1 um added 8.2 uV at
+   slow_cold, 7.7 uV of it 1/f, so the diode needs area: 3000 um2 and more brought its 1/f part
+   to about 1.4 uV.
+
+Gain network diode, attempt 1: 17 units to VDD and 6 to the diode (not kept)
+   With RF unchanged (two strings of 11 units) and an nfet_01v8 of 300/20 um, the channel read
+   72.97 uW at fast_hot's pairing, but 39.84 uV at slow_cold and 39.88 uV at slow_cold and 1.98 V
+   (``signoff sim``, core extracted). The diode added 3.8 uV in its 15 fingers, its resistance
+   raised beta to 2.108, and the strings' own noise fell by less than that.
+
+Gain network diode, attempt 2: 15 and 5 units, RF in three strings, a 240/20 um diode (not kept)
+   RF as three strings of 14 units lowers RG||RF from 13.0 to 11.1 kohm and pays for the diode.
+   With a diode of 240/20 um the level at MINUS sat at 0.902 V at tt and the channel read
+   75.83 uW at fast_hot's pairing and 39.50 uV at slow_cold, but 39.93 uV at slow_cold and
+   1.98 V. The smaller diode sits 12 mV higher, and at ss, -40 C and 1.98 V the level rises
+   further, FILT rests lower and RF feeds more current into the op-amp output. That starves the
+   output device as the old divider did at that crossing, and the bias group's share rose from
+   1.67 to 2.24 uV.
+
+Gain network diode, attempt 3: the same strings with the 300/20 um diode (kept)
+   RG is 15 units from VDD to MINUS and 5 units from MINUS to FOOT, RF three strings of 14 units,
+   and the diode an nfet_01v8 of 300/20 um in 15 fingers. The sizing puts the level at 0.892 V,
+   12.0 uA into the diode and RG at 21.15 kohm with the diode's 4.46 kohm, beta 2.103. The CI run
+   reads 65.46, 57.48 and 76.76 uW at the pairings of tt, slow_cold and fast_hot at 1.8 V and
+   27 C, 34.66, 39.52 and 29.81 uV, 39.66 uV at slow_cold and 1.98 V, and phase margins of 64.4,
+   68.7 and 63.2 deg and 63.4 deg at fast_hot and -40 C, each better than before. A scratch
+   configuration of ``rest`` at 1.8 V and 27 C with low passives, not committed, read 76.43,
+   76.12, 74.56 and 78.33 uW with tt, ss, fs and sf transistors. The diode's resistance follows
+   its current and temperature, so beta now reads 2.104, 2.110 and 2.095 at the three corners
+   (``model`` bench) and fast_hot's edge rose by 1.0 kHz to 53.6 kHz. The model takes the
+   network's open-circuit level at MINUS as a parameter in place of the divider to the rails.
 
 Bit errors with 30 kHz supply ripple
    With 20 mV peak-to-peak on VDD (``make ripple``, core extracted, nominal die, code 0) the
@@ -252,7 +330,9 @@ Bit errors with 30 kHz supply ripple
    high at the sample (a copy of the run that prints FILT - THR before each wrong bit, not kept).
    The count is not monotonic in the amplitude (3 errors at 15 mV, 42 at 20 mV at tt), because
    30 kHz is three times the bit rate, so every bit meets the ripple at the same phase, and the
-   delay that sets the sample points is itself measured with the ripple on.
+   delay that sets the sample points is itself measured with the ripple on. With the gain
+   network's diode, which lowers FILT's share of the supply, the same run makes no error at
+   20 mV and 30 kHz at any corner, and errors from 40 mV (``make ripple`` of that revision).
 
 Trim switches
    Each of R1', R2 and R3 has four segments of 1, 2, 4 and 8 units, so code k lowers each by k
@@ -732,6 +812,18 @@ Trim fingers slowed every transient
    0.27 pF of wiring and 0.06 pF that the extracted diffusion adds), C3's part unit went from
    14.10 to 12.95 um, and the edge reads 44.56 kHz again.
 
+Gain network diode too far from its tap
+   The first diode of 300/20 um in 10 fingers of 30 um failed the kit's LU.2 rule (N-diffusion
+   within 15 um of a P-tap) at nine points along the middle of its fingers, because the guard
+   ring closes only around the whole device. It is now 15 fingers of 20 um, about 306 um wide
+   under the capacitor array, and DRC is clean.
+
+Diode's gate joint across the source strap
+   LVS first found FOOT merged with VSS: the metal2 column that joined the diode's gate pads to its
+   drain strap beyond the ring crossed the source strap, also on metal2, on its way to the VSS
+   spine. The joint is now a metal3 column with a via2 at each strap it joins, and LVS matches
+   220 devices.
+
 Schematics
 ----------
 
@@ -818,8 +910,9 @@ Model gain 0.8% high at fast_hot with the trim
    edge 1.34% off (CI run of the first trimmed layout), against 0.05% and 0.61% before. The bench
    took RG from the supply current of the network, and the network's VDD now also feeds the TRIM
    drivers, whose off devices leak about 0.8 uA at ff, 85 C and 1.98 V. RG read 21.81 kohm against
-   22.18 kohm, and beta rose by 0.9%. RG is now taken from the conductance at MINUS, from a DC
-   sweep of 50 mV there, less RF's, so the drivers' current stays out of it. The same corner reads
+   22.18 kohm, and beta rose by 0.9%. RG was then taken from the conductance at MINUS, from a DC
+   sweep of 50 mV there, less RF's, so the drivers' current stays out of it (5 mV since the gain
+   network's diode, whose resistance follows its current). The same corner reads
    0.037% and 0.689% (``signoff sim signoff/channel.toml model --corner fast_hot``). The leakage
    costs about 1.7 uW at that corner, while the power at 1.8 V and 27 C still reads 76.43 uW.
 

@@ -27,7 +27,8 @@ taken from VSS, the ladder reads:
 C1 and C3 are the nodes' capacitances to ground. Eight pairs of the nodes N1, N2, PLUS, MINUS
 and FILT also carry a coupling capacitance C_xy from the extracted wiring (listed below), which
 adds C_xy d(v_x - v_y)/dt to the current that leaves node x and takes it from node y. The gain
-network sets MINUS from FILT through RF and from each rail through 2·RG.
+network sets MINUS from FILT through RF and from its own open-circuit level V_G through RG, where
+V_G and RG stand for the top string to VDD, the bottom string and the diode at its foot.
 
 The op-amp is a Thevenin source at V_DD/2 + v_p with one pole, behind an output impedance that
 shares that pole. The impedance is R_out at DC and falls to R_out,hf above the pole, because the
@@ -70,8 +71,11 @@ The ``model`` bench (``benches/model.tcl``) measures each parameter with these b
    * - R1', R2, R3, RF, RG
      - DC currents into ``filter_network`` with a source on every node, N1 and N2 by their
        hierarchical names, at the corner's temperature, with TRIM at code 0. RG comes from
-       the conductance at MINUS over a 50 mV step less RF's, because the network's supply also
-       feeds the TRIM drivers
+       the conductance at MINUS over a 5 mV step less RF's, because the network's supply also
+       feeds the TRIM drivers, and the small step reads the diode at its own operating point
+   * - V_G
+     - The same run: the current into MINUS at 0.90 V, with RF's current at OUT taken out,
+       through RG
    * - C1, C3, couplings
      - AC current at 1 kHz into N1 and PLUS, every other node at AC ground. The currents into
        the other nodes give the couplings, and each node's capacitance less its couplings goes
@@ -121,15 +125,19 @@ this revision) for the three corners, with the op-amp and the filter network ext
      - 170.21
      - 137.54
    * - RF (kohm)
-     - 27.50
-     - 30.20
-     - 24.40
+     - 23.33
+     - 25.62
+     - 20.71
    * - RG (kohm)
-     - 25.00
-     - 27.45
-     - 22.18
+     - 21.14
+     - 23.09
+     - 18.92
+   * - V_G (V)
+     - 0.893
+     - 0.881
+     - 0.915
    * - C1 to ground (pF)
-     - 59.69
+     - 59.68
      - 67.03
      - 52.75
    * - C2 (pF)
@@ -141,49 +149,49 @@ this revision) for the three corners, with the op-amp and the filter network ext
      - 1.80
      - 1.83
    * - C3 to ground (pF)
-     - 14.09
-     - 15.77
-     - 12.48
+     - 14.14
+     - 15.82
+     - 12.52
    * - C_inp (pF)
-     - 1.484
-     - 1.488
-     - 1.536
+     - 1.499
+     - 1.529
+     - 1.491
    * - A0 (V/V)
-     - 5354
-     - 4654
-     - 2686
+     - 5397
+     - 4608
+     - 4508
    * - GBW (MHz)
-     - 6.50
-     - 4.87
-     - 7.97
+     - 6.51
+     - 4.84
+     - 8.45
    * - R_out, at DC (kohm)
-     - 798.2
-     - 561.9
-     - 1066.1
+     - 774.7
+     - 727.4
+     - 806.7
    * - R_out,hf, above the pole (kohm)
-     - 17.07
-     - 12.20
-     - 25.42
+     - 16.45
+     - 16.05
+     - 16.94
    * - tau_T (ms)
-     - 1.991
-     - 2.175
-     - 1.771
+     - 1.994
+     - 2.157
+     - 1.799
    * - Slicer offset at INP (mV)
-     - 0.038
-     - -0.054
-     - 0.137
+     - 0.037
+     - -0.037
+     - 0.113
    * - Slicer hysteresis at INP (mV)
      - 1.945
-     - 1.902
-     - 1.715
+     - 1.913
+     - 1.705
    * - Slicer gain (V/V, lower bound)
-     - 4.2e+05
-     - 3.7e+05
-     - 4.9e+05
+     - 4.5e+05
+     - 2.5e+05
+     - 4.6e+05
    * - Input noise, 100 Hz to 38 kHz (uV)
-     - 34.79
-     - 39.67
-     - 29.95
+     - 34.66
+     - 39.52
+     - 29.81
 
 The couplings from the same runs, in fF:
 
@@ -196,36 +204,36 @@ The couplings from the same runs, in fF:
      - slow_cold
      - fast_hot
    * - N1 to N2
-     - -4.4
-     - -9.8
-     - 1.1
+     - -4.3
+     - -9.7
+     - 1.3
    * - N1 to PLUS
-     - 75.7
-     - 75.7
-     - 75.7
+     - 76.1
+     - 76.1
+     - 76.1
    * - N1 to FILT
      - 16.2
      - 16.2
      - 16.2
    * - N1 to MINUS
-     - 0.3
-     - 0.3
-     - 0.3
+     - 0.2
+     - 0.2
+     - 0.2
    * - N2 to PLUS
      - -126.6
      - -114.8
-     - -119.9
+     - -120.0
    * - N2 to MINUS
-     - 0.3
-     - 0.3
-     - 0.3
+     - 0.2
+     - 0.2
+     - 0.2
    * - PLUS to FILT
      - 33.3
      - 33.3
      - 33.3
    * - PLUS to MINUS
      - 5.9
-     - 5.9
+     - 5.8
      - 5.9
 
 Agreement
@@ -247,42 +255,42 @@ the op-amp and the filter network extracted:
      - slow_cold
      - fast_hot
    * - Transistors, -3 dB (kHz)
-     - 44.56
-     - 37.65
-     - 52.58
+     - 44.38
+     - 37.46
+     - 53.60
    * - Model, -3 dB (kHz)
-     - 44.29
-     - 37.35
-     - 52.20
+     - 44.10
+     - 37.14
+     - 53.24
    * - Error, -3 dB (%)
-     - 0.60
-     - 0.80
-     - 0.70
+     - 0.64
+     - 0.86
+     - 0.68
    * - Transistors, DC gain
-     - 2.0874
-     - 2.0904
-     - 2.0623
+     - 2.0888
+     - 2.0949
+     - 2.0746
    * - Model, DC gain
-     - 2.0867
-     - 2.0899
-     - 2.0615
+     - 2.0885
+     - 2.0946
+     - 2.0741
    * - Error, DC gain (%)
-     - 0.033
-     - 0.026
-     - 0.041
+     - 0.016
+     - 0.016
+     - 0.023
 
 The DC gain depends on the op-amp's loop gain under its load, A0 (RF + RG) / (RF + RG + R_out)
-over beta. From the parameters above it is 34.57 dB at fast_hot, and ``loop`` reads 34.57 dB at
+over beta. From the parameters above it is 40.07 dB at fast_hot, and ``loop`` reads 40.06 dB at
 100 Hz (``loop`` in the same CI run, extracted core).
 
 The project row ``model_f3db_window`` holds the model's own -3 dB frequency to 34 to 60 kHz.
 
 With the planted C2 fault (C2 returned to VSS in the schematic writer and the layout), the
-transistor filter falls to 7.87, 6.48 and 9.84 kHz at tt, slow_cold and fast_hot while the
-model stays at 43.61, 36.91 and 51.06 kHz, and the -3 dB error reads 454, 470 and 419% (the
-fault entry ``c2_to_ground_model`` in the CI run). The fault moves the DC gain by at most 0.011%
-(``signoff sim signoff/channel.toml model`` on a copy of the previous layout with the patch
-applied), so ``model_gain`` stays met under it.
+transistor filter falls to 7.86, 6.47 and 9.84 kHz at tt, slow_cold and fast_hot while the
+model stays at 43.42, 36.72 and 52.11 kHz, and the -3 dB error reads 453, 468 and 429% (the
+fault entry ``c2_to_ground_model`` in the CI run). On an earlier layout the fault moved the DC
+gain by at most 0.011% (``signoff sim signoff/channel.toml model`` on a copy with the patch
+applied), so ``model_gain`` stayed met under it. That run was not repeated on this layout.
 
 Error rate
 ----------
@@ -307,7 +315,7 @@ with the nominal offset and with the offset limit of 10 mV at IN, 10,000 bits a 
 outside CI and writes ``doc/waterfall_table.rst`` and ``doc/waterfall.png``. As in ``ook``, a
 WAKE that does not rise after the preamble counts every bit as an error, so a slicer held off
 by the offset reads a rate of 1. With the nominal offset the model reads no error down to 2 mV.
-At the offset limit it needs more than 16 mV, errs on 41% of the bits at 18 mV and 0.23% at
+At the offset limit it needs more than 16 mV, errs on 41% of the bits at 18 mV and 0.24% at
 28 mV, and on none from 32 mV.
 
 .. include:: waterfall_table.rst
@@ -325,3 +333,5 @@ Limits of the model
 - The slicer gain is bounded below by the ramp's time step. The model's delay (7.5 us at tt)
   is shorter than the channel's, because the slicer's own delay is not modelled.
 - The tracker is first order, and its MOS capacitor is taken at the operating point.
+- V_G is the gain network's level at the corner's own supply, so the model carries no supply
+  dependence through the gain network and does not stand in for ``psrr``.

@@ -76,30 +76,31 @@ the noise total are the decks' own measures, the same as those of the channel's 
 Reading the plots
 -----------------
 
-At fast_hot the response falls slowest and reads 52.6 dB at 300 kHz, 7.6 dB inside its limit.
-The response has no notch. Above about 500 kHz it levels off, at 71.9, 76.0 and 66.1 dB down at
+At fast_hot the response falls slowest and reads 51.9 dB at 300 kHz, 6.9 dB inside its limit.
+The response has no notch. Above about 500 kHz it levels off, at 72.3, 73.2 and 68.0 dB down at
 500 kHz at tt, slow_cold and fast_hot, and falls again above 5 MHz. The shelf is the signal that
-C2 feeds forward to the output through the op-amp's output impedance, and it stays at least 14 dB
+C2 feeds forward to the output through the op-amp's output impedance, and it stays at least 7.8 dB
 below the response at 300 kHz, so the least attenuation from 300 kHz to 10 MHz is the figure at
 300 kHz itself at every corner.
 
 The dashed integral in ``noise_density.png`` is the plotted density integrated as a power law
-between points. It ends 0.2% and 0.1% under ngspice's total at tt and fast_hot and 2.3% under
-it at slow_cold (38.8 against 39.7 uV), because ngspice integrates each interval with the gain at its
+between points. It ends 0.2% and 0.1% under ngspice's total at tt and fast_hot and 2.4% under
+it at slow_cold (38.6 against 39.5 uV), because ngspice integrates each interval with the gain at its
 upper end, which reads high where the gain falls inside the band. The legend gives ngspice's
 total, the figure that the sign-off judges, so the sign-off figure is the higher of the two.
 
 The temperature sweep shows what the sign-off corners do not: with high resistors and
-capacitors at tt and 1.8 V, at code 0, the noise is above the 40 uV limit over the whole range
-(40.2 uV at -40 C, 55.2 uV at 85 C), and the -3 dB frequency falls to 35.0 kHz at 85 C, 1.0 kHz
-inside its window. The hot, high-passive crossings in *Corner crossings* (section *Misses*) list the same
+capacitors at tt and 1.8 V, at code 0, the noise reaches the 40 uV limit at -40 C (40.0 uV) and
+is above it at every higher temperature (54.9 uV at 85 C), and the -3 dB frequency falls to
+34.9 kHz at 85 C, 0.9 kHz inside its window. The hot, high-passive crossings in *Corner crossings* (section *Misses*) list the same
 noise miss, which the trim closes at those crossings (*Corner crossings*); the sweep itself runs at
-code 0 only. With nominal passives the noise reaches 39.7 uV at 85 C at code 0.
+code 0 only. With nominal passives the noise reaches 39.6 uV at 85 C at code 0.
 
 The OOK plot shows the threshold rising from the filter's resting level over the preamble and
 then following the pattern's mean through the dense and the sparse records. WAKE follows the
-source with no bit error over the 136 data bits shown, 12.4 us behind the preamble's last rising
-edge.
+source with no bit error over the 136 data bits shown, 12.5 us behind the preamble's last rising
+edge. IN is drawn in the zoom only, because its edges over 20 ms would take the picture past its
+100 kB limit.
 
 Not plotted here: the schematic variants, mismatch samples, the supply and the other crossings,
 and the OOK waveform at the other corners.

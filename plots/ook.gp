@@ -16,7 +16,8 @@ set lmargin at screen 0.09
 set rmargin at screen 0.97
 set multiplot
 
-# Overview: preamble, dense and sparse records
+# Overview: preamble, dense and sparse records. IN is drawn in the zoom alone, because its
+# edges in the overview take the picture past its size limit; its key entry stays here.
 set tmargin at screen 0.85
 set bmargin at screen 0.56
 set xrange [0:20]
@@ -28,7 +29,7 @@ set label 1 "preamble 1010" at 3.2, graph 0.93 center font ",9"
 set label 2 "dense 11110" at 11.4, graph 0.93 center font ",9"
 set label 3 "sparse 10000" at 18.2, graph 0.93 center font ",9"
 set key at screen 0.5, screen 0.88 center center horizontal maxrows 1 samplen 1.5 width -2 font ",9" nobox
-plot data using (ms($1)):2 with lines ls 4 lw 1 title "IN (source)", \
+plot data using (ms($1)):(NaN) with lines ls 4 lw 1 title "IN (source)", \
      data using (ms($1)):3 with lines ls 1 lw 1 title "FILT", \
      data using (ms($1)):4 with lines ls 3 title "THR", \
      data using (ms($1)):5 axes x1y2 with lines ls 2 lw 1 title sprintf("WAKE (0 to %.2f V)", vdd)

@@ -19,6 +19,12 @@ design frequency w0 swept for the least R_TOT (*Low-Noise Low-Power Allpole Acti
 Minimizing Resistor Level*, Section 3.2). The threshold is the filter output itself, buffered
 and smoothed over 2 ms, so the filter's own offset reaches both slicer inputs and cancels.
 
+The gain network's lower string returns to a diode-connected NMOS at about 0.58 V instead of VSS.
+Its upper string then spans only VDD - 0.9 V and carries 12 uA at tt rather than the 18 uA of a
+divider across the supply. MINUS's open-circuit level reads 0.89 V at tt and 0.88 to 0.92 V at
+the other sign-off corners (`model` bench), so FILT rests near 0.9 V, and every die stays within
+80 uW at 1.8 V and 27 C.
+
 A four-bit R·C trim lowers the three ladder resistors together by one 5 kohm unit a code. The
 code is chosen once at test from the edge read at ATEST (TEST high) and held in the chip's trim
 register, so that every die meets the -3 dB window and the noise limit at every corner crossing.
@@ -47,39 +53,42 @@ supply-rejection stretch row is missed at every corner and listed in `signoff/pe
 
 | Row | Limit | tt | slow_cold | fast_hot | Source |
 |---|---|---|---|---|---|
-| -3 dB frequency (kHz) | 34 to 60 | 44.6 | 37.6 | 52.6 | extracted, `filter_ac` |
-| -3 dB frequency (kHz) | 34 to 60 | 47.9 | 40.1 | 57.4 | schematic, `filter_ac` |
-| Attenuation at 300 kHz (dB) | at least 45 | 58.8 | 64.8 | 52.6 | extracted, `filter_ac` |
-| Least attenuation, 300 kHz to 10 MHz (dB) | at least 45 | 58.8 | 64.8 | 52.6 | extracted, `filter_ac` |
-| Input noise, 100 Hz to 38 kHz (uV) | at most 40 | 34.79 | 39.67 | 29.95 | extracted, `noise` (.noise estimate) |
-| Input noise at 1.98 V (uV) | at most 40 |  | 39.71 |  | extracted, `noise` |
-| Input noise, 100 Hz to 38 kHz (uV) | at most 40 | 33.73 | 38.19 | 29.24 | schematic, `noise` |
-| Sizing noise prediction against .noise (%) | at most 15 | 0.70 | |  | extracted, `sizing` |
-| Offset, 3 sigma about the mean (mV) | -10 to 10 | -0.96 / 0.88 | -1.03 / 0.83 | -0.89 / 0.92 | extracted, `offset` |
-| Offset design target, same runs (mV) | -5 to 5 | -0.96 / 0.88 | -1.03 / 0.83 | -0.89 / 0.92 | extracted, `offset` |
+| -3 dB frequency (kHz) | 34 to 60 | 44.4 | 37.5 | 53.6 | extracted, `filter_ac` |
+| -3 dB frequency (kHz) | 34 to 60 | 47.7 | 39.9 | 58.4 | schematic, `filter_ac` |
+| Attenuation at 300 kHz (dB) | at least 45 | 58.8 | 65.1 | 51.9 | extracted, `filter_ac` |
+| Least attenuation, 300 kHz to 10 MHz (dB) | at least 45 | 58.8 | 65.1 | 51.9 | extracted, `filter_ac` |
+| Input noise, 100 Hz to 38 kHz (uV) | at most 40 | 34.66 | 39.52 | 29.81 | extracted, `noise` (.noise estimate) |
+| Input noise at 1.98 V (uV) | at most 40 |  | 39.66 |  | extracted, `noise` |
+| Input noise, 100 Hz to 38 kHz (uV) | at most 40 | 33.61 | 38.06 | 29.12 | schematic, `noise` |
+| Sizing noise prediction against .noise (%) | at most 15 | 0.66 | |  | extracted, `sizing` |
+| Offset, 3 sigma about the mean (mV) | -10 to 10 | -1.05 / 0.90 | -1.13 / 0.91 | -0.98 / 0.93 | extracted, `offset` |
+| Offset design target, same runs (mV) | -5 to 5 | -1.05 / 0.90 | -1.13 / 0.91 | -0.98 / 0.93 | extracted, `offset` |
 | Bit errors, 300 data bits | 0 | 0 | 0 | 0 | extracted, `ook` |
 | Bit errors, each of 40 mismatch samples | 0 | 0 | 0 | 0 | extracted, `ook` |
-| Supply power at 1.8 V, 27 C (uW) | at most 80 | 76.4 | |  | extracted, `ook` |
-| Op-amp phase margin (deg) | at least 55 | 60.4 | 59.4 | 63.3 | extracted, `loop` |
-| Op-amp phase margin at -40 C (deg) | at least 55 |  | | 58.1 | extracted, `loop` |
-| Follower closed-loop peaking (dB) | at most 1 | 0.00 | 0.00 | 0.06 | extracted, `follower` |
+| Supply power at 1.8 V, 27 C (uW) | at most 80 | 66.8 | |  | extracted, `ook` |
+| Op-amp phase margin (deg) | at least 55 | 64.4 | 68.7 | 63.2 | extracted, `loop` |
+| Op-amp phase margin at -40 C (deg) | at least 55 |  | | 63.4 | extracted, `loop` |
+| Follower closed-loop peaking (dB) | at most 1 | 0.00 | 0.00 | 0.05 | extracted, `follower` |
 | Follower peaking with TEST high and the test bus (dB) | at most 1 | 0.00 | 0.00 | 0.00 | extracted, `follower` |
 | Op-amp tail current lost over INP 0.88 to 0.96 V (%) | at most 2 | 0.48 | 0.68 | 0.37 | extracted, `inrange` |
 | Input pair's least VDS over the same range (mV) | at least 100 | 591 | 335 | 834 | extracted, `inrange` |
 | Bias settling after a 1 ms ramp (us) | at most 100 | 0 | 0 | 0 | extracted, `startup` |
-| Power at rest, 10 samples, worse of both slicer states (uW) | at most 80 | 74.9 to 77.7 | |  | extracted, `rest` |
-| Supply rejection at 1 kHz, referred to IN (dB) | at least 30 (stretch) | 11.6 | 11.6 | 11.7 | extracted, `psrr` |
+| Power at rest, 10 samples, worse of both slicer states (uW) | at most 80 | 64.1 to 67.5 | |  | extracted, `rest` |
+| Power at rest at 1.8 V and 27 C, the corner's process and passives (uW) | at most 80 | 65.5 | 57.5 | 76.8 | extracted, `rest` |
+| Supply rejection at 1 kHz, referred to IN (dB) | at least 30 (stretch) | 16.6 | 16.6 | 16.6 | extracted, `psrr` |
 | Trim code chosen at 27 C, 1.8 V | at most 14 | 1 | 7 | 0 | extracted, `trim` |
-| Trimmed -3 dB frequency (kHz) | 34 to 60 | 46.0 | 48.2 | 52.6 | extracted, `trim` |
-| Trimmed input noise (uV) | at most 40 | 33.48 | 27.94 | 29.95 | extracted, `trim` |
-| Trim steps, least to largest (%) | 1.67 to 6.67 | 3.01 to 5.30 | 3.09 to 5.47 | 2.88 to 5.11 | extracted, `trim` |
-| Model against transistors, -3 dB (%) | at most 3 | 0.60 | 0.80 | 0.70 | model and extracted, `model` |
-| Model against transistors, DC gain (%) | at most 1 | 0.03 | 0.03 | 0.04 | model and extracted, `model` |
-| Model -3 dB frequency (kHz) | 34 to 60 | 44.29 | 37.35 | 52.20 | model, `model` |
+| Trimmed -3 dB frequency (kHz) | 34 to 60 | 45.8 | 48.0 | 53.6 | extracted, `trim` |
+| Trimmed input noise (uV) | at most 40 | 33.36 | 27.80 | 29.81 | extracted, `trim` |
+| Trim steps, least to largest (%) | 1.67 to 6.67 | 3.02 to 5.29 | 3.08 to 5.47 | 2.86 to 5.08 | extracted, `trim` |
+| Model against transistors, -3 dB (%) | at most 3 | 0.64 | 0.86 | 0.68 | model and extracted, `model` |
+| Model against transistors, DC gain (%) | at most 1 | 0.02 | 0.02 | 0.02 | model and extracted, `model` |
+| Model -3 dB frequency (kHz) | 34 to 60 | 44.10 | 37.14 | 53.24 | model, `model` |
 | Model bit errors, 10,000 random bits | printed | 0 | 0 | 0 | model, `model` |
 
 The rows at fast_hot and -40 C and at slow_cold and 1.98 V are the project's own, for two corner
-crossings next to the sign-off corners. The other crossings are run once outside CI and listed
+crossings next to the sign-off corners. So is the row at rest at 1.8 V and 27 C, which holds the
+power of every die at the supply and temperature that the specification names, with the process
+and passives of each sign-off corner. The other crossings are run once outside CI and listed
 with their misses in `doc/crossings.rst`. `signoff run signoff/filter.toml` checks the drawn
 cells: DRC clean, LVS matched, and `filter_ac` at three corners. `signoff/pending` lists every
 figure not met and every part not built yet.
