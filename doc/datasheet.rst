@@ -992,6 +992,7 @@ To run one testbench at one corner while you work::
     signoff sim signoff/channel.toml BENCH --corner tt
 
 ``.ci/run`` builds everything from source, runs ``make check`` and prints ``signoff/pending``. On a
-clean clone with an empty HOME it took 28 minutes on 8 cores for this revision and ended in
+clean clone with an empty HOME it took 28 and 37 minutes on 8 cores in two runs of this revision,
+with the same figures, and ended in
 ``SIGNOFF PASS`` for both configurations. *Design notes* (``doc/design_notes.rst``) give each
 bench's time.

@@ -164,9 +164,15 @@ CI time with the gain network's diode
    =========  ====  ==============  ===========
 
    The CI used 199 minutes of processor time, so on 2 cores it would take about 100 minutes,
-   inside the 120 minute limit of a CI run (an estimate from that CI, not a run). It stays under
-   the specification's 30 minute aim on 8 cores, but over the 25 minutes that *Baseband channel
-   architecture* (CI time) sets before the macro is added. Nothing was eased for it.
+   inside the 120 minute limit of a CI run (an estimate from that CI, not a run). A second
+   clean-clone run of the same revision took 36 min 59 s (``spec`` 32 min 13 s, faults 3 min
+   50 s) with the same figures. Its ``ook`` runs took 12484 s, 30% longer each, and it used 263
+   minutes of processor time, which on 2 cores would be about 132 minutes, over that limit. In
+   one of the two runs CI stays under the specification's 30 minute aim on 8 cores, and both are
+   over the 25 minutes that *Baseband channel architecture* (CI time) sets before the macro is
+   added. Merging the diode's 15 fingers into one device in a copy of the extracted netlist ran
+   one ``ook`` at tt in 65 s against 72 s, two runs side by side, so the fingers cost about a
+   tenth of it. Nothing was eased for it.
 
 Plotted stopband read above its own 300 kHz point
    The response plot's first least-attenuation figure read 59.0 dB at tt, 0.3 dB more than the

@@ -274,9 +274,9 @@ says otherwise. Figures are in the order tt, slow_cold and fast_hot.
        every ``ook`` run gets slower as more cells are extracted.
      - Each bench's time and the whole CI's recorded with every change, without easing a bench.
      - ``.ci/run`` on a clean clone; times in ``doc/design_notes.rst``
-     - 28 min 0 s for the whole CI on a clean clone on 8 cores with the gain network's diode, of
-       which 24 min 19 s is the channel's ``spec`` check and 2 min 53 s its planted faults. The
-       123 ``ook`` runs take 9573 s of run time (114 s the longest), against 7719 s before the
+     - 28 min 0 s and 36 min 59 s for the whole CI in two runs on a clean clone on 8 cores with
+       the gain network's diode, of which 24 min 19 s and 32 min 13 s is the channel's ``spec``
+       check. The 123 ``ook`` runs take 9573 and 12484 s of run time, against 7719 s before the
        diode, when CI took 23 min 11 s. The first drawing of the trim took CI to 30 min 31 s, and
        its switches were redrawn in wider fingers for it
    * - RV1
