@@ -80,15 +80,11 @@ proc chain {prefix count y {reverse 0} {joints {}}} {
     return [list $last [expr {$y + 30}]]
 }
 
-# Join a row's VSS bus to the trunk on the left, and lead its first pin out to the left or down to the bus
+# Join a row's VSS bus to the trunk on the left, and lead its first pin out to the left
 proc start {y net} {
     global x0 trunk
     wire $trunk [expr {$y + 60}] $x0 [expr {$y + 60}] VSS
-    if {$net eq "VSS"} {
-        wire $x0 [expr {$y + 30}] $x0 [expr {$y + 60}] VSS
-    } else {
-        wire $x0 [expr {$y + 30}] [expr {$x0 - 60}] [expr {$y + 30}] $net
-    }
+    wire $x0 [expr {$y + 30}] [expr {$x0 - 60}] [expr {$y + 30}] $net
     return [list [expr {$x0 - 60}] [expr {$y + 30}]]
 }
 
@@ -327,7 +323,7 @@ foreach {name count from y} $gain {
         wire [expr {$dx - 20}] $sy [expr {$dx + 20}] $sy
         wire [expr {$dx + 20}] [expr {$dy + 30}] [expr {$dx + 20}] $dy
         wire [expr {$dx + 20}] $dy $trunk $dy VSS
-    } elseif {$from ne "VSS"} {
+    } else {
         label $sx $sy $from
     }
     lassign [chain $name $count $y [expr {$from eq "FOOT"}]] ex ey
