@@ -94,9 +94,10 @@ The filter's first resistor is the detector's 20 kohm plus the on-chip R1'. Its 
 The gain network sets beta and FILT's resting level. RG is a string of 15 units (75 kohm) from VDD
 to MINUS and a string of 5 units (25 kohm) from MINUS to FOOT, where an nfet_01v8 of 300/20 um
 stands diode-connected at about 0.58 V. RF is three strings of 14 units from the output to MINUS
-(23.3 kohm). The top string spans only VDD - 0.9 V, so the network draws 12 uA at tt, where two
-50 kohm strings across the supply, 25 kohm at MINUS, would draw 18 uA. Seen from MINUS the
-network is its own level V_G behind RG, 21.1 kohm with the diode's 4.5 kohm. FILT rests at
+(23.3 kohm). The top string spans only VDD - 0.9 V, so the network draws 12 uA at tt (the
+sizing's figure, ``make sizing``), where two 50 kohm strings across the supply, 25 kohm at MINUS,
+would draw 18 uA. Seen from MINUS the network is its own level V_G behind RG, 21.1 kohm at tt
+(``model`` bench), of which the diode is 4.5 kohm (sizing). FILT rests at
 0.9 V + (beta - 1)(0.9 V - V_G). The ``model`` bench reads V_G as 0.893, 0.881 and 0.915 V at tt,
 slow_cold and fast_hot, so FILT rests at 0.91, 0.92 and 0.88 V there. V_G takes 0.28 of the
 supply through the top string, and it falls with temperature as the diode does. The diode's

@@ -197,6 +197,12 @@ Resting power read one slicer state
    in, and the worse power as ``rest_power_uw``. A run whose WAKE does not start in the state it
    was set to leaves the figure unprinted, because ngspice ignores an ``.ic`` on a missing node.
 
+OOK plot over its size limit
+   With the gain network's diode, ``make plots`` refused ``ook_slow_cold.png`` at 100274 bytes
+   against its 100 kB limit, because the 20 ms overview with IN's 40 mV edges, FILT and WAKE all
+   toggling at the bit rate compresses poorly. Thinner lines saved under 2%. The overview now
+   keeps IN's key entry but draws IN in the zoom alone, and the picture is 94 kB.
+
 Trim codes that the channel never saw
    The first ``trim`` sweep on the ideal test channel read code 2 as code 0. ngspice's
    ``alterparam`` takes one parameter per command and drops the rest of the line without a

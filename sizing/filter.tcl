@@ -187,10 +187,10 @@ proc filter::noise_psd {p f} {
     }
 
     # gain network: e in series with the amplifier input
-    set rpar [expr {($rf*$rg*$rg + $rg_noise*$rf*$rf)/($rf+$rg)**2}]
+    set rnoise [expr {($rf*$rg*$rg + $rg_noise*$rf*$rf)/($rf+$rg)**2}]
     set x [solve3 $m [list {0.0 0.0} [list 0.0 [expr {$w*$c2*$beta}]] {0.0 0.0}]]
     set vout [cmul [list $beta 0.0] [cadd [lindex $x 2] {1.0 0.0}]]
-    dict set out gain [expr {[cabs2 $vout]*$kt4*$rpar/$signal}]
+    dict set out gain [expr {[cabs2 $vout]*$kt4*$rnoise/$signal}]
     return $out
 }
 

@@ -20,8 +20,8 @@ Minimizing Resistor Level*, Section 3.2). The threshold is the filter output its
 and smoothed over 2 ms, so the filter's own offset reaches both slicer inputs and cancels.
 
 The gain network's lower string returns to a diode-connected NMOS at about 0.58 V instead of VSS.
-Its upper string then spans only VDD - 0.9 V and carries 12 uA at tt rather than the 18 uA of a
-divider across the supply. MINUS's open-circuit level reads 0.89 V at tt and 0.88 to 0.92 V at
+Its upper string then spans only VDD - 0.9 V and carries 12 uA at tt (the sizing's figure) rather
+than the 18 uA of a divider across the supply. MINUS's open-circuit level reads 0.89 V at tt and 0.88 to 0.92 V at
 the other sign-off corners (`model` bench), so FILT rests near 0.9 V, and every die stays within
 80 uW at 1.8 V and 27 C.
 
